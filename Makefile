@@ -1,0 +1,37 @@
+# IMPROX: capacitive proximity readout front end on IHP SG13G2.
+#   make sim     the whole circuit at typical from power-down release (bench whole)
+#   make test    what CI runs: pytest, then signoff on every configuration, then the pending list
+#   make budget  regenerate docs/error-budget.md (REPORT=build/signoff/improx/report.json adds measured figures)
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+REPORT ?=
+
+.PHONY: all rtl sim test pytest signoff pending budget clean
+
+all: rtl
+
+include rtl/rtl.mk
+
+sim: rtl
+	$(SIGNOFF) sim signoff/improx.toml whole --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+budget:
+	$(PYTHON) -m improx.budget $(if $(REPORT),--report $(REPORT))
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+"""Bench inl: trim search at cx = 20 pF, then the bench sensor steps through 11 points
+0 .. 1 pF in the same transient, one CDS cycle each; least-squares line.
+
+Prints inl_pct_fs (largest distance from the line in % of the fitted full scale) and
+gain_mv_per_ff.
+"""
+import sys
+
+import numpy as np
+
+from improx.fit import gain_fit, inl_fit
+from improx.frontend import C_STEP, N_STEPS, FrontEnd
+from improx.trim import N_NOMINAL, search
+
+
+def main():
+    fe = FrontEnd("inl", cx=20e-12)
+    try:
+        vref = fe.vdd / 2
+        fe.set_code(N_NOMINAL)
+        fe.set_step(0)
+        fe.release()
+        n, _, _ = search(lambda c: (fe.set_code(c), fe.held() - vref)[1])
+        fe.set_code(n)
+        v = []
+        for k in range(N_STEPS + 1):
+            fe.set_step(k)
+            v.append(fe.held())
+    finally:
+        fe.close()
+    dc = np.arange(N_STEPS + 1) * C_STEP
+    gain, _ = gain_fit(dc, v)
+    inl, resid = inl_fit(dc, v)
+    print("held: " + " ".join(f"{x:.5f}" for x in v))
+    print(f"code = {n}")
+    print(f"gain_mv_per_ff = {gain * 1e-12:.5f}")
+    print(f"inl_pct_fs = {inl:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+"""Bench pd: current into the VDDA pin in power-down, from a transient (an operating
+point could silently become a transient one and leave latches undecided). PD is held
+high from t = 0 with CLK running; the average over 40 .. 60 us is taken.
+
+Prints i_pd_na (magnitude) and i_vddd_pd_na.
+"""
+import sys
+
+from improx.frontend import FrontEnd
+from improx.trim import N_NOMINAL
+
+
+def main():
+    fe = FrontEnd("pd", cx=20e-12)
+    try:
+        fe.set_code(N_NOMINAL)
+        fe.set_step(0)
+        fe.set_pd(True)
+        fe.run_to(60e-6)
+        s = fe.s
+        s.cmd("meas tran ia avg i(vdda) from=40u to=60u")
+        s.cmd("meas tran id avg i(vddd) from=40u to=60u")
+        ia, idd = s.value("ia"), s.value("id")
+    finally:
+        fe.close()
+    print(f"i_vddd_pd_na = {abs(idd) * 1e9:.3f}")
+    print(f"i_pd_na = {abs(ia) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+"""Bench power: average power over two whole CDS cycles in steady operation at the
+nominal code with a 20 pF electrode: VDDA and VDDD pins, and the bench's IBIAS current
+counted at VDDA.
+
+Prints p_active_uw, with p_vdda_uw and p_vddd_uw.
+"""
+import sys
+
+from improx.frontend import T_CYCLE, FrontEnd
+from improx.trim import N_NOMINAL
+
+
+def main():
+    fe = FrontEnd("power", cx=20e-12)
+    try:
+        fe.set_code(N_NOMINAL)
+        fe.set_step(0)
+        fe.release()
+        fe.held()
+        t0 = fe.t
+        fe.held()
+        fe.held()
+        t1 = fe.t
+        s = fe.s
+        s.cmd(f"meas tran ia avg i(vdda) from={t0:.9g} to={t1:.9g}")
+        s.cmd(f"meas tran id avg i(vddd) from={t0:.9g} to={t1:.9g}")
+        s.cmd(f"meas tran ib avg i(vibm) from={t0:.9g} to={t1:.9g}")
+        ia, idd, ib = s.value("ia"), s.value("id"), s.value("ib")
+    finally:
+        fe.close()
+    if abs(t1 - t0 - 2 * T_CYCLE) > 1e-7:
+        print("the average did not span two whole cycles", file=sys.stderr)
+        return 1
+    # ngspice gives a source's current flowing into its + node: supply current is -i
+    p_a = fe.vdd * (-ia + ib)
+    p_d = fe.vddd * (-idd)
+    print(f"p_vdda_uw = {p_a * 1e6:.3f}")
+    print(f"p_vddd_uw = {p_d * 1e6:.3f}")
+    print(f"p_active_uw = {(p_a + p_d) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+* stab_csa2: loop gain of the CSA2 amplifier, broken between X and INN2
+*
+* A voltage probe in series between the ports X and INN2 (INN2 is a gate, so the
+* injection is exact): loop gain T = -V(X)/V(INN2), phase margin 180 + phase(T) at |T| = 1.
+* Held configurations, each with the next stage (dda) as the OUT2 load:
+*   reset: RST2 on (unity feedback through the TG and C_AMP2), S22 on (C_SP22 on OUT2),
+*          C_SP11 (2 pF) from X to A1, A1 held at VCM.
+*   amp:   RST2 off, C_AMP2 feedback, C_SP11 from X to A1 and C_SP12 (2 pF) from A1 to
+*          VSS (A1 joined to A2 by the AMP switch), S21 on (C_SP21 on OUT2); a 1 TH
+*          inductor OUT2-X gives X its DC level and is invisible above 1 Hz.
+* Prints pm_reset_deg, pm_amp_deg and pm_deg (the lower of the two).
+
+VDDA vdda 0 {vdd}
+VCM  vcm  0 {vdd/2}
+IB2  ib2  0 5u
+IB3  ib3  0 5u
+VPDA  pda  0 0
+VPDAB pdab 0 {vddd}
+VDDDR vdddr 0 {vddd}
+* control pairs (held levels; the .control block alters them per configuration)
+VR2   r2   0 {vddd}
+VR2B  r2b  0 0
+VS21  s21  0 0
+VS21B s21b 0 {vddd}
+VS22  s22  0 {vddd}
+VS22B s22b 0 0
+
+XCSA2 vdda 0 x inn2 out2 vcm ib2 pda pdab r2 r2b csa2
+VPRB  inn2 x dc 0 ac 1
+* C_SP11 and C_SP12 as in csa1_core; A1 held at VCM in reset (VA1 a stiff source)
+XCSP11 a1 x cap_cmim w=36.5u l=36.5u
+XCSP12 a1 0 cap_cmim w=36.5u l=36.5u
+RA1   a1 a1s 1
+VA1   a1s 0 {vdd/2}
+LDC   out2 x 1e12
+* next stage: the dda with VOUT in unity feedback and its specified load
+XDDA  vdda 0 out2 vout vout vcm ib3 pda pdab s21 s21b s22 s22b dda
+CL    vout 0 5p
+RL    vout 0 1meg
+
+.control
+save all
+* --- reset configuration
+op
+ac dec 40 10 1g
+let tl = -v(x)/v(inn2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_reset when tdb=0
+meas ac ph_reset find tph at=ugf_reset
+let pmr = 180 + ph_reset
+set pmr_s = $&pmr
+* --- amp configuration: RST2 off, A1 floats on C_SP12, S22 off, S21 on
+let vdl = v(vdddr)
+alter RA1 resistance = 1e12
+alter VR2 dc=0
+alter VR2B dc=$&vdl
+alter VS22 dc=0
+alter VS22B dc=$&vdl
+alter VS21 dc=$&vdl
+alter VS21B dc=0
+op
+ac dec 40 10 1g
+let tl = -v(x)/v(inn2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ugf_amp when tdb=0
+meas ac ph_amp find tph at=ugf_amp
+let pm_amp_deg = 180 + ph_amp
+let pm_reset_deg = $pmr_s
+let pm_deg = pm_reset_deg
+if pm_amp_deg < pm_reset_deg
+  let pm_deg = pm_amp_deg
+end
+print pm_reset_deg pm_amp_deg pm_deg
+.endc
+.end

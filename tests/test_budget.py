@@ -1,0 +1,37 @@
+"""The error budget's arithmetic against figures worked by hand."""
+import json
+
+import pytest
+
+from improx import budget
+
+
+def test_gain_is_0p2_mv_per_ff():
+    assert budget.gain() * 1e-12 == pytest.approx(0.2e-3 * 1e3, rel=1e-9)   # V/pF = 0.2
+
+
+def test_estimates_inside_allocations():
+    est = budget.noise_estimates()
+    for (name, alloc, _), e in zip(budget.NOISE, est):
+        assert 0 < e < alloc, name
+    # kT/C of the bridge alone: sqrt(4 kT 40 pF) / 1.2 V / sqrt(30) = 0.124 fF
+    kt = budget.K_T
+    assert (4 * kt * 40e-12) ** 0.5 / 1.2 / 30 ** 0.5 * 1e15 == pytest.approx(0.124, abs=0.002)
+
+
+def test_report_fills_measured_column(tmp_path):
+    rep = tmp_path / "report.json"
+    rep.write_text(json.dumps({"checks": [{"items": [
+        {"figure": "noise.noise_ff_est", "corner": "tt", "value": 0.41},
+        {"figure": "noise.noise_ff_est", "corner": "ss_cold", "value": 0.52}]}]}))
+    text = budget.render(str(rep))
+    assert "0.41 (tt)" in text and "0.52 (ss_cold)" in text
+
+
+def test_garbled_report_fails(tmp_path):
+    rep = tmp_path / "report.json"
+    rep.write_text("{not json")
+    with pytest.raises(ValueError):
+        budget.render(str(rep))
+    with pytest.raises(OSError):
+        budget.render(str(tmp_path / "missing.json"))

@@ -1,0 +1,105 @@
+# IMPROX design notes
+
+Each design failure met while building the front end: what was seen, in which run, its
+cause and its fix. Attempts at a row still missed are recorded here too, numbered.
+
+Runs named "scratch" were block decks in a working folder that is not kept in the
+repository; runs named `signoff sim ... BENCH --corner C` are reproducible from the
+committed benches. All figures here are schematic.
+
+## csa1_core and balbank
+
+1. **Tail at 40 uA instead of 25** (scratch operating point, first cut). The tail had 10 um
+   fingers against a 4 um diode; the narrow-width Vth shift broke the ratio, the pair took
+   all of the PMOS sources and the cascode branches carried 0.2 uA. Fix: every mirror built
+   from equal fingers (NMOS 8/2 um, PMOS 5/1 um).
+2. **Folding nodes at 0.72 V** (same run). The VCP self-cascode's top device (1/4 um) sat far
+   in triode. Fix: 1.8/2 um (PMOS source VSD 0.17 V at ss_cold).
+3. **Left mirror cascode in triode, VDS 0.05 V** (second cut). A long NMOS's VGS (0.21 V at tt)
+   is below V(NL) + VDSAT. Fix: that cascode removed, the mirror a plain diode; its ~1 mV
+   offset is removed by CDS.
+4. **OTA1 gain 58-60 dB, 42-48 dB at OUT1 = VCM +- 0.25 V** (7.5 uA branches, L = 0.5 um
+   cascodes). NMOS gm/gds is only 20-30 in this kit. Fix: 5 uA branches, L = 2 um NMOS cascode
+   and sinks, L = 1 um PMOS cascodes, wider low-VDSAT PMOS: 64-65 dB, at least 56 dB over the
+   swing (`signoff sim ... ota1_op`, all corners).
+5. **Tail 28-31 uA across corners.** DIBL: the NMOS diode at VDS 0.2-0.27 V against the tail at
+   0.35-0.43 V. Fix: L = 2 um NMOS mirror, 9 tail fingers for 25 uA at tt.
+6. **Reset loop with a bare SUM1 at 24-45 deg, crossover 75-110 MHz** (scratch AC). The mirror
+   and folding poles lie near 50-100 MHz. Fix: C_C = 2 pF on OUT1: 63-73 deg at ~18 MHz
+   (`stab_csa1`, all corners).
+7. **ota1_op at ss_cold: gmin and source stepping failed.** A1 and A2 have only capacitors
+   with S2, S4 and AMP open. Fix: `.options rshunt=1e12` in the block's AC and DC benches.
+8. **OUT1 drifted 0.7 mV/us in Ph2 at tt** (scratch CDS cycle, first cut). Rail gates and bank
+   TGs at L = 0.3 um leak ~0.1 nA/um at VGS = 0 (3.6 nA/um at ff_hot) out of SUM1 through
+   SENSE and BAL. Fix: minimum-length rail gates (1/0.13 um) and small minimum-length bank TGs:
+   31 uV/us at tt, 0.28 mV/us at ff_hot (open item below).
+9. **An 11.7 mV offset at ss_cold with the sensor equal to C_bal was the measurement**: C_bal
+   read by a 100 kHz AC run at VCM was 67 fF below the charge the bank really moves. An ideal
+   20 pF bank gave 0.0 mV. Fix: C_bal measured by charge in the block checks.
+10. **stab_csa1 void at every corner**: `if $cfg = s2` is a vector expression in ngspice. Fix:
+    a numeric configuration index.
+
+Open: at ff_hot ~0.8 nA still leaves SUM1 in Ph2/Ph4 through the off bank bits and the
+pull-downs of the on bits; CDS leaves 0.4 mV (~2 fF) at nominal timing (a T-switch per bit
+would cut it). `stab_csa1` at ff_hot is 63.3 deg, little room for extraction.
+`ota1_op.sat_margin_mv` reads the devices' own `vds` and `vdss` (PSP103 through OSDI,
+`@n.xdut.xm1.nsg13_lv_nmos[vdss]`), which needs instance names: once csa1_core is
+extracted the bench needs `--schematic` or its port-level figures (`cm_low_mv`,
+`cm_high_mv`, kept as extra figures).
+
+## csa2 and dda
+
+1. **stab_csa2 57 deg at ff_hot** (first cut, Rz = rhigh 0.5/6 um). rhigh is 0.68x at bcs and
+   70 C and gm falls, so the nulling zero moved above the second pole. Fix: Rz 0.5/13 um
+   (~35 kohm): 73.4 deg (`signoff sim ... stab_csa2 --corner ff_hot`).
+2. **The AC benches' operating point fell back to a transient one.** A1 floated on a 1e15 ohm
+   resistor ("singular matrix"), and `method=gear reltol=1e-4` with a 1e12 ohm hold resistor
+   made gmin and source stepping fail. Fix: 1e12 ohm, and no options line in the AC decks;
+   stab_csa2 at ss_cold converges by source stepping (a real operating point).
+3. **DDA offset sigma 4.0 mV** (scratch, 40 mismatch samples, loads 40/2 um, pairs 20/4 um).
+   With degenerated pairs a load current error e is referred to the input as e*RS/2; the
+   loads dominated. Tried: rhigh degeneration of the loads: sigma 1.9 mV, but the FB-side
+   input device went into triode at the top of the range (gain 1.075, INL 12 %). Fix kept:
+   loads 80/4 um, no load resistors: sigma 2.1 mV (100 samples), 3 sigma + mean 6.3 mV
+   against the 8.5 mV allocation.
+4. **Bias currents 20-45 % above design** (csa2 18.9 uA at tt). L = 2 um NMOS mirrors in weak
+   inversion at unequal drain voltages (DIBL). Fix: widths set by simulation: csa2 15.7 uA.
+5. **Held C_SP21 drooped 2 mV in 30 us at ff_hot, VOUT drifted 1.4 mV** (pairs 40/4 um). Gate
+   tunnelling of the large input devices (0.84 nA each), larger on the higher input. Fix:
+   pairs 20/2 um: VOUT drift 0.51 mV in 30 us at ff_hot (0.2 % FS, open item below).
+6. **S21 and S22 sampled 1.3 mV apart at 0.25 V.** Transmission-gate injection depends on the
+   level. Fix: S21/S22 0.5/0.5 um: 0.84 mV, nearly linear in the level (a gain term, not INL).
+
+Open: the DDA's built-in offset moves with corner (-1.7 to +2.7 mV; its output stage is
+biased from IB3 while the pair currents follow the resistors; the trim removes it). The DDA
+draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by design).
+
+## Sequencer, drivers and bias
+
+1. **Bench listed AMP and R1 as a break-before-make pair** (first run of tb/sequencer_tb.sv,
+   17984 failures). The bench's pair list was wrong, not the RTL: CSA1 stays in reset while
+   CSA2 amplifies, by the timing table. Fix: pair removed; the R1 rules that matter stay.
+2. **d_cosim could not find the built sequencer under signoff** ("Unable to open input
+   file"). signoff replaces `$ROOT` in a deck's own text only, not in a listed cell. Fix: the
+   `.model seq_rtl` line is in each deck (the command benches write it with the project's
+   root); cells/seq_logic.spice uses the model and defines none, so a deck without it fails.
+3. **A single long-L NMOS mirror did not hold the sink current** (W/L = 10/8 at ss, -20 C:
+   -2 % / +17 % from 0.3 V to 1.26 V). Fix: a self-biased cascode (4/8 under 24/1): within
+   -1.2 / +2.3 % at every corner.
+4. **VCM time constant 4.03 us at ss_cold with 2 x 500 kohm** (above its 4 us budget). rhigh
+   wcs and cold with MIM wcs leave no room. Fix: 2 x 470 kohm, 10 pF kept for kT/C: 3.79 us.
+5. **Deck traps**: `{vdd}` is not expanded inside `.control` (levels taken from a node after
+   `op`); a control variable named like a vector breaks `$&`; `.param Ln` is read as ln().
+
+## Whole circuit
+
+1. **A 'singular matrix' warning ended a mismatch sample of `offset`** (sample 1 at tt,
+   node inside the DDA's rhigh): improx/spice.py took the warning for an error, though
+   ngspice's gmin stepping recovers from it. Fix: only errors, aborts and 'timestep too
+   small' end a run.
+2. **Larger transient steps were slower, not faster** (`offset` at tt without mismatch: with
+   a 20 ns maximum step the run took about 4 minutes; with 100 ns and 300 ns it had not passed
+   the 1 pF electrode step after 9 CPU minutes and was stopped). Kept: 20 ns.
+3. **The noise deck read `{vddd}` inside `.control`** (not expanded) and wrote the density of
+   the wrong plot. Fix: levels from v(vddd) after an operating point, kept in a control
+   variable; plots destroyed between analyses so that each spectrum is `noise1`.
