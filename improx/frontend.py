@@ -74,9 +74,13 @@ def bench_netlist(vdd, vddd, cx):
 
 
 class FrontEnd:
-    """One transient of the whole circuit, stepped by held samples."""
+    """One transient of the whole circuit, stepped by held samples.
 
-    def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-4", tmax=None):
+    rshunt = 1e12 ohm from every node: without it a run at tt crawled for over ten minutes
+    in one cycle of the trim search, and a mismatch sample's first operating point failed
+    (docs/design-notes.md); 0.6 pA at VCM moves a held 1 pF node by 18 uV in a cycle."""
+
+    def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-4 rshunt=1e12", tmax=None):
         # 20 ns: larger steps were tried (100 and 300 ns) and ran slower after the
         # electrode step, not faster (docs/design-notes.md)
         self.tmax = tmax or 20e-9
@@ -128,6 +132,7 @@ class FrontEnd:
     def run_to(self, t):
         if t <= self.t:
             raise SpiceError(f"run_to {t} is not after {self.t}")
+        self.s.cmd("delete all")
         self.s.cmd(f"stop when time = {t:.9g}")
         if not self.started:
             self.s.cmd(f"tran {self.tmax:.3g} 5m 0 {self.tmax:.3g}")

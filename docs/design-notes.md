@@ -103,3 +103,11 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
 3. **The noise deck read `{vddd}` inside `.control`** (not expanded) and wrote the density of
    the wrong plot. Fix: levels from v(vddd) after an operating point, kept in a control
    variable; plots destroyed between analyses so that each spectrum is `noise1`.
+4. **A whole-circuit run at tt crawled for over ten minutes in one CDS cycle of the trim
+   search** (`whole`, `inl` and `wakeup` at tt, each in the sixth cycle, code 65 after codes
+   64, 80, 40, 60, 70; the same code from release ran at full speed, and so did the same
+   sequence stopped every tick). A node left with no DC path by the switch states of that
+   history made the time step collapse; a mismatch sample's first operating point failed
+   ('timestep too small', `offset` sample 2) for the same kind of reason. Fix: `rshunt =
+   1e12` ohm in the whole-circuit benches (0.6 pA at VCM; 18 uV on a held 1 pF in a cycle):
+   the same sequence then ran through at ~30 s a cycle.
