@@ -1,6 +1,7 @@
 # IMPROX: capacitive proximity readout front end on IHP SG13G2.
 #   make sim     the whole circuit at typical from power-down release (bench whole)
 #   make test    what CI runs: pytest, then signoff on every configuration, then the pending list
+#   make plots   redraw docs/img from the last signoff run
 #   make budget  regenerate docs/error-budget.md (REPORT=build/signoff/improx/report.json adds measured figures)
 
 PYTHON ?= python3
@@ -9,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 REPORT ?=
 
-.PHONY: all rtl sim test pytest signoff pending budget clean
+.PHONY: all rtl sim test pytest signoff pending budget plots clean
 
 all: rtl
 
@@ -29,6 +30,9 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+plots:
+	$(PYTHON) -m improx.plots
 
 budget:
 	$(PYTHON) -m improx.budget $(if $(REPORT),--report $(REPORT))

@@ -10,18 +10,12 @@ import numpy as np
 
 from improx.fit import gain_fit, inl_fit
 from improx.frontend import C_STEP, N_STEPS, FrontEnd
-from improx.trim import N_NOMINAL, search
 
 
 def main():
     fe = FrontEnd("inl", cx=20e-12)
     try:
-        vref = fe.vdd / 2
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
-        n, _, _ = search(lambda c: (fe.set_code(c), fe.held() - vref)[1])
-        fe.set_code(n)
+        n, _ = fe.start_trimmed()
         v = []
         for k in range(N_STEPS + 1):
             fe.set_step(k)

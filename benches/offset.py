@@ -9,16 +9,13 @@ import sys
 
 from improx.fit import offset_extract
 from improx.frontend import N_STEPS, FrontEnd
-from improx.trim import N_NOMINAL
 
 
 def main():
     fe = FrontEnd("offset", cx=20e-12)
     try:
         vref = fe.vdd / 2
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
+        fe.start()
         fe.held()
         v0 = fe.held()
         fe.set_step(N_STEPS)

@@ -7,15 +7,12 @@ Prints p_active_uw, with p_vdda_uw and p_vddd_uw.
 import sys
 
 from improx.frontend import T_CYCLE, FrontEnd
-from improx.trim import N_NOMINAL
 
 
 def main():
     fe = FrontEnd("power", cx=20e-12)
     try:
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
+        fe.start()
         fe.held()
         t0 = fe.t
         fe.held()

@@ -9,7 +9,6 @@ import sys
 
 from improx.fit import offset_extract
 from improx.frontend import N_STEPS, FrontEnd, si
-from improx.trim import N_NOMINAL, search
 
 
 def main():
@@ -17,11 +16,7 @@ def main():
     fe = FrontEnd("trim", cx=cx)
     try:
         vref = fe.vdd / 2
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
-        n, _, log = search(lambda c: (fe.set_code(c), fe.held() - vref)[1])
-        fe.set_code(n)
+        n, log = fe.start_trimmed()
         v0 = fe.held()
         fe.set_step(N_STEPS)
         v1 = fe.held()

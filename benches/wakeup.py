@@ -8,18 +8,12 @@ import sys
 
 from improx.fit import span, wake_time
 from improx.frontend import N_STEPS, T_CYCLE, FrontEnd
-from improx.trim import N_NOMINAL, search
 
 
 def main():
     fe = FrontEnd("wakeup", cx=20e-12)
     try:
-        vref = fe.vdd / 2
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
-        n, _, _ = search(lambda c: (fe.set_code(c), fe.held() - vref)[1])
-        fe.set_code(n)
+        fe.start_trimmed()
         v0 = fe.held()
         fe.set_step(N_STEPS)
         v1 = fe.held()

@@ -11,19 +11,13 @@ Prints (held outputs at this run's corner, schematic):
 import sys
 
 from improx.fit import ripple, span
-from improx.frontend import N_STEPS, T_CYCLE, FrontEnd
-from improx.trim import N_NOMINAL, search
+from improx.frontend import N_STEPS, FrontEnd
 
 
 def main():
     fe = FrontEnd("whole", cx=20e-12)
     try:
-        vref = fe.vdd / 2
-        fe.set_code(N_NOMINAL)
-        fe.set_step(0)
-        fe.release()
-        n, off, log = search(lambda c: (fe.set_code(c), fe.held() - vref)[1])
-        fe.set_code(n)
+        n, log = fe.start_trimmed()
         v0 = fe.held()
         fe.set_step(N_STEPS)
         v1 = fe.held()

@@ -14,7 +14,7 @@ import re
 import numpy as np
 
 from .spice import Session, SpiceError, environment, read_text
-from .trim import code_bits
+from .trim import N_NOMINAL, code_bits, search
 
 F_CLK = 1.92e6
 T_TICK = 1.0 / F_CLK
@@ -132,8 +132,10 @@ class FrontEnd:
     def run_to(self, t):
         if t <= self.t:
             raise SpiceError(f"run_to {t} is not after {self.t}")
+        # 'time > t', not 'time = t': an equality that the time steps happen to miss never
+        # stops the run, which then goes on to the end of the transient
         self.s.cmd("delete all")
-        self.s.cmd(f"stop when time = {t:.9g}")
+        self.s.cmd(f"stop when time > {t:.9g}")
         if not self.started:
             self.s.cmd(f"tran {self.tmax:.3g} 5m 0 {self.tmax:.3g}")
             self.started = True
@@ -171,6 +173,21 @@ class FrontEnd:
             raise SpiceError("S21 never opened after release")
         self.next_sample = t_fall + 2 * T_TICK
         return self.held()
+
+    def start(self, code=N_NOMINAL):
+        """Code set, no electrode step, power-down release; returns the first held sample."""
+        self.set_code(code)
+        self.set_step(0)
+        return self.release()
+
+    def start_trimmed(self):
+        """start(), then the trim search of improx/trim.py, one CDS cycle a reading; leaves
+        the code found set and returns (n, log of (code, VOUT - VDDA/2))."""
+        self.start()
+        vref = self.vdd / 2
+        n, _, log = search(lambda c: (self.set_code(c), self.held() - vref)[1])
+        self.set_code(n)
+        return n, log
 
     def held(self):
         """Run to the next held sample and return VOUT there (V). Each call is one CDS

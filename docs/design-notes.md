@@ -111,3 +111,8 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    ('timestep too small', `offset` sample 2) for the same kind of reason. Fix: `rshunt =
    1e12` ohm in the whole-circuit benches (0.6 pA at VCM; 18 uV on a held 1 pF in a cycle):
    the same sequence then ran through at ~30 s a cycle.
+5. **Runs still stalled in one cycle after the shunt fix** (full signoff run, `whole` and `inl`
+   at ff_hot, both in the cycle that ends at 238.03 us; earlier the same cycle at tt). The
+   stop was `stop when time = T`: when the time steps miss T by rounding, the condition never
+   holds and the transient runs on towards its 5 ms end. Fix: `stop when time > T` after
+   `delete all` (the old conditions removed), checked to land within 25 ns of T.
