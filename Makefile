@@ -2,13 +2,13 @@
 #   make sim     the whole circuit at typical from power-down release (bench whole)
 #   make test    what CI runs: pytest, then signoff on every configuration, then the pending list
 #   make plots   redraw docs/img from the last signoff run
-#   make budget  regenerate docs/error-budget.md (REPORT=build/signoff/improx/report.json adds measured figures)
+#   make budget  regenerate docs/error-budget.md (RUN=build/signoff/improx/spec adds the figures of that run)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-REPORT ?=
+RUN ?=
 
 .PHONY: all rtl sim test pytest signoff pending budget plots clean
 
@@ -35,7 +35,7 @@ plots:
 	$(PYTHON) -m improx.plots
 
 budget:
-	$(PYTHON) -m improx.budget $(if $(REPORT),--report $(REPORT))
+	$(PYTHON) -m improx.budget $(if $(RUN),--run $(RUN))
 
 clean:
 	rm -rf build

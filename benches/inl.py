@@ -25,7 +25,7 @@ def main():
     dc = np.arange(N_STEPS + 1) * C_STEP
     gain, _ = gain_fit(dc, v)
     inl, resid = inl_fit(dc, v)
-    print("held: " + " ".join(f"{x:.5f}" for x in v))
+    print("held: " + " ".join(f"{x:.6f}" for x in v))
     print(f"code = {n}")
     print(f"gain_mv_per_ff = {gain * 1e-12:.5f}")
     print(f"inl_pct_fs = {inl:.4f}")

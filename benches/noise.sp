@@ -47,7 +47,7 @@ RL vout 0 1meg
 * the input of .noise is only nominal: the post refers the output noise to the input
 VIN vin 0 dc 0 ac 1
 RIN vin 0 1k
-.options rshunt=1e15
+.options rshunt=1e12
 .control
 set num_threads=1
 op

@@ -1,8 +1,12 @@
-"""Bench wakeup: trim search at cx = 20 pF, electrode at +1 pF, then power-down for
-20 us and release; the time from release until the held VOUT stays within 1 % of full
-scale of its final value (final: mean of the last part of a record of 8 cycles).
+"""Bench wakeup: trim search at cx = 20 pF; held output at +0 pF (v0) and at +1 pF (v1,
+which gives the full scale of this run); then power-down for 20 us, during which the
+electrode goes back to +0 pF, and release. The held capacitors still carry the +1 pF
+samples, so the output has a whole full scale to travel: t_wake_us is the time from the
+release until the held VOUT stays within 1 % of full scale of its final value (final:
+the mean of the last part of a record of 8 cycles after release).
 
-Prints t_wake_us and fs_mv (the full scale that the same run measured with the 1 pF step).
+Prints t_wake_us, fs_mv, and final_err_mv (final value less v0: the output came back to
+the +0 pF level).
 """
 import sys
 
@@ -19,7 +23,9 @@ def main():
         v1 = fe.held()
         fs = span(v0, v1)
         fe.set_pd(True)
-        fe.run_to(fe.t + 20e-6)
+        fe.run_to(fe.t + 2e-6)
+        fe.set_step(0)                  # the electrode changes while the IP sleeps
+        fe.run_to(fe.t + 18e-6)
         fe.set_pd(False)
         t_rel = fe.t
         fe.run_to(t_rel + 8 * T_CYCLE)
@@ -30,7 +36,9 @@ def main():
         print(f"full scale {fs} V is not positive", file=sys.stderr)
         return 1
     tw = wake_time(t, v, t_rel, fs)
+    final = v[t >= t[-1] - 0.02 * (t[-1] - t_rel)].mean()
     print(f"fs_mv = {fs * 1e3:.3f}")
+    print(f"final_err_mv = {abs(final - v0) * 1e3:.3f}")
     print(f"t_wake_us = {tw * 1e6:.3f}")
     return 0
 

@@ -2,7 +2,7 @@
 values, then the figure each simulation measured (with its run), written to
 docs/error-budget.md.
 
-    python3 -m improx.budget [--report build/signoff/improx/report.json] [--out docs/error-budget.md]
+    python3 -m improx.budget [--run build/signoff/improx/spec] [--out docs/error-budget.md]
 
 Equations (architecture, "Budgets"; specification, requirement 2):
   gain          A = VDDA / C_AMP1 * C_SP / (2 C_AMP2)
@@ -15,9 +15,9 @@ Equations (architecture, "Budgets"; specification, requirement 2):
   flicker       sigma_V^2 = K / beta^2 * integral 4 sin^2(pi f T_d) / f df (1 Hz .. f_u)
 """
 import argparse
-import json
 import math
 import os
+import re
 
 K_T = 1.380649e-23 * 300.0
 
@@ -27,12 +27,15 @@ DESIGN = dict(vdda=1.2, c_amp1=3e-12, c_sp=2e-12, c_amp2=2e-12, c_sp2=1e-12, c_x
               out_csa2_dda=200e-6)
 
 # allocations in fF rms (500 Hz band) and the figures that measure them (bench.figure)
+# .noise cannot separate every line: the held difference of the Ph2 and Ph4 samples
+# (noise.ota1_ff) holds OTA1's white and flicker noise after CDS, VCM, the bridge's
+# Ph2/Ph4 switches and C_SP11/12; lines measured inside it say so.
 NOISE = [
     ("OTA1 white noise (noise gain ~15, sampled twice)", 0.5, "noise.ota1_ff"),
-    ("VCM divider (kT/C of 10 pF through C_X + C_bal)", 0.4, "noise.vcm_ff"),
-    ("kT/C of bridge, C_SP11/12 and C_SP21/22", 0.3, "noise.ktc_ff"),
+    ("VCM divider (kT/C of 10 pF through C_X + C_bal)", 0.4, "inside noise.ota1_ff"),
+    ("kT/C of bridge, C_SP11/12 and C_SP21/22", 0.3, "noise.ktc_bridge_ff"),
     ("CSA2 (with RST2 kT/C) and DDA white noise", 0.5, "noise.csa2_dda_ff"),
-    ("OTA1 flicker after CDS, bias", 0.3, "noise.flicker_ff"),
+    ("OTA1 flicker after CDS, bias", 0.3, "inside noise.ota1_ff"),
 ]
 
 
@@ -77,30 +80,36 @@ POWER = [("OTA1", 60), ("OTA2", 18), ("DDA", 24), ("bias and VCM", 20),
          ("bridge charging", 2), ("drivers and sequencer", 10)]
 
 
-def measured(report_path):
-    """Figures of a signoff report: {bench.figure: [(corner, value), ...]} and its name."""
-    if not report_path:
+def measured(run_dir):
+    """Figures that the benches printed in one signoff run folder (BENCH/CORNER/*.log
+    lines "name = number"): {bench.figure: [(corner, value), ...]} and the folder's name."""
+    if not run_dir:
         return {}, None
-    with open(report_path, encoding="utf-8") as f:
-        rep = json.load(f)
+    if not os.path.isdir(run_dir):
+        raise FileNotFoundError(f"no run folder {run_dir}")
     out = {}
+    line = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+    for bench in sorted(os.listdir(run_dir)):
+        bdir = os.path.join(run_dir, bench)
+        if not os.path.isdir(bdir):
+            continue
+        for corner in sorted(os.listdir(bdir)):
+            for log in ("command.log", "post.log", "run.log"):
+                path = os.path.join(bdir, corner, log)
+                if not os.path.isfile(path):
+                    continue
+                with open(path, encoding="utf-8", errors="replace") as f:
+                    for text in f:
+                        m = line.match(text.strip())
+                        if m:
+                            out.setdefault(f"{bench}.{m.group(1)}", []).append((corner, float(m.group(2))))
+    if not out:
+        raise ValueError(f"{run_dir} holds no printed figures")
+    return out, os.path.relpath(run_dir)
 
-    def walk(node):
-        if isinstance(node, dict):
-            fig, val = node.get("figure"), node.get("value")
-            if isinstance(fig, str) and isinstance(val, (int, float)):
-                out.setdefault(fig, []).append((node.get("corner") or node.get("where") or "", val))
-            for v in node.values():
-                walk(v)
-        elif isinstance(node, list):
-            for v in node:
-                walk(v)
-    walk(rep)
-    return out, os.path.relpath(report_path)
 
-
-def render(report_path=None):
-    figs, run = measured(report_path)
+def render(run_dir=None):
+    figs, run = measured(run_dir)
     est = noise_estimates()
     a = gain() * 1e-15 * 1e3
     lines = ["# IMPROX error budget", "",
@@ -114,6 +123,8 @@ def render(report_path=None):
              "|---|---|---|---|"]
 
     def meas(key):
+        if key.startswith("inside "):
+            return f"measured {key} (not separable by .noise)"
         vals = figs.get(key)
         if not vals:
             return "not measured yet"
@@ -147,10 +158,10 @@ def render(report_path=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--report", help="signoff report.json whose figures fill the measured column")
+    ap.add_argument("--run", help="a signoff run's spec folder (build/signoff/improx/spec) whose printed figures fill the measured column")
     ap.add_argument("--out", default="docs/error-budget.md")
     args = ap.parse_args(argv)
-    text = render(args.report)
+    text = render(args.run)
     with open(args.out, "w", encoding="utf-8") as f:
         f.write(text)
     print(f"wrote {args.out}")

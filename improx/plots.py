@@ -43,7 +43,7 @@ def main(argv=None):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     a1.plot(dc, (v - v[0]) * 1e3, "o-")
     a1.set_ylabel("held VOUT - VOUT(0) (mV)")
-    a1.set_title(f"bench inl, tt, schematic: INL {inl:.3f} % FS", fontsize=9)
+    a1.set_title(f"bench inl, tt, schematic: INL {inl:.3f} % FS (printed held values)", fontsize=9)
     a1.grid(True, alpha=0.3)
     a2.plot(dc, resid * 1e3, "s-")
     a2.set_ylabel("residual (mV)")

@@ -1,6 +1,4 @@
 """The error budget's arithmetic against figures worked by hand."""
-import json
-
 import pytest
 
 from improx import budget
@@ -19,19 +17,19 @@ def test_estimates_inside_allocations():
     assert (4 * kt * 40e-12) ** 0.5 / 1.2 / 30 ** 0.5 * 1e15 == pytest.approx(0.124, abs=0.002)
 
 
-def test_report_fills_measured_column(tmp_path):
-    rep = tmp_path / "report.json"
-    rep.write_text(json.dumps({"checks": [{"items": [
-        {"figure": "noise.noise_ff_est", "corner": "tt", "value": 0.41},
-        {"figure": "noise.noise_ff_est", "corner": "ss_cold", "value": 0.52}]}]}))
-    text = budget.render(str(rep))
+def test_run_folder_fills_measured_column(tmp_path):
+    for corner, value in (("tt", 0.41), ("ss_cold", 0.52)):
+        d = tmp_path / "noise" / corner
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"ota1_ff = 0.2\nnoise_ff_est = {value}\nnot a figure\n")
+    text = budget.render(str(tmp_path))
     assert "0.41 (tt)" in text and "0.52 (ss_cold)" in text
 
 
-def test_garbled_report_fails(tmp_path):
-    rep = tmp_path / "report.json"
-    rep.write_text("{not json")
+def test_missing_or_empty_run_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        budget.render(str(tmp_path / "missing"))
+    (tmp_path / "noise" / "tt").mkdir(parents=True)
+    (tmp_path / "noise" / "tt" / "post.log").write_text("garbled\n")
     with pytest.raises(ValueError):
-        budget.render(str(rep))
-    with pytest.raises(OSError):
-        budget.render(str(tmp_path / "missing.json"))
+        budget.render(str(tmp_path))

@@ -41,7 +41,34 @@ VALID rises after the second AMP.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic (transistor-level netlists with estimated wire loads; no
+layout is extracted yet). Run A: `signoff run signoff/improx.toml`, 2026-12-22, verdict
+SIGNOFF OPEN (every failure is a part not built yet, listed in `signoff/pending`). Run B:
+bench `wakeup` at every corner by `signoff sim` on the same configuration after the
+bench's correction (design notes, whole circuit, item 6); run A's wake-up figures came
+from the earlier form of that bench and are not used. Run C: bench `noise` at tt and ss_cold
+by `signoff sim` after its shunt resistance was lowered (design notes, whole circuit, item 7).
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| function_typical, function: held-output change for 0 → 1 pF (mV) | ≥ 100 | 198.1 | 170.3 | 231.4 | A |
+| inl (% FS) | ≤ 1 | 0.027 | 0.026 | 0.040 | A |
+| noise, a .noise estimate (fF rms in 500 Hz) | ≤ 2 (stretch 1) | 0.53 | 0.59 | — | C |
+| wakeup (µs) | ≤ 150 | 65.0 | 65.9 | 64.6 | B |
+| pd_current, VDDA pin (nA) | ≤ 1000 (stretch 200) | 15.5 | 1.4 | 164.6 | A |
+| power (µW) | ≤ 250 | 110.8 | — | — | A |
+| offset_pretrim, mean ± 3σ of 10 mismatch samples (fF) | ±150 | −105.2 … −9.9 | — | — | A |
+| offset_trimmed, cx = 17, 20, 23 pF (fF, worst of three) | ±80 | 38.7 | −53.8 | −38.0 | A |
+| ota1_saturation: least VDS − VDSAT of the pair and tail (mV) | ≥ 0 | 228.7 | 155.2 | 300.2 | A |
+| csa1_stability (deg) | ≥ 60 | 68.0 | 72.5 | 63.3 | A |
+| csa2_stability (deg) | ≥ 60 | 88.7 | 101.8 | 73.4 | A |
+| dda_stability (deg) | ≥ 60 | 83.6 | 91.8 | 70.9 | A |
+| vout_hold (project row): VOUT peak-to-peak over a cycle with constant input, VALID high (% FS) | ≤ 1 | 0.23 | 0.30 | 0.39 | A |
+| seq_bench: sequencer bench failures | 0 | 0 | — | — | A |
+| model_gain, seq_route, seq_slack_slow, seq_slack_fast | | not built | | | pending |
+
+Gain: 0.198 mV/fF at tt, 0.171 at ss_cold, 0.232 at ff_hot (bench inl, run A), against
+0.200, 0.173 and 0.233 from A = VDDA/C_AMP1 · C_SP/(2 C_AMP2) with the MIM corner.
 
 ## Use
 

@@ -116,3 +116,15 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    stop was `stop when time = T`: when the time steps miss T by rounding, the condition never
    holds and the transient runs on towards its 5 ms end. Fix: `stop when time > T` after
    `delete all` (the old conditions removed), checked to land within 25 ns of T.
+6. **Wake-up read 2.5 us at tt and 3.8 us at ss_cold** (full signoff run, `wakeup`, first
+   form). The bench powered down for 20 us with the electrode unchanged: the held C_SP21
+   and C_SP22 kept their samples through power-down, so VOUT came back as soon as the DDA's
+   bias did, and the figure said nothing of the sequencer's warm-up or the first new sample.
+   Fix (of the bench, not the circuit): the electrode moves by 1 pF during power-down, so the
+   output has a full scale to travel after release, as when a wrist arrives while the IP
+   sleeps.
+7. **A noise-deck operating point fell back to a transient one at ss_cold** (full signoff
+   run, `noise` at ss_cold, the Ph4 configuration: gmin and source stepping failed). With S2
+   and AMP open, A2 has only C_SP12 and the 1e15 ohm shunt. Fix: `rshunt = 1e12` ohm, as in
+   the block benches: every operating point then converges directly (`signoff sim` of
+   `noise`: 0.53 fF at tt, 0.59 fF at ss_cold; before, 0.54 and 0.60).
