@@ -128,3 +128,12 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    and AMP open, A2 has only C_SP12 and the 1e15 ohm shunt. Fix: `rshunt = 1e12` ohm, as in
    the block benches: every operating point then converges directly (`signoff sim` of
    `noise`: 0.53 fF at tt, 0.59 fF at ss_cold; before, 0.54 and 0.60).
+
+## Open against the error budget (no row missed)
+
+- CSA2 and DDA noise, 0.45 fF at tt and 0.51 fF at ss_cold (CI run, `noise`), is at and
+  over its 0.5 fF allocation, against a first estimate of 0.18 fF: the DDA's degenerated
+  pairs (rhigh of 160 and 320 kohm) make more noise than the estimate's 200 uV. The total,
+  0.59 fF, meets the 2 fF row and the 1 fF stretch.
+- The noise measured for the held difference (0.25 to 0.27 fF) holds OTA1, VCM, switches
+  and C_SP11/12 together, against 0.5 + 0.4 fF allocated to OTA1 and VCM.

@@ -8,19 +8,19 @@ result. "Result" names the run that made it; a run not yet made says so.
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail function_typical | span +198.1 / +170.3 / +231.4 mV at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic); the pytest passes; the fault is run by signoff's faults check (its result is in the CI log) |
-| S2 | the trim search read a clipped output | `improx/trim.py` (sign-only search, then n - 1, n, n + 1); `tests/test_trim.py` at 17, 20, 23 pF and MIM 0.9, 1.0, 1.1 with clipping; row offset_trimmed (`trim` at cx = 17, 20, 23 pF) | pytest passes; offset_trimmed worst 38.7 / -53.8 / -38.0 fF at tt / ss_cold / ff_hot over cx = 17, 20, 23 pF, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| S3 | the 6-bit bank alone could not cover the electrode over process | `cells/balbank.spice` with RANGE[1:0] over 13.6 pF; row offset_trimmed at 17 and 23 pF at every corner | codes found 33, 63, 93 (tt), 18, 45, 73 (ss_cold), 52, 86, 119 (ff_hot) for cx = 17, 20, 23 pF, none at an end of the range, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| S4 | the bench current could not be powered down | bench IBIAS from a kit PMOS mirror on its own bench supply (`improx/frontend.py`); `pd` measures the VDDA pin from a transient | i_pd_na 15.5 / 1.4 / 164.6 nA at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| S5 | the DDA's linear range was below full scale at ff_hot | C_AMP2 = 2 pF, degenerated DDA (`cells/dda.spice`); row inl at ff_hot | inl 0.027 / 0.026 / 0.040 % FS at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| S6 | CI time would pass 30 minutes | one ngspice session per bench: stop, alter, resume (`improx/spice.py`, `improx/frontend.py`); the README records the measured CI time | the README records the measured time of run A and of CI |
-| S7 | no stability row could be measured | loop-break port pairs SUM1-INN1, X-INN2, VOUT-FB; benches `stab_csa1`, `stab_csa2`, `stab_dda` | pm_deg 68.0 / 72.5 / 63.3 (csa1), 88.7 / 101.8 / 73.4 (csa2), 83.6 / 91.8 / 70.9 (dda) at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| S8 | the `.noise` decks had no operating point | `benches/noise.sp`: 1 TH inductors OUT1-SUM1 and OUT2-X; `benches/noise_post.py` fails unless OUT1 and OUT2 sit within 50 mV of VCM | noise_ff_est 0.53 fF (tt), 0.59 fF (ss_cold), operating-point check passed, every operating point converged directly (`signoff sim` of `noise` after the shunt change, 2026-12-22, schematic) |
+| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail function_typical | span +198.1 / +170.3 / +231.4 mV at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic); the pytest passes; signoff's faults check caught the planted fault (PASS, 452 s) in the same run |
+| S2 | the trim search read a clipped output | `improx/trim.py` (sign-only search, then n - 1, n, n + 1); `tests/test_trim.py` at 17, 20, 23 pF and MIM 0.9, 1.0, 1.1 with clipping; row offset_trimmed (`trim` at cx = 17, 20, 23 pF) | pytest passes; offset_trimmed worst 38.7 / -53.8 / -38.0 fF at tt / ss_cold / ff_hot over cx = 17, 20, 23 pF, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| S3 | the 6-bit bank alone could not cover the electrode over process | `cells/balbank.spice` with RANGE[1:0] over 13.6 pF; row offset_trimmed at 17 and 23 pF at every corner | codes found 33, 63, 93 (tt), 18, 45, 73 (ss_cold), 52, 86, 119 (ff_hot) for cx = 17, 20, 23 pF, none at an end of the range, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| S4 | the bench current could not be powered down | bench IBIAS from a kit PMOS mirror on its own bench supply (`improx/frontend.py`); `pd` measures the VDDA pin from a transient | i_pd_na 15.5 / 1.4 / 164.6 nA at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| S5 | the DDA's linear range was below full scale at ff_hot | C_AMP2 = 2 pF, degenerated DDA (`cells/dda.spice`); row inl at ff_hot | inl 0.027 / 0.026 / 0.040 % FS at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| S6 | CI time would pass 30 minutes | one ngspice session per bench: stop, alter, resume (`improx/spice.py`, `improx/frontend.py`); the README records the measured CI time | CI measured at 2186 s on 8 cores (over the 30-minute aim; the README names the longest benches) |
+| S7 | no stability row could be measured | loop-break port pairs SUM1-INN1, X-INN2, VOUT-FB; benches `stab_csa1`, `stab_csa2`, `stab_dda` | pm_deg 68.0 / 72.5 / 63.3 (csa1), 88.7 / 101.8 / 73.4 (csa2), 83.6 / 91.8 / 70.9 (dda) at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| S8 | the `.noise` decks had no operating point | `benches/noise.sp`: 1 TH inductors OUT1-SUM1 and OUT2-X; `benches/noise_post.py` fails unless OUT1 and OUT2 sit within 50 mV of VCM | noise_ff_est 0.53 fF (tt), 0.59 fF (ss_cold), operating-point check passed, every operating point converged directly, CI run (2026-12-22, schematic) |
 
 ## Second review of the plan (read only; each case checked here by simulation or by its bench)
 
 | case | finding (short) | held for the plan? | what was done | test or run | present result |
 |---|---|---|---|---|---|
-| 1 | S21 closed with AMP at tick 53, pulling the held C_SP21 towards VCM each cycle while VALID stayed high | yes: with S21 at 53-60 C_SP21 is joined to OUT2 while OUT2 still sits near its reset level | S21 moved to ticks 58-60, after OUT2 has settled in AMP (`rtl/sequencer.sv`, checked by `tb/sequencer_tb.sv`); project row `vout_hold`: VOUT's peak-to-peak over a whole cycle with constant input while VALID is high at most 1 % of full scale | `whole.ripple_pct_fs` | fixed: ripple 0.23 / 0.30 / 0.39 % FS at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| 2 | the port-level OTA1 saturation bench cannot see the tail leave saturation, and the 1 % / 3 dB references made a negative margin impossible | yes: in a folded cascode the supply current does not show the tail current | `ota1_op.sat_margin_mv` is now the least VDS - VDSAT of the pair and tail devices at the operating point with the + input at VDDA/2; the common-mode sweep stays as extra figures | `ota1_op` | fixed: sat_margin_mv 228.7 / 155.2 / 300.2 at tt / ss_cold / ff_hot, run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
-| 3 | power-down with CLK stopped could wake with VALID high and no warm-up | yes: the plan did not say that PD clears the sequencer's state without a clock | PD clears every sequencer state asynchronously; its release passes a two-flop synchroniser; then 64 warm-up ticks and two AMPs before VALID | `seq_tb` cases: PD with CLK stopped, PD pulse shorter than a tick | fixed: seq_tb failures = 0 with those cases (VALID 99.0 to 99.3 us after each release), run A (`signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| 1 | S21 closed with AMP at tick 53, pulling the held C_SP21 towards VCM each cycle while VALID stayed high | yes: with S21 at 53-60 C_SP21 is joined to OUT2 while OUT2 still sits near its reset level | S21 moved to ticks 58-60, after OUT2 has settled in AMP (`rtl/sequencer.sv`, checked by `tb/sequencer_tb.sv`); project row `vout_hold`: VOUT's peak-to-peak over a whole cycle with constant input while VALID is high at most 1 % of full scale | `whole.ripple_pct_fs` | fixed: ripple 0.23 / 0.30 / 0.39 % FS at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| 2 | the port-level OTA1 saturation bench cannot see the tail leave saturation, and the 1 % / 3 dB references made a negative margin impossible | yes: in a folded cascode the supply current does not show the tail current | `ota1_op.sat_margin_mv` is now the least VDS - VDSAT of the pair and tail devices at the operating point with the + input at VDDA/2; the common-mode sweep stays as extra figures | `ota1_op` | fixed: sat_margin_mv 228.7 / 155.2 / 300.2 at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
+| 3 | power-down with CLK stopped could wake with VALID high and no warm-up | yes: the plan did not say that PD clears the sequencer's state without a clock | PD clears every sequencer state asynchronously; its release passes a two-flop synchroniser; then 64 warm-up ticks and two AMPs before VALID | `seq_tb` cases: PD with CLK stopped, PD pulse shorter than a tick | fixed: seq_tb failures = 0 with those cases, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
