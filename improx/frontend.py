@@ -76,13 +76,12 @@ def bench_netlist(vdd, vddd, cx):
 class FrontEnd:
     """One transient of the whole circuit, stepped by held samples.
 
-    rshunt = 1e12 ohm from every node: without it a run at tt crawled for over ten minutes
-    in one cycle of the trim search, and a mismatch sample's first operating point failed
-    (docs/design-notes.md); 0.6 pA at VCM moves a held 1 pF node by 18 uV in a cycle."""
+    rshunt = 1e12 ohm from every node: without it a mismatch sample's first operating point
+    failed (docs/design-notes.md); 0.6 pA at VCM moves a held 1 pF node by ~20 uV in a cycle."""
 
     def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-4 rshunt=1e12", tmax=None):
-        # 20 ns: larger steps were tried (100 and 300 ns) and ran slower after the
-        # electrode step, not faster (docs/design-notes.md)
+        # 20 ns: runs with 100 and 300 ns stalled after the electrode step, before the
+        # stop condition was mended; larger steps were not tried again (docs/design-notes.md)
         self.tmax = tmax or 20e-9
         self.env = environment()
         self.vdd, self.vddd = self.env["vdd"], self.env["vddd"]

@@ -97,20 +97,24 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    node inside the DDA's rhigh): improx/spice.py took the warning for an error, though
    ngspice's gmin stepping recovers from it. Fix: only errors, aborts and 'timestep too
    small' end a run.
-2. **Larger transient steps were slower, not faster** (`offset` at tt without mismatch: with
+2. **Larger transient steps did not speed the run up** (`offset` at tt without mismatch: with
    a 20 ns maximum step the run took about 4 minutes; with 100 ns and 300 ns it had not passed
-   the 1 pF electrode step after 9 CPU minutes and was stopped). Kept: 20 ns.
+   the 1 pF electrode step after 9 CPU minutes and was stopped). These runs used the stop
+   condition `time = T` that item 5 found faulty, so the stall may have been that miss and
+   not the step; 20 ns was kept and larger steps were not tried again.
 3. **The noise deck read `{vddd}` inside `.control`** (not expanded) and wrote the density of
    the wrong plot. Fix: levels from v(vddd) after an operating point, kept in a control
    variable; plots destroyed between analyses so that each spectrum is `noise1`.
 4. **A whole-circuit run at tt crawled for over ten minutes in one CDS cycle of the trim
    search** (`whole`, `inl` and `wakeup` at tt, each in the sixth cycle, code 65 after codes
    64, 80, 40, 60, 70; the same code from release ran at full speed, and so did the same
-   sequence stopped every tick). A node left with no DC path by the switch states of that
-   history made the time step collapse; a mismatch sample's first operating point failed
-   ('timestep too small', `offset` sample 2) for the same kind of reason. Fix: `rshunt =
-   1e12` ohm in the whole-circuit benches (0.6 pA at VCM; 18 uV on a held 1 pF in a cycle):
-   the same sequence then ran through at ~30 s a cycle.
+   sequence stopped every tick). Taken first for a node with no DC path: `rshunt = 1e12` ohm
+   was added to the whole-circuit benches, and the same sequence then ran through at ~30 s
+   a cycle. That cause was wrong: the stall came back with the shunt at ff_hot, and item 5
+   found the real one, the stop condition. The shunt stays for another failure of the same
+   run: a mismatch sample's first operating point failed ('timestep too small', `offset`
+   sample 2), and with the shunt all ten samples ran in the next two full runs (0.6 pA at
+   VCM; ~20 uV on a held 1 pF in a cycle).
 5. **Runs still stalled in one cycle after the shunt fix** (full signoff run, `whole` and `inl`
    at ff_hot, both in the cycle that ends at 238.03 us; earlier the same cycle at tt). The
    stop was `stop when time = T`: when the time steps miss T by rounding, the condition never
