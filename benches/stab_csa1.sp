@@ -2,11 +2,11 @@ Loop stability of CSA1 (OTA1 through RST1), loop broken between SUM1 and INN1
 * Loop gain T = -v(SUM1)/v(INN1) from a series voltage probe (0 V, AC 1) between the loop-break ports:
 * INN1 is a gate, so the injection sees a high impedance on one side only (Middlebrook, voltage loop).
 * Held configurations, RST1 on (reset: beta = 1, the worst):
-*   1 s2    : bridge on P24 (sensor 20 pF + 1 kohm and a 20 pF bank on SUM1), S2 closed (C_SP12 on OUT1)
+*   1 s2    : bridge on P24 (sensor 20 pF + 1 kohm and the 20 pF bank stand-in on SUM1), S2 closed (C_SP12 on OUT1)
 *   2 s4    : as s2 with S4 closed (C_SP11 to X, X held at VCM)
 *   3 rails : bridge on the rails (Ph1), SUM1 bare, S2 and S4 open: the least load, highest crossover
 * pm_deg is the least phase margin of the three (configurations 1, 2, 3 in the loop); each is printed too.
-* Bench stand-ins (ideal, bench only): 5 uA sink at IB1, VCM, X, control levels at VDDD.
+* Bench stand-ins (ideal, bench only): 5 uA sink at IB1, VCM, X, control levels at VDDD, the bank.
 
 .param vhalf={vdd/2}
 vdda  vdda 0 {vdd}
@@ -34,11 +34,10 @@ vpdab pdab 0 {vddd}
 * sensor (bench model): 20 pF behind 1 kohm
 rsen  sense sen_c 1k
 csen  sen_c 0 20p
-* bank at n = 64 (RANGE1): 13.6 + 6.4 = 20 pF
-vt0 t0 0 0
-vr0 rg0 0 0
-vr1g rg1 0 {vddd}
-xbank vdda vddd 0 bal t0 t0 t0 t0 t0 t0 rg0 rg1 balbank
+* bank stand-in (bench only): 20 pF, the bank's value at n = 64. The deck instantiates no
+* balbank, so it serves both the whole configuration and csa1_core's own analog one, which
+* lists csa1_core alone (design review S11: the same 63.3 deg at ff_hot as with the bank)
+cbal  bal 0 20p
 * loop broken between the ports: V(INN1) = V(SUM1) + V(vprobe)
 vprobe inn1 sum1 dc 0 ac 1
 

@@ -83,9 +83,4 @@ XCS12 A2   VSS  cap_cmim w=36.46u l=36.46u               ; C_SP12 2 pF, Ph2 samp
 XCC   OUT1 VSS  cap_cmim w=36.46u l=36.46u               ; C_C 2 pF: the reset loop with a bare SUM1 (Ph1, Ph3) crosses ~20 MHz,
 *                                                         ; below the mirror and folding poles (PM >= 60 deg); Ph2 tau stays ~0.4 us
 
-*** estimated wire loads (removed when drawn)
-XCW1  SUM1 VSS cparasitic c=30f                          ; bridge, RST1, C_AMP1 and pair gate wiring
-XCW2  OUT1 VSS cparasitic c=30f                          ; OTA1 output to RST1, S2, S4, C_AMP1
-XCW3  A1   VSS cparasitic c=20f
-XCW4  A2   VSS cparasitic c=20f
 .ends csa1_core
