@@ -1,7 +1,9 @@
 OTA1 operating point, saturation margin and common-mode range (csa1_core in reset, unity feedback)
 * OTA1 in unity feedback: RST1 on (SUM1 = OUT1), SUM1 joined to INN1 through vprobe (0 V, AC 1).
 * sat_margin_mv : least VDS - VDSAT (PSP103 operating-point variables vds, vdss) over the input pair
-*                 M1, M2 and the tail M0, + input at VDDA/2
+*                 M1, M2 and the tail M0, + input at VDDA/2. Read from bench replicas of the three
+*                 devices at the voltages of the nets TAIL, FL, FR, VBN, VCM and INN1, which keep
+*                 their names in the extracted core, where the devices themselves are renumbered
 * a0_db         : open-loop gain at 1 Hz, + input at VDDA/2 (loop gain with beta = 1)
 * a0_swing_db   : least open-loop gain with OUT1 held at VDDA/2 -+ 0.25 V (vprobe's DC level shifts OUT1
 *                 while both inputs stay at VDDA/2)
@@ -41,6 +43,16 @@ vprobe inn1 sum1 dc 0 ac 1
 
 xdut vdda 0 sense bal vcm sum1 inn1 out1 x ib1 pda pdab p1 p1b p3 p3b p24 p24b r1 r1b s2 s2b s4 s4b amp ampb csa1_core
 
+* bench replicas (bench only) of the tail M0 and the pair M1, M2 of cells/csa1_core.spice, same
+* sizes, each terminal at the voltage of the DUT's own net through a unity VCVS (no load on the DUT)
+etail rtail 0 xdut.tail 0 1
+efl   rfl   0 xdut.fl   0 1
+efr   rfr   0 xdut.fr   0 1
+evbn  rvbn  0 xdut.vbn  0 1
+xr0   rtail rvbn 0     0 sg13_lv_nmos w=72u l=2u ng=9
+xr1   rfl   vcm  rtail 0 sg13_lv_nmos w=40u l=1u ng=4
+xr2   rfr   inn1 rtail 0 sg13_lv_nmos w=40u l=1u ng=4
+
 * A1 and A2 have only capacitors while S2, S4 and AMP are open: a 1 Tohm shunt on every node gives the
 * operating point a DC path (1 Tohm on SUM1 is nothing beside RST1's few kohm)
 .options rshunt=1e12
@@ -49,9 +61,9 @@ xdut vdda 0 sense bal vcm sum1 inn1 out1 x ib1 pda pdab p1 p1b p3 p3b p24 p24b r
 set num_threads=1
 save out1 sum1 inn1 vdda
 op
-let m0 = @n.xdut.xm0.nsg13_lv_nmos[vds] - @n.xdut.xm0.nsg13_lv_nmos[vdss]
-let m1 = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss]
-let m2 = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss]
+let m0 = @n.xr0.nsg13_lv_nmos[vds] - @n.xr0.nsg13_lv_nmos[vdss]
+let m1 = @n.xr1.nsg13_lv_nmos[vds] - @n.xr1.nsg13_lv_nmos[vdss]
+let m2 = @n.xr2.nsg13_lv_nmos[vds] - @n.xr2.nsg13_lv_nmos[vdss]
 let marg = m0
 if m1 < marg
   let marg = m1
