@@ -16,8 +16,7 @@ def main():
     fe = FrontEnd("trim", cx=cx)
     try:
         vref = fe.vdd / 2
-        n, log = fe.start_trimmed()
-        v0 = fe.held()
+        n, v0, log = fe.start_trimmed()     # v0: the search's own cycle at code n
         fe.set_step(N_STEPS)
         v1 = fe.held()
     finally:

@@ -5,7 +5,8 @@
 Writes transfer_tt.png (held output against electrode change, bench inl at tt, with the
 residual from the least-squares line), trim_search.png (the readings of the trim search of
 bench whole at each corner) and noise_tt.png (the output noise densities of bench noise at
-tt). Every figure is schematic and names its run folder in its title.
+tt). Every figure names its view (--view: extracted core by default, csa1_core drawn and
+extracted with the other leaves schematic; or schematic) and its run folder in its title.
 """
 import argparse
 import os
@@ -29,7 +30,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default="build/signoff/improx/spec")
     ap.add_argument("--out", default="docs/img")
+    ap.add_argument("--view", default="extracted core")
     args = ap.parse_args(argv)
+    view = args.view
     os.makedirs(args.out, exist_ok=True)
 
     # transfer and INL at tt
@@ -43,7 +46,7 @@ def main(argv=None):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     a1.plot(dc, (v - v[0]) * 1e3, "o-")
     a1.set_ylabel("held VOUT - VOUT(0) (mV)")
-    a1.set_title(f"bench inl, tt, schematic: INL {inl:.3f} % FS (printed held values)", fontsize=9)
+    a1.set_title(f"bench inl, tt, {view}: INL {inl:.3f} % FS (printed held values)", fontsize=9)
     a1.grid(True, alpha=0.3)
     a2.plot(dc, resid * 1e3, "s-")
     a2.set_ylabel("residual (mV)")
@@ -66,7 +69,7 @@ def main(argv=None):
         ax.plot(range(1, len(pts) + 1), [int(c) for c, _ in pts], "o-", label=corner)
     ax.set_xlabel("CDS cycle of the search")
     ax.set_ylabel("trim code n")
-    ax.set_title("bench whole, trim search at cx = 20 pF, schematic", fontsize=9)
+    ax.set_title(f"bench whole, trim search at cx = 20 pF, {view}", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
@@ -81,7 +84,7 @@ def main(argv=None):
         ax.loglog(data[:, 0], data[:, 1], label=label)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (V/sqrt(Hz))")
-    ax.set_title("bench noise, tt, schematic (.noise of held phases)", fontsize=9)
+    ax.set_title(f"bench noise, tt, {view} (.noise of held phases)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(True, which="both", alpha=0.3)
     fig.tight_layout()

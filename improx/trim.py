@@ -2,13 +2,22 @@
 
 The bank is C_bal = 13.6 pF + n * 0.1 pF with n = 32 * RANGE + TRIM, n = 0..159. At mid
 code the front end can be 5 pF out of balance, far past its +-1 pF linear range, so the
-search uses only the sign of VOUT - VDDA/2, which clipping cannot corrupt: a binary
-search for the largest n whose held output is still at or above VDDA/2 (8 decisions over
-160 codes), then n - 1, n, n + 1 compared by the smallest |offset| on the linear reading.
+search decides on the sign of VOUT - VDDA/2 alone, which clipping cannot corrupt: a binary
+search for the largest n whose held output is still at or above VDDA/2. A clipped reading
+can be small as well as large (2.4 pF out of balance read -131 mV at ss_cold), so no
+reading's size is trusted for its distance from balance. Only once a positive and a negative
+reading lie within LINEAR_SPAN codes of each other, so that both ends, and every code
+between, are within 1.1 pF of balance even at MIM +10 %, does the next code come from the
+straight line between them in place of the midpoint; each reading still only moves one end
+of the interval, so the search ends as a binary search does. Of the two codes about the
+crossing, n and n + 1, the smaller |offset| wins. Typically 6 readings against the binary
+search's 8 and its two or three near the end.
 """
+import math
 
 N_CODES = 160          # n = 0 .. 159
 N_NOMINAL = 64         # 13.6 pF + 6.4 pF = 20.0 pF, the electrode's typical value
+LINEAR_SPAN = 10       # codes: 1.0 pF at typical MIM, 1.1 pF at +10 %, the linear range
 
 
 class TrimError(RuntimeError):
@@ -40,22 +49,33 @@ def search(measure, lo=0, hi=N_CODES - 1):
 
     measure(n) sets code n, runs the front end one CDS cycle and returns the held
     VOUT - VDDA/2 in V (positive: C_X above C_bal, raise n). Returns (n, offset_v, log)
-    with log the list of (code, reading) in the order taken.
+    with log the list of (code, reading) in the order taken; each code is read once.
     """
     log = []
-    a, b = lo, hi
-    while a < b:                   # the answer lies in a..b; 8 decisions for 160 codes
+    seen = {}
+
+    def read(n):
+        if n not in seen:
+            seen[n] = _reading(measure, n, log)
+        return seen[n]
+
+    a, b = lo, hi                  # the answer lies in a..b
+    pos = neg = None               # nearest readings at or above 0 and below 0: (code, V)
+    while a < b:
         mid = (a + b + 1) // 2
-        if _reading(measure, mid, log) >= 0:
-            a = mid
+        if pos and neg and neg[0] - pos[0] <= LINEAR_SPAN:
+            # both ends within the linear range: the crossing from the line between them
+            x = pos[0] + (neg[0] - pos[0]) * pos[1] / (pos[1] - neg[1])
+            mid = min(max(math.floor(x), a + 1), b)
+        v = read(mid)
+        if v >= 0:
+            a, pos = mid, (mid, v)
         else:
-            b = mid - 1
-    seen = dict(log)
+            b, neg = mid - 1, (mid, v)
     best = None
-    for n in (a, a - 1, a + 1):    # on a tie (both clipped) the search's own answer stays
+    for n in (a, a + 1):           # on a tie (both clipped) the search's own answer stays
         if lo <= n <= hi:
-            v = seen[n] if n in seen else _reading(measure, n, log)
-            seen[n] = v
+            v = read(n)
             if best is None or abs(v) < abs(best[1]):
                 best = (n, v)
     return best[0], best[1], log

@@ -31,7 +31,43 @@ def test_search_converges_clipped(cx, mim):
     n, v, log = search(m)
     assert n == best_code(cx, mim)
     assert abs(v) / A <= 0.5 * mim * 0.1e-12 + 1e-18
-    assert len(log) <= 11            # 8 decisions and at most three near the end
+    assert len(log) <= 7             # 4 decisions, then the line between the bracket's ends
+    assert len({c for c, _ in log}) == len(log)     # no code read twice
+
+
+def folding_front_end(cx, mim=1.0):
+    """As front_end, but a clipped output folds back: past 1.5 pF out of balance the
+    reading is only 0.1 V, of the right sign (a real clipped reading was -131 mV at
+    2.4 pF out of balance)."""
+    calls = []
+
+    def measure(n):
+        calls.append(n)
+        dc = cx - mim * (13.6e-12 + n * 0.1e-12)
+        if abs(dc) > 1.5e-12:
+            return 0.1 if dc > 0 else -0.1
+        return A * dc
+    measure.calls = calls
+    return measure
+
+
+@pytest.mark.parametrize("cx", [17e-12, 20e-12, 23e-12])
+@pytest.mark.parametrize("mim", [0.9, 1.0, 1.1])
+def test_search_not_misled_by_small_clipped_readings(cx, mim):
+    # a line drawn through a folded reading would land codes away; the search must not
+    n, v, log = search(folding_front_end(cx, mim))
+    assert n == best_code(cx, mim)
+    assert abs(v) / A <= 0.5 * mim * 0.1e-12 + 1e-18
+
+
+def test_search_line_follows_a_compressed_transfer():
+    # below VCM the held output compresses (3 % at 15 codes at ss_cold): the line between
+    # the ends then misses by a code, and the search still ends on the best code
+    def measure(n):
+        v = A * (20e-12 - 1.1 * (13.6e-12 + n * 0.1e-12))
+        return v if v >= 0 else v * (1 - 0.2 * min(1.0, -v / 0.3))
+    n, _, _ = search(measure)
+    assert n == best_code(20e-12, 1.1)
 
 
 def test_search_clip_everywhere_at_ends():
