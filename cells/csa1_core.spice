@@ -20,10 +20,12 @@ XMB1  VBN  IB1  VDDA VDDA sg13_lv_pmos w=10u l=1u ng=2   ; 2.5 uA into the NMOS 
 XMB2  VBN  VBN  VSS  VSS  sg13_lv_nmos w=8u  l=2u        ; NMOS diode 2.5 uA, 0.6 uA/(W/L): weak-moderate; L = 2 um: tail ratio holds with VDS
 XMB3  VCN  IB1  VDDA VDDA sg13_lv_pmos w=10u l=1u ng=2   ; 2.5 uA into the VCN self-cascode
 XMB4  VCN  VCN  NCB  VSS  sg13_lv_nmos w=8u  l=2u        ; replica of M8 at its density (2.5 of 5 uA)
-XMB5  NCB  VCN  VSS  VSS  sg13_lv_nmos w=0.7u l=4u        ; self-cascode bottom, in triode: V(NCB) ~0.2 V = VDS of M10
+XMB5  NCB  VCN  VSS  VSS  sg13_lv_nmos w=1.2u l=4u        ; self-cascode bottom, in triode: V(NCB) 0.17-0.22 V = VDS of M10;
+*                                                         ; 1.2 um, not 0.7: hot at 1.14 V, 0.27-0.30 V left M8 52 mV (crossings)
 XMB6  VCP  VBN  VSS  VSS  sg13_lv_nmos w=8u  l=2u        ; 2.5 uA out of the VCP self-cascode
 XMB7  VCP  VCP  PCB  VDDA sg13_lv_pmos w=10u l=1u ng=2   ; replica of M5/M6 at their density (2.5 of 5 uA)
-XMB8  PCB  VCP  VDDA VDDA sg13_lv_pmos w=1.8u l=2u       ; self-cascode top, in triode: VSD of M3/M4 ~0.17 V at ss_cold
+XMB8  PCB  VCP  VDDA VDDA sg13_lv_pmos w=3u l=2u         ; self-cascode top, in triode: VSD of M3/M4 ~0.17 V at ss_cold;
+*                                                         ; 3 um, not 1.8: keeps M6 out of triode at OUT1 = VCM + 0.25 V, ff, 1.14 V, 70 C
 
 *** OTA1: folded cascode, NMOS input pair, single-ended output at OUT1 (INN1 side)
 XM0   TAIL VBN  VSS  VSS  sg13_lv_nmos w=72u l=2u ng=9   ; tail 25 uA (9 fingers of MB2, which gets ~2.8 uA): VDSAT ~0.1 V at ss_cold

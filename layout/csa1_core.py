@@ -296,7 +296,7 @@ m6 = Mos("pmos", AX + 1.0, PB_T - 5, 20, 1, 4, ["FR", "OUT1", "FR", "OUT1", "FR"
          {"VCP": 0.5}, {"OUT1": PB_T - 4.2, "FR": PB_T - 3.0})
 mb7 = Mos("pmos", 88.62, PB_T - 5, 10, 1, 2, ["PCB", "VCP", "PCB"], ["VCP"] * 2, {"VCP": 0.5},
           {"PCB": PB_T - 0.8})
-mb8 = Mos("pmos", 84.94, PB_T - 1.8, 1.8, 2, 1, ["PCB", "VDDA"], ["VCP"], {"VCP": 0.5},
+mb8 = Mos("pmos", 84.94, PB_T - 3.0, 3, 2, 1, ["PCB", "VDDA"], ["VCP"], {"VCP": 0.5},
           {"PCB": PB_T - 0.8}, rail={"VDDA": 70.6})
 md01 = Mos("pmos", 110.0, PB_T - 0.5, 1, 0.13, 2, ["IB1", "VDDA", "VCP"], ["PDAB"] * 2,
            {"PDAB": 0.5}, {"IB1": PB_T - 1.1, "VCP": PB_T - 1.8}, rail={"VDDA": 70.6})  # MD0, MD1
@@ -369,7 +369,7 @@ mb2 = Mos("nmos", 85.46, T_Y, 8, 2, 1, ["VSS", "VBN"], ["VBN"], {"VBN": 0.5}, ra
 mb6 = Mos("nmos", 81.78, T_Y, 8, 2, 1, ["VSS", "VCP"], ["VBN"], {"VBN": 0.5},
           {"VCP": T_Y + 4.0}, rail={"VSS": Y_VSS})
 mb4 = Mos("nmos", 77.10, T_Y, 8, 2, 1, ["NCB", "VCN"], ["VCN"], {"VCN": 0.5}, {"NCB": T_Y + 4.0})
-mb5 = Mos("nmos", 71.42, T_Y + 7.3, 0.7, 4, 1, ["VSS", "NCB"], ["VCN"], {"VCN": 0.5},
+mb5 = Mos("nmos", 71.42, T_Y + 6.8, 1.2, 4, 1, ["VSS", "NCB"], ["VCN"], {"VCN": 0.5},
           {"NCB": T_Y + 4.0}, rail={"VSS": Y_VSS})
 md23 = Mos("nmos", 68.0, T_Y + 7.5, 1, 0.13, 2, ["VBN", "VSS", "VCN"], ["PDA"] * 2, {"PDA": 0.5},
            {"VBN": T_Y + 6.7, "VCN": T_Y + 5.9}, rail={"VSS": Y_VSS})  # MD2, MD3
