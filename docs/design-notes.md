@@ -141,3 +141,106 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
   0.59 fF, meets the 2 fF row and the 1 fF stretch.
 - The noise measured for the held difference (0.25 to 0.27 fF) holds OTA1, VCM, switches
   and C_SP11/12 together, against 0.5 + 0.4 fF allocated to OTA1 and VCM.
+
+## csa1_core layout
+
+The layout script (`make layout`) draws the leaf with the kit's nmos, pmos and cmim PCells
+and explicit wires: M1 gate bars and taps, M2 device buses, M3 vertical, M4 horizontal, M5
+and TopMetal1 only in the MIMs. Devices drawn with another finger count than the schematic
+keep its total W and L (LVS merges parallel fingers): M3/M4 as one interdigitated 28-finger
+row, MB0 as two halves at that row's ends, M10 and M8 as one device sharing NR, the pair as
+two 4-finger rows (2 + 2 fingers of each), XRSP, XSA2P and XBA2P as 2 x 4 um. Sign-off
+(`signoff run signoff/csa1_core.toml`): DRC 0, LVS match, `csa1_stability` 67.4 / 72.1 /
+62.6 deg at tt / ss_cold / ff_hot on the extracted core (63.3 deg at ff_hot on the schematic
+with its estimated wire loads), the planted pair fault caught by LVS. Extracted wiring
+capacitance: SUM1 31 fF, OUT1 61 fF (most of it C_AMP1's bottom plate), FL 20 fF, FR 20 fF,
+MIR 20 fF, NR 2 fF, against 50 fF allowed on each internal node.
+
+1. **Gate contacts not covered by Metal1 on minimum-length fingers** (first full script,
+   `signoff run signoff/csa1_core.toml --only drc`: Cnt.h, M1.c, M1.c1, 11 each; LVS lost one
+   P1 and one P3 gate). A bar over a single 0.13 um finger was only as wide as the finger,
+   narrower than its 0.16 um contact. Fix: every gate bar reaches 0.155 um beyond the
+   contact's centre on both sides.
+2. **pSD.b at the four corners of the pair's ptap ring** (same run). The ring was four tap
+   boxes with 0.3 um gaps, so their pSD left 0.24 um notches. Fix: pSD drawn over each full
+   side of the ring.
+3. **M2.d and an open FL/FR finger in the pair** (same run, and `signoff extract`: a net of
+   one source/drain at the pair). Where a net has a single strip in a row (FL in the lower
+   row, FR in the upper) its bus was 0.4 um long (0.12 um^2) and did not reach the M3
+   vertical. Fix: those buses carried to the verticals. The INN1 and VCM bars of the row
+   whose fingers of that net are inner ones did not reach their verticals either (an open
+   gate): carried to them as well.
+4. **Two gates of the BAL half unconnected** (`signoff extract`: P1 and P3 each lacked one
+   nmos gate). The control lines ended at x = 197 um, short of the mirrored verticals at
+   197.6 and 198.4 um. Fix: the lines run past the last vertical.
+5. **SUM1 carried 42 fF of wiring with the bridge halves at the cell's edges** (first floor
+   plan, `signoff extract`): 63 um verticals from each half up to the SUM1 rail and a rail
+   across the whole cell. Fix: both halves moved up beside RST1, just under the rail, as
+   mirror images about the axis: 31 fF, with the phase lines on the halves' outer sides.
+6. **C_C's bottom plate reached VSS only through the substrate** (found by reading the
+   script, not by a check: a small ptap under its contact, tied to nothing else on metal,
+   passed LVS because extraction joins every substrate tap). Fix: the contact lands on the
+   RST1/S2/S4 cluster's ptap, which is wired to the VSS rail.
+
+## CI time
+
+The aim: `.ci/run` on a clean clone in at most 1500 s of wall time on 8 cores and 9000 s of
+CPU, against 1936 to 2186 s and 10,346 s of CPU for the schematic alone. The whole-circuit
+transients take almost all of it (about 30 s of CPU a CDS cycle at tt with gear and
+reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measured:
+
+1. **The transient step cap** (bench `steptrial`, a scratch command bench: code 63 set at tt,
+   release, three held samples at +0 pF and two at +1 pF, 7.2 cycles; schematic): a cap of
+   20, 50, 100 and 200 ns took 211, 200, 193 and 199 s, with the same held values to 1 uV.
+   The cap is not what limits the step: 71 % of the time points lie within 3 % of a tick of
+   a bench clock edge (about 33 points an edge, rising or falling), where the source's
+   breakpoints and the driver edges set the step. Kept at 20 ns; no time gained.
+2. **A smoother bench clock** (scratch deck of the same bench, 140 us from release, gear,
+   reltol = 1e-3): 20 ns clock edges took 106 s against 79 s with 5 ns (more Newton work on
+   the slower edges); a sine clock with no breakpoints took 66 s with 2.4 times fewer
+   points. Not kept: the bench clock keeps its real 5 ns edges, and the time per point, not
+   the number of points, is what the PSP devices cost.
+3. **The integration tolerance** (same scratch deck; held VOUT at 138 us against gear and
+   reltol = 1e-4): gear 1e-4 131 s; gear 5e-4 87 s (-5 uV); gear 1e-3 79 s (-15 uV); trap
+   1e-4 102 s; trap 1e-3 68 s (-21 uV); tighter abstol, vntol and chgtol 154 s; trtol = 14
+   103 s. Then `steptrial` at every corner (codes 63, 45, 86 at tt, ss_cold, ff_hot):
+   gear 1e-4 211 / 226 / 220 s, gear 1e-3 145 / 168 / 156 s, trap 1e-3 127 / 142 / 149 s,
+   each span within 0.02 mV of the others (198.31, 170.87, 232.0 mV). Kept: gear with
+   reltol = 1e-3 (ngspice's default), 1.3 to 1.45 times faster; trap was faster still but
+   gear is what has kept SG13G2's devices out of 'timestep too small' here.
+4. **The planted fault aimed at a short bench**: `s2_s4_swapped` reran `whole` at tt (trim
+   search, 16 cycles, 452 s). It now fails the project's row `gain_typical` (bench `gain`:
+   the nominal code at tt, release and two held samples, four cycles), where the swap shows
+   as a negative gain.
+5. **Wake-up records of 5 cycles** (167 us after release, past the 150 us limit) in place of
+   8, for both releases of `wakeup`.
+6. **The two configurations side by side** (`make signoff`): `signoff/csa1_core.toml` (DRC,
+   LVS, extraction, its row and the layout fault, under a minute) runs beside
+   `signoff/improx.toml`, each into its own log; neither skips the other when it fails.
+
+## Crossings (outside CI)
+
+`make crossings` runs `stab_csa1`, `stab_csa2`, `stab_dda`, `ota1_op`, `pd`, `noise` and
+`whole` at six crossings of the specified ranges beyond the CI corners: ss at 1.26 V and
+-20 C with wcs passives, ff at 1.14 V and 70 C with bcs, and ss with bcs and ff with wcs,
+each at both ends of supply and temperature (headroom is least at 1.14 V and -20 C; gm,
+leakage and the resistors' shift go the other way). In the run of 2026-12-23 (csa1_core
+extracted, the other cells schematic; table in the generated report "Crossings") every
+row that judges those benches was met at every crossing, before and after the one mend
+below (item 1: a weakness that no row judged).
+
+1. **OTA1's open-loop gain at OUT1 = VCM -+ 0.25 V fell to 44.6 dB at ff, 1.14 V, 70 C,
+   bcs** (`ota1_op` at crossing ff_hot_lv, figure a0_swing_db; 56.2 dB at ff_hot, 58.6 dB at
+   ss_cold). No row judges it; the INL it brings was 0.14 % FS (scratch `signoff sim` of
+   `inl` at ff_hot_lv on the schematic, against 0.040 % at ff_hot), inside the 1 % row.
+   Cause: the self-cascode replicas set the sinks' and sources' drain voltages too high when
+   hot: V(NR), the VDS of M10, is 0.27-0.30 V at 70 C (0.22 V at -20 C: the triode bottom
+   MB5's resistance rises with temperature) and M4's VSD is 0.23 V, so at 1.14 V the NMOS
+   cascode M8 keeps 52 mV at OUT1 = 0.32 V and the PMOS cascode M6 96 mV at OUT1 = 0.82 V.
+   Fix: MB5 0.7/4 -> 1.2/4 um and MB8 1.8/2 -> 3/2 um (tried first in a scratch copy of the
+   schematic: `inl` at ff_hot_lv 0.031 % FS), in the schematic and the layout script
+   (`signoff run signoff/csa1_core.toml`: DRC 0, LVS match). On the extracted core
+   (`signoff sim` of `ota1_op`): least swing gain 54.6 dB at ff_hot_lv, 61.3 / 60.2 / 61.5 dB
+   at tt / ss_cold / ff_hot (57.8 / 58.6 / 56.2 before); sat_margin_mv 230.1 / 156.3 /
+   301.9 mV; `stab_csa1` 68.0 / 72.7 / 63.1 deg. The case stays as the project's row
+   `inl_ff_low_supply` (row inl at ff_hot narrowed to 1.14 V).
