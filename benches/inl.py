@@ -15,9 +15,9 @@ from improx.frontend import C_STEP, N_STEPS, FrontEnd
 def main():
     fe = FrontEnd("inl", cx=20e-12)
     try:
-        n, v0, _ = fe.start_trimmed()
-        v = [v0]                        # +0 pF: the search's own cycle at the code found
-        for k in range(1, N_STEPS + 1):
+        n, _, _ = fe.start_trimmed()
+        v = []
+        for k in range(N_STEPS + 1):    # +0 pF in a fresh cycle at code n, then each step
             fe.set_step(k)
             v.append(fe.held())
     finally:

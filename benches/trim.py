@@ -16,7 +16,8 @@ def main():
     fe = FrontEnd("trim", cx=cx)
     try:
         vref = fe.vdd / 2
-        n, v0, log = fe.start_trimmed()     # v0: the search's own cycle at code n
+        n, _, log = fe.start_trimmed()
+        v0 = fe.held()                  # a fresh cycle at code n, settled
         fe.set_step(N_STEPS)
         v1 = fe.held()
     finally:

@@ -29,7 +29,9 @@ N_RECORD = 5          # cycles recorded after each release
 def short_sleep():
     fe = FrontEnd("wakeup", cx=20e-12)
     try:
-        n, v0, _ = fe.start_trimmed()       # v0: the search's own cycle at code n
+        # v0: the search's own cycle at code n, within ~0.25 mV of settled (0.1 % of the
+        # full scale that it sets; the wake-up tolerance is 1 %)
+        n, v0, _ = fe.start_trimmed()
         fe.set_step(N_STEPS)
         v1 = fe.held()
         fe.set_pd(True)

@@ -3,7 +3,7 @@ trim search at cx = 20 pF, then the electrode steps 0 -> 1 pF in the same transi
 
 Prints (held outputs at this run's corner):
   span_mv        signed held-output change for the 1 pF step (row function, function_typical)
-  v0_v, v1_v     held VOUT before (the search's own cycle at the code found) and after the step
+  v0_v, v1_v     held VOUT before and after the step
   code           trim code found (n = 32 RANGE + TRIM)
   ripple_pct_fs  VOUT's peak-to-peak over one whole cycle with constant input while VALID
                  is high, in % of the span (project row vout_hold)
@@ -17,7 +17,8 @@ from improx.frontend import N_STEPS, FrontEnd
 def main():
     fe = FrontEnd("whole", cx=20e-12)
     try:
-        n, v0, log = fe.start_trimmed()
+        n, _, log = fe.start_trimmed()
+        v0 = fe.held()                  # a fresh cycle at code n, settled
         fe.set_step(N_STEPS)
         v1 = fe.held()
         t1 = fe.t

@@ -77,13 +77,13 @@ class FrontEnd:
     """One transient of the whole circuit, stepped by held samples.
 
     rshunt = 1e12 ohm from every node: without it a mismatch sample's first operating point
-    failed (docs/design-notes.md); 0.6 pA at VCM moves a held 1 pF node by ~20 uV in a cycle."""
+    failed (design notes, "Whole circuit"); 0.6 pA at VCM moves a held 1 pF node by ~20 uV in a cycle."""
 
     def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-3 rshunt=1e12", tmax=None):
         # reltol 1e-3 (ngspice's default) with gear: 1.3 to 1.45 times faster than 1e-4, the
         # held values the same within 20 uV at every corner. The 20 ns step cap is not what
         # limits the step: 20, 50, 100 and 200 ns ran equally fast with equal held values
-        # (docs/design-notes.md, "CI time")
+        # (design notes, "CI time")
         self.tmax = tmax or 20e-9
         self.env = environment()
         self.vdd, self.vddd = self.env["vdd"], self.env["vddd"]
@@ -184,9 +184,12 @@ class FrontEnd:
     def start_trimmed(self):
         """start(), then the trim search of improx/trim.py, one CDS cycle a reading; leaves
         the code found set and returns (n, v_n, log): v_n is the held VOUT of the search's
-        own cycle at code n, with no electrode step (a bench's +0 pF sample: the next cycle
-        at the same code holds the same value within a few uV, so it is not run again),
-        log the (code, VOUT - VDDA/2) of each reading."""
+        own cycle at code n, log the (code, VOUT - VDDA/2) of each reading. v_n is read
+        in the first cycle after a code jump, and a held sample still carries about 0.15 %
+        of the change since the cycle before (after the 1 pF step the next cycle reads
+        0.28 mV higher at tt; cause not yet traced), so it lies up to ~0.25 mV from the
+        settled value: good for a full scale, not for a +0 pF point, which benches read in
+        a fresh cycle at code n (design notes, "Whole circuit")."""
         self.start()
         vref = self.vdd / 2
         n, off, log = search(lambda c: (self.set_code(c), self.held() - vref)[1])

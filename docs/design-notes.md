@@ -133,6 +133,17 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    the block benches: every operating point then converges directly (`signoff sim` of
    `noise`: 0.53 fF at tt, 0.59 fF at ss_cold; before, 0.54 and 0.60).
 
+8. **INL read 0.057 / 0.102 / 0.026 % FS at tt / ss_cold / ff_hot where the same held
+   values without their +0 pF point gave 0.020 / 0.035 / 0.011** (`.ci/run` on a clean
+   clone, 2026-12-23, extracted core, with the search's own cycle at the code found taken as
+   the +0 pF sample to save a cycle). That cycle follows a code jump of up to seven codes,
+   and a held sample still carries about 0.15 % of the change since the cycle before (after
+   the 1 pF step the next cycle reads 0.28 mV higher at tt; cause not yet traced: within
+   the held cycle VOUT stays within 0.3 mV, and S21's opening moves it by ~0.3 mV), so the
+   +0 pF point lay 0.09 to 0.26 mV off the line. Fix: `whole`, `inl` and `trim` read the
+   +0 pF sample in a fresh cycle at the code found, as before; `wakeup` keeps the search's
+   cycle for its full scale, which needs 1 %.
+
 ## Open against the error budget (no row missed)
 
 - CSA2 and DDA noise, 0.45 fF at tt and 0.51 fF at ss_cold (CI run, `noise`), is at and
@@ -217,6 +228,20 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
 6. **The two configurations side by side** (`make signoff`): `signoff/csa1_core.toml` (DRC,
    LVS, extraction, its row and the layout fault, under a minute) runs beside
    `signoff/improx.toml`, each into its own log; neither skips the other when it fails.
+7. **A trim search that finishes on a line** (`improx/trim.py`): the sign-only binary
+   search took 8 readings and one or two more near the end; it now decides on signs until a
+   positive and a negative reading lie within 10 codes (every code between them inside the
+   linear range), then takes the next code from the line between them: 6 readings in each
+   of the 9 `trim` runs of the first clean-clone run below (5 to 6 in the pytest cases).
+   A reading's size alone is never trusted: a clipped output read -131 mV at 2.4 pF out of
+   balance (`trim` at ss_cold, cx = 17 pF, code 40).
+8. **Measured, first clean-clone run** (`.ci/run`, 2026-12-23, 8 cores, extracted core, with
+   items 1 to 7 and the +0 pF sample taken from the search's cycle): 1310 s of wall time,
+   7530 s of CPU (user and system); `signoff/improx.toml` spec 1207 s, its fault 98 s.
+   Seconds of each bench summed over its runs (from the run folders' file times): trim 1999,
+   inl 1679 (four runs with the row inl_ff_low_supply), wakeup 1423, offset 1250, whole 694,
+   power 121, pd 114, gain 101, the decks 51. The +0 pF sample is read in a fresh cycle
+   again ("Whole circuit", item 8), one cycle more in 15 runs.
 
 ## Crossings (outside CI)
 
