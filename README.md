@@ -41,36 +41,54 @@ VALID rises after the second AMP.
 
 ## Results
 
-All figures are schematic (transistor-level netlists with estimated wire loads; no layout
-is extracted yet), from one run: `.ci/run` on a clean clone, 2026-12-22, whose
-`signoff run signoff/improx.toml` ended SIGNOFF OPEN (every failure is a part not built
-yet, listed in `signoff/pending`) with the planted fault caught. The noise figure is a
-`.noise` estimate, as the specification asks.
+Two views, side by side, each from one run. **Schematic**: every leaf a transistor-level
+netlist with estimated wire loads, from `.ci/run` on a clean clone, 2026-12-22 (before
+csa1_core was drawn, and before its self-cascode replicas MB5 and MB8 were resized after the
+crossings). **Extracted core**: csa1_core drawn (`layout/csa1_core.py`) and extracted
+(capacitance only), the other leaves still schematic, from `.ci/run` on a clean clone,
+2026-12-23 (the run that the CI time below gives), whose `signoff run signoff/improx.toml` ended SIGNOFF OPEN (every
+failure a part not built yet, listed in `signoff/pending`) with its planted fault caught,
+and `signoff run signoff/csa1_core.toml` SIGNOFF PASS (DRC 0, LVS match, its row met, its
+layout fault caught). The noise figure is a `.noise` estimate, as the specification asks.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| function_typical, function: held-output change for 0 → 1 pF (mV) | ≥ 100 | 198.1 | 170.3 | 231.4 | CI |
-| inl (% FS) | ≤ 1 | 0.027 | 0.026 | 0.040 | CI |
-| noise, a .noise estimate (fF rms in 500 Hz) | ≤ 2 (stretch 1) | 0.53 | 0.59 | — | CI |
-| wakeup (µs) | ≤ 150 | 65.0 | 65.9 | 64.6 | CI |
-| pd_current, VDDA pin (nA) | ≤ 1000 (stretch 200) | 15.5 | 1.4 | 164.6 | CI |
-| power (µW) | ≤ 250 | 110.8 | — | — | CI |
-| offset_pretrim, mean ± 3σ of 10 mismatch samples (fF) | ±150 | −105.2 … −9.9 | — | — | CI |
-| offset_trimmed, cx = 17, 20, 23 pF (fF, worst of three) | ±80 | 38.7 | −53.8 | −38.0 | CI |
-| ota1_saturation: least VDS − VDSAT of the pair and tail (mV) | ≥ 0 | 228.7 | 155.2 | 300.2 | CI |
-| csa1_stability (deg) | ≥ 60 | 68.0 | 72.5 | 63.3 | CI |
-| csa2_stability (deg) | ≥ 60 | 88.7 | 101.8 | 73.4 | CI |
-| dda_stability (deg) | ≥ 60 | 83.6 | 91.8 | 70.9 | CI |
-| vout_hold (project row): VOUT peak-to-peak over a cycle with constant input, VALID high (% FS) | ≤ 1 | 0.23 | 0.30 | 0.39 | CI |
-| seq_bench: sequencer bench failures | 0 | 0 | — | — | CI |
-| model_gain, seq_route, seq_slack_slow, seq_slack_fast | | not built | | | pending |
+| row | limit | schematic tt / ss_cold / ff_hot | extracted core tt / ss_cold / ff_hot |
+|---|---|---|---|
+| function_typical, function: held-output change for 0 → 1 pF (mV) | ≥ 100 | 198.1 / 170.3 / 231.4 | 198.1 / 170.3 / 231.6 |
+| gain_typical (project row): gain at the nominal code (mV/fF) | 0.19 … 0.21, tt | — | 0.1981 / — / — |
+| inl (% FS) | ≤ 1 | 0.027 / 0.026 / 0.040 | 0.021 / 0.021 / 0.012 |
+| inl_ff_low_supply (project row): inl at ff, 70 °C, bcs, 1.14 V (% FS) | ≤ 1 | — | — / — / 0.023 |
+| noise, a .noise estimate (fF rms in 500 Hz) | ≤ 2 (stretch 1) | 0.53 / 0.59 / — | 0.53 / 0.58 / — |
+| wakeup, worse of a 20 µs sleep and the power-down operating point (µs) | ≤ 150 | 65.0 / 65.9 / 64.6 (20 µs sleep only) | 65.0 / 66.2 / 64.6 |
+| pd_current, VDDA pin (nA) | ≤ 1000 (stretch 200) | 15.5 / 1.4 / 164.6 | 16.1 / 1.3 / 164.3 |
+| power (µW) | ≤ 250 | 110.8 / — / — | 110.4 / — / — |
+| offset_pretrim, mean ± 3σ of 10 mismatch samples (fF) | ±150 | −105.2 … −9.9 | −109.0 … −7.3 |
+| offset_trimmed, cx = 17, 20, 23 pF (fF, worst of three) | ±80 | 38.7 / −53.8 / −38.0 | 38.3 / −54.9 / −38.9 |
+| ota1_saturation: least VDS − VDSAT of the pair and tail (mV) | ≥ 0 | 228.7 / 155.2 / 300.2 | 230.1 / 156.3 / 301.9 |
+| csa1_stability (deg) | ≥ 60 | 68.0 / 72.5 / 63.3 | 68.0 / 72.7 / 63.1 |
+| csa2_stability (deg) | ≥ 60 | 88.7 / 101.8 / 73.4 | 88.7 / 101.8 / 73.4 |
+| dda_stability (deg) | ≥ 60 | 83.6 / 91.8 / 70.9 | 83.6 / 91.8 / 70.8 |
+| vout_hold (project row): VOUT peak-to-peak over a cycle with constant input, VALID high (% FS) | ≤ 1 | 0.23 / 0.30 / 0.39 | 0.24 / 0.30 / 0.40 |
+| seq_bench: sequencer bench failures | 0 | 0 | 0 |
+| model_gain, seq_route, seq_slack_slow, seq_slack_fast | | not built | not built (pending) |
 
-Gain: 0.198 mV/fF at tt, 0.171 at ss_cold, 0.232 at ff_hot (bench inl, CI run), against
-0.200, 0.173 and 0.233 from A = VDDA/C_AMP1 · C_SP/(2 C_AMP2) with the MIM corner.
+Gain: 0.198 mV/fF at tt, 0.171 at ss_cold, 0.232 at ff_hot, 0.209 at ff and 1.14 V (bench
+inl, extracted-core run), against 0.200, 0.173, 0.233 and 0.211 from A = VDDA/C_AMP1 ·
+C_SP/(2 C_AMP2) with the MIM corner.
+
+The drawn core: 166 × 145 µm (23,893 µm² from `signoff run signoff/csa1_core.toml`), the
+input pair in common centroid with dummies, C_SP11 and C_SP12 side by side, the H-bridge
+halves as mirror images; extracted wiring SUM1 31 fF, OUT1 61 fF, FL, FR and MIR 20 fF each,
+NR 2 fF (within the 50 fF allowed on each of OTA1's internal nodes). Crossings beyond the CI
+corners (six, outside CI): every row that judges the block benches and `whole` was met
+(`docs/crossings.md`, generated, extracted core); the one weakness they showed, OTA1's gain
+over its swing at ff, 1.14 V, 70 °C (44.6 dB), was mended and is kept as the row
+`inl_ff_low_supply`.
 
 ## Use
 
-Two commands on a fresh machine (after `.ci/run` has installed what they need):
+Two commands on a fresh machine; each first installs the Python packages the project
+imports (`make deps`, from PyPI where one is missing) and builds what it simulates: the
+sequencer for d_cosim (`make rtl`) and the drawn core (`make layout`):
 
     make sim     # the whole circuit at typical from power-down release: trim search, then
                  # the electrode steps 0 → 1 pF; prints the held outputs v0_v, v1_v and span_mv
@@ -88,16 +106,23 @@ its d_cosim Icarus library, Icarus Verilog and the IHP SG13G2 kit under `$PDK_RO
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending` with its reason.
 
-CI time, measured: 2186 s (36 min) for `.ci/run` on a clean clone on 8 cores, 2026-12-22,
-over the aim of 30 minutes. The spec check took 1730 s and the planted fault 452 s
-(bench `whole` at tt again). The benches that take longest are the whole-circuit
-transients: `inl` (trim search then 11 electrode steps, ~23 CDS cycles), `wakeup` (~22
-cycles), `whole` and each `trim` run (~14 cycles; `trim` runs nine times, three electrode
-values at three corners); each is one ngspice session that stops and resumes.
+CI time, measured: 1421 s of wall time and 8162 s of CPU (user and system, as `.ci/run`
+prints them) for `.ci/run` on a clean clone on 8 cores, 2026-12-23, the extracted-core run
+above: within the aim of 30 minutes, and 68 minutes of CPU on a 2-core machine. `signoff
+run signoff/improx.toml` took 1310 s for its rows and 105 s for its planted fault (bench
+`gain` at tt, four CDS cycles); `signoff/csa1_core.toml` ran beside it in under a minute.
+The benches that take longest, seconds summed over their runs: `trim` 2188 (nine runs, three
+electrode values at three corners; each a trim search of six readings, then two cycles),
+`inl` 1926 (four runs of the search and 11 electrode steps, ~500 s each), `wakeup` 1475
+(three runs: a search, a 20 µs sleep and a release from the power-down operating point).
+Each is one ngspice session that stops and resumes; how the time was cut is in the design
+notes, "CI time".
 
-Plots (from the same run, schematic): `docs/img/transfer_tt.png` (transfer and
-residual, bench inl at tt), `docs/img/trim_search.png` (the search's codes at each
-corner, bench whole), `docs/img/noise_tt.png` (output noise densities of the held phases).
+Plots: `docs/img/csa1_core_layout.png` (the drawn core, generated by `make layout`), and
+from the extracted-core run above (`make plots` on its folder): `docs/img/transfer_tt.png`
+(transfer and residual, bench inl at tt), `docs/img/trim_search.png` (the search's codes at
+each corner, bench whole), `docs/img/noise_tt.png` (output noise densities of the held
+phases).
 
 ## Files
 
@@ -105,13 +130,15 @@ corner, bench whole), `docs/img/noise_tt.png` (output noise densities of the hel
 |---|---|
 | `cells/` | one block a file: `csa1_core`, `balbank`, `csa2`, `dda`, `bias`, `drivers` (the leaves that signoff lists), `seq_logic` (the sequencer in d_cosim), `improx` (the top: `improx_core` and `improx`) |
 | `rtl/`, `tb/` | the sequencer and its d_cosim top; its self-checking Icarus bench |
-| `benches/` | one bench per figure: plain ngspice decks (stability, OTA1 operating point, noise) and Python command benches that drive one ngspice session of the whole circuit (whole, inl, wakeup, trim, offset, power, pd) |
+| `benches/` | one bench per figure: plain ngspice decks (stability, OTA1 operating point, noise) and Python command benches that drive one ngspice session of the whole circuit (whole, inl, wakeup, trim, offset, gain, power, pd); `crossings.py` (`make crossings`) |
+| `layout/` | `csa1_core.py`, the klayout.db script of the drawn core (kit PCells and explicit wires) |
 | `improx/` | measurements (gain, INL, offset, wake-up and ripple fits; noise integration; trim search), the ngspice session, the error budget |
-| `signoff/` | `improx.toml` (kind models), the locked limits copy `improx.limits.toml`, `pending` |
+| `signoff/` | `improx.toml` (kind models: the whole front end, csa1_core extracted), `csa1_core.toml` (kind analog: DRC, LVS, extraction and its row), the locked limits copies `improx.limits.toml` and `csa1_core.limits.toml`, `pending` |
 | `tests/` | pytest of every measurement with known-answer signals; `faults/` planted faults |
 | `docs/` | `error-budget.md` (generated by `make budget`), `crossings.md` (generated by `make crossings`), `design-notes.md`, `review.md` |
 
 The error budget came first: `docs/error-budget.md`, generated by `improx/budget.py`
 (allocations and design-value estimates, then the figures of the CI run beside them).
 The CSA2 and DDA line measures 0.45 fF at tt and 0.51 fF at ss_cold against its 0.5 fF
-allocation; the total, 0.59 fF, stays well inside the 2 fF row and the 1 fF stretch.
+allocation (extracted-core run above); the total, 0.58 fF, stays well inside the 2 fF row
+and the 1 fF stretch.

@@ -242,6 +242,10 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
    inl 1679 (four runs with the row inl_ff_low_supply), wakeup 1423, offset 1250, whole 694,
    power 121, pd 114, gain 101, the decks 51. The +0 pF sample is read in a fresh cycle
    again ("Whole circuit", item 8), one cycle more in 15 runs.
+9. **Measured, second clean-clone run** (the same with that fresh cycle, 2026-12-23):
+   1421 s of wall time, 8162 s of CPU; spec 1310 s, fault 105 s; trim 2188, inl 1926,
+   wakeup 1475, offset 1201, whole 879, power 126, pd 114, gain 92, the decks 59. Within
+   the 1500 s and 9000 s aimed at, with little room.
 
 ## Crossings (outside CI)
 
