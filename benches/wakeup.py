@@ -1,9 +1,9 @@
 """Bench wakeup: wake-up from power-down release, two ways, the worse taken.
 
 Short sleep (first session): trim search at cx = 20 pF; held output at +0 pF (v0, the
-search's own cycle at the code found) and at
-+1 pF (v1, which gives the full scale of this run); then power-down for 20 us, during
-which the electrode goes back to +0 pF, and release. The held capacitors still carry the
+search's own cycle at the code found) and at +1 pF (v1, which gives the full scale of this
+run); then power-down for 20 us, during which the electrode goes back to +0 pF, and
+release. The held capacitors still carry the
 +1 pF samples, so the output has a whole full scale to travel.
 
 Long sleep (second session): the code found by the first, electrode at +0 pF, and the
@@ -13,8 +13,7 @@ point is solved: VCM, C_SP21, C_SP22 and every held node where leakage, and the 
 
 t_wake_us is the time from release until the held VOUT stays within 1 % of full scale of
 its final value (final: the mean of the last part of a record of 5 cycles, 167 us, after
-release, which outlasts the 150 us limit),
-the worse of the two. Prints t_wake_us, t_wake_short_us, t_wake_long_us, fs_mv, and
+release, which outlasts the 150 us limit), the worse of the two. Prints t_wake_us, t_wake_short_us, t_wake_long_us, fs_mv, and
 final_err_mv, final_err_long_mv (each final value less v0: the output came back to the
 +0 pF level).
 """

@@ -80,7 +80,7 @@ class FrontEnd:
     failed (design notes, "Whole circuit"); 0.6 pA at VCM moves a held 1 pF node by ~20 uV in a cycle."""
 
     def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-3 rshunt=1e12", tmax=None):
-        # reltol 1e-3 (ngspice's default) with gear: 1.3 to 1.45 times faster than 1e-4, the
+        # reltol 1e-3 (ngspice's default) with gear: 1.35 to 1.46 times faster than 1e-4, the
         # held values the same within 20 uV at every corner. The 20 ns step cap is not what
         # limits the step: 20, 50, 100 and 200 ns ran equally fast with equal held values
         # (design notes, "CI time")

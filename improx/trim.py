@@ -3,9 +3,9 @@
 The bank is C_bal = 13.6 pF + n * 0.1 pF with n = 32 * RANGE + TRIM, n = 0..159. At mid
 code the front end can be 5 pF out of balance, far past its +-1 pF linear range, so the
 search decides on the sign of VOUT - VDDA/2 alone, which clipping cannot corrupt: a binary
-search for the largest n whose held output is still at or above VDDA/2. A clipped reading
-can be small as well as large (2.4 pF out of balance read -131 mV at ss_cold), so no
-reading's size is trusted for its distance from balance. Only once a positive and a negative
+search for the largest n whose held output is still at or above VDDA/2. A clipped output
+is not monotonic (at ss_cold, cx = 17 pF, 6.8 pF out of balance read -424 mV and 2.4 pF
+out -450 mV), so no reading's size is trusted for its distance from balance. Only once a positive and a negative
 reading lie within LINEAR_SPAN codes of each other, so that both ends, and every code
 between, are within 1.1 pF of balance even at MIM +10 %, does the next code come from the
 straight line between them in place of the midpoint; each reading still only moves one end

@@ -37,8 +37,8 @@ def test_search_converges_clipped(cx, mim):
 
 def folding_front_end(cx, mim=1.0):
     """As front_end, but a clipped output folds back: past 1.5 pF out of balance the
-    reading is only 0.1 V, of the right sign (a real clipped reading was -131 mV at
-    2.4 pF out of balance)."""
+    reading is only 0.1 V, of the right sign (a real clipped output folds back: at
+    ss_cold, cx = 17 pF, 6.8 pF out of balance read -424 mV and 2.4 pF out -450 mV)."""
     calls = []
 
     def measure(n):

@@ -204,20 +204,19 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
    release, three held samples at +0 pF and two at +1 pF, 7.2 cycles; schematic): a cap of
    20, 50, 100 and 200 ns took 211, 200, 193 and 199 s, with the same held values to 1 uV.
    The cap is not what limits the step: 71 % of the time points lie within 3 % of a tick of
-   a bench clock edge (about 33 points an edge, rising or falling), where the source's
-   breakpoints and the driver edges set the step. Kept at 20 ns; no time gained.
+   a bench clock edge (about 33 points an edge, rising or falling), whatever the cap. Kept
+   at 20 ns; no time gained.
 2. **A smoother bench clock** (scratch deck of the same bench, 140 us from release, gear,
-   reltol = 1e-3): 20 ns clock edges took 106 s against 79 s with 5 ns (more Newton work on
-   the slower edges); a sine clock with no breakpoints took 66 s with 2.4 times fewer
-   points. Not kept: the bench clock keeps its real 5 ns edges, and the time per point, not
-   the number of points, is what the PSP devices cost.
+   reltol = 1e-3): 20 ns clock edges took 106 s against 79 s with 5 ns (cause not
+   measured); a sine clock with no breakpoints took 66 s with 2.4 times fewer points, each
+   costing more. Not kept: the bench clock keeps its real 5 ns edges, for 17 % at most.
 3. **The integration tolerance** (same scratch deck; held VOUT at 138 us against gear and
    reltol = 1e-4): gear 1e-4 131 s; gear 5e-4 87 s (-5 uV); gear 1e-3 79 s (-15 uV); trap
    1e-4 102 s; trap 1e-3 68 s (-21 uV); tighter abstol, vntol and chgtol 154 s; trtol = 14
    103 s. Then `steptrial` at every corner (codes 63, 45, 86 at tt, ss_cold, ff_hot):
    gear 1e-4 211 / 226 / 220 s, gear 1e-3 145 / 168 / 156 s, trap 1e-3 127 / 142 / 149 s,
    each span within 0.02 mV of the others (198.31, 170.87, 232.0 mV). Kept: gear with
-   reltol = 1e-3 (ngspice's default), 1.3 to 1.45 times faster; trap was faster still but
+   reltol = 1e-3 (ngspice's default), 1.35 to 1.46 times faster; trap was faster still but
    gear is what has kept SG13G2's devices out of 'timestep too small' here.
 4. **The planted fault aimed at a short bench**: `s2_s4_swapped` reran `whole` at tt (trim
    search, 16 cycles, 452 s). It now fails the project's row `gain_typical` (bench `gain`:
@@ -233,8 +232,9 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
    positive and a negative reading lie within 10 codes (every code between them inside the
    linear range), then takes the next code from the line between them: 6 readings in each
    of the 9 `trim` runs of the first clean-clone run below (5 to 6 in the pytest cases).
-   A reading's size alone is never trusted: a clipped output read -131 mV at 2.4 pF out of
-   balance (`trim` at ss_cold, cx = 17 pF, code 40).
+   A reading's size alone is never trusted: a clipped output is not monotonic (`trim` at
+   ss_cold, cx = 17 pF: code 80, 6.8 pF out of balance, read -424 mV; code 40, 2.4 pF out,
+   -450 mV).
 8. **Measured, first clean-clone run** (`.ci/run`, 2026-12-23, 8 cores, extracted core, with
    items 1 to 7 and the +0 pF sample taken from the search's cycle): 1310 s of wall time,
    7530 s of CPU (user and system); `signoff/improx.toml` spec 1207 s, its fault 98 s.
