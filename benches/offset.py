@@ -1,7 +1,8 @@
 """Bench offset: input-referred offset before trim, at the nominal code (n = 64,
 C_bal = 20.0 pF) against a 20 pF electrode, for the mismatch sample that signoff draws
-(SIGNOFF_SEED). Whole circuit with the sequencer acting: release, two cycles, held
-sample, then a 1 pF step and one more cycle for the gain.
+(SIGNOFF_SEED). Whole circuit with the sequencer acting: release, the first held sample,
+then the second as the +0 pF sample (within 3 uV of the third at tt, design notes, "CI
+time"), then a 1 pF step and one more cycle for the gain.
 
 Prints offset_ff (signed) and gain_mv_per_ff.
 """
@@ -16,8 +17,7 @@ def main():
     try:
         vref = fe.vdd / 2
         fe.start()
-        fe.held()
-        v0 = fe.held()
+        v0 = fe.held()      # the second cycle after release: within 3 uV of the third
         fe.set_step(N_STEPS)
         v1 = fe.held()
     finally:

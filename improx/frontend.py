@@ -182,17 +182,20 @@ class FrontEnd:
         return self.release()
 
     def start_trimmed(self):
-        """start(), then the trim search of improx/trim.py, one CDS cycle a reading; leaves
+        """start(), then the trim search of improx/trim.py, one CDS cycle a reading, with
+        start()'s own held sample at the nominal code as its first decision; leaves
         the code found set and returns (n, v_n, log): v_n is the held VOUT of the search's
         own cycle at code n, log the (code, VOUT - VDDA/2) of each reading. v_n is read
-        in the first cycle after a code jump, and a held sample still carries about 0.15 %
+        in the first cycle after a code jump (or is the first sample after release, 0.4 mV
+        from settled at tt), and a held sample still carries about 0.15 %
         of the change since the cycle before (after the 1 pF step the next cycle reads
         0.28 mV higher at tt; cause not yet traced), so it lies up to ~0.25 mV from the
         settled value: good for a full scale, not for a +0 pF point, which benches read in
         a fresh cycle at code n (design notes, "Whole circuit")."""
-        self.start()
         vref = self.vdd / 2
-        n, off, log = search(lambda c: (self.set_code(c), self.held() - vref)[1])
+        v_first = self.start()          # the first held sample, at the nominal code
+        n, off, log = search(lambda c: (self.set_code(c), self.held() - vref)[1],
+                             first=(N_NOMINAL, v_first - vref))
         self.set_code(n)
         return n, off + vref, log
 

@@ -11,7 +11,8 @@ between, are within 1.1 pF of balance even at MIM +10 %, does the next code come
 straight line between them in place of the midpoint; each reading still only moves one end
 of the interval, so the search ends as a binary search does. Of the two codes about the
 crossing, n and n + 1, the smaller |offset| wins. Typically 6 readings against the binary
-search's 8 and its two or three near the end.
+search's 8 and its two or three near the end, or 5 when the first held sample after release
+(at the nominal code) serves as the first decision.
 """
 import math
 
@@ -44,12 +45,15 @@ def _reading(measure, n, log):
     return value
 
 
-def search(measure, lo=0, hi=N_CODES - 1):
+def search(measure, lo=0, hi=N_CODES - 1, first=None):
     """Find the code whose held offset is smallest.
 
     measure(n) sets code n, runs the front end one CDS cycle and returns the held
-    VOUT - VDDA/2 in V (positive: C_X above C_bal, raise n). Returns (n, offset_v, log)
-    with log the list of (code, reading) in the order taken; each code is read once.
+    VOUT - VDDA/2 in V (positive: C_X above C_bal, raise n). first: a reading already
+    taken, (code, V), such as the first held sample after release at the nominal code; it
+    is the search's first decision and is not read again. Returns (n, offset_v, log) with
+    log the list of (code, reading) in the order taken, first included; each code is read
+    once.
     """
     log = []
     seen = {}
@@ -61,6 +65,15 @@ def search(measure, lo=0, hi=N_CODES - 1):
 
     a, b = lo, hi                  # the answer lies in a..b
     pos = neg = None               # nearest readings at or above 0 and below 0: (code, V)
+    if first is not None:
+        c = first[0]
+        if not lo <= c <= hi:
+            raise TrimError(f"first reading at code {c!r} outside {lo}..{hi}")
+        seen[c] = v = _reading(lambda _: first[1], c, log)    # checked and logged, not run
+        if v >= 0:
+            a, pos = c, (c, v)
+        else:
+            b, neg = c - 1, (c, v)
     while a < b:
         mid = (a + b + 1) // 2
         if pos and neg and neg[0] - pos[0] <= LINEAR_SPAN:

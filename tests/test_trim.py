@@ -101,3 +101,22 @@ def test_code_bits():
     assert code_bits(95) == (2, 31)
     with pytest.raises(ValueError):
         code_bits(160)
+
+
+@pytest.mark.parametrize("cx", [17e-12, 20e-12, 23e-12])
+@pytest.mark.parametrize("mim", [0.9, 1.0, 1.1])
+def test_search_uses_a_reading_already_taken(cx, mim):
+    # the first held sample after release at the nominal code is the first decision
+    m = front_end(cx, mim)
+    n, v, log = search(m, first=(64, m(64)))
+    assert n == best_code(cx, mim)
+    assert abs(v) / A <= 0.5 * mim * 0.1e-12 + 1e-18
+    assert log[0][0] == 64 and m.calls.count(64) == 1    # not read again
+    assert len(log) - 1 <= 6
+
+
+def test_search_first_reading_refused_when_garbled_or_outside():
+    with pytest.raises(TrimError):
+        search(front_end(20e-12), first=(64, "nan?"))
+    with pytest.raises(TrimError):
+        search(front_end(20e-12), first=(200, 0.1))

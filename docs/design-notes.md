@@ -246,6 +246,16 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
    1421 s of wall time, 8162 s of CPU; spec 1310 s, fault 105 s; trim 2188, inl 1926,
    wakeup 1475, offset 1201, whole 879, power 126, pd 114, gain 92, the decks 59. Within
    the 1500 s and 9000 s aimed at, with little room.
+10. **The same commit's figures, another day's speed**: two more clean-clone runs with only
+    comments and docs changed gave 1408 s / 7696 s and then 1664 s / 9281 s, every figure
+    identical and every bench about 20 % slower in the second (trim 2594, inl 2118, wakeup
+    1618, offset 1396, whole 967): the machine's speed moves the CPU time by a fifth, so the
+    9000 s aim needs room below it.
+11. **About one reading fewer a search and one cycle fewer an offset sample**: the trim search takes the
+    first held sample after release (at the nominal code, 64) as its first decision instead
+    of reading code 80 (pytest cases: 4 to 6 readings after it, against 5 to 6); `offset`
+    takes the second cycle after release as its +0 pF sample instead of the third (the two
+    differed by 3 uV at tt in `steptrial`, 0.015 fF).
 
 ## Crossings (outside CI)
 
