@@ -256,6 +256,11 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     of reading code 80 (pytest cases: 4 to 6 readings after it, against 5 to 6); `offset`
     takes the second cycle after release as its +0 pF sample instead of the third (the two
     differed by 3 uV at tt in `steptrial`, 0.015 fF).
+12. **Measured, last clean-clone run** (with item 11, 2026-12-23): 1501 s of wall time,
+    7978 s of CPU; spec 1361 s, fault 134 s; trim 2157 (4 to 6 readings after the first
+    sample in the nine runs), inl 1932, wakeup 1471, offset 1101, whole 771, power 130, pd
+    122, gain 103, the decks 50. At the 1500 s aim and within the 9000 s one, on a day when
+    the fault's bench took 134 s against 105 s before (item 10).
 
 ## Crossings (outside CI)
 

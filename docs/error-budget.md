@@ -30,8 +30,8 @@ formula (a static .noise cannot see it); C_SP21/22 are inside noise.csa2_dda_ff.
 | H-bridge injection mismatch (symmetric bridge) | 20.0 | in offset.offset_ff (whole), not separated |
 | CSA2 reset injection | 20.0 | in offset.offset_ff (whole), not separated |
 | nominal-code quantisation | 50.0 | in offset.offset_ff (whole), not separated |
-| sum (limit 150 fF at 3 sigma before trim) | 132.5 | -63.9 (tt_sample_1), -42.8 (tt_sample_10), -80.6 (tt_sample_2), -63.8 (tt_sample_3), -30.1 (tt_sample_4), -50.3 (tt_sample_5), -82.5 (tt_sample_6), -45 (tt_sample_7), -52.5 (tt_sample_8), -69.8 (tt_sample_9) |
-| after trim: LSB/2 = 55 fF at cap wcs (limit 80 fF) | 55 | 28.6 (ff_hot_cx_17p), -38.9 (ff_hot_cx_20p), -16.6 (ff_hot_cx_23p), -2.59 (ss_cold_cx_17p), 25 (ss_cold_cx_20p), -54.9 (ss_cold_cx_23p), 38.3 (tt_cx_17p), 34.6 (tt_cx_20p), 33.1 (tt_cx_23p) |
+| sum (limit 150 fF at 3 sigma before trim) | 132.5 | -63.9 (tt_sample_1), -42.8 (tt_sample_10), -80.5 (tt_sample_2), -63.8 (tt_sample_3), -30.1 (tt_sample_4), -50.3 (tt_sample_5), -82.5 (tt_sample_6), -45 (tt_sample_7), -52.5 (tt_sample_8), -69.8 (tt_sample_9) |
+| after trim: LSB/2 = 55 fF at cap wcs (limit 80 fF) | 55 | 28.6 (ff_hot_cx_17p), -38.9 (ff_hot_cx_20p), -16.6 (ff_hot_cx_23p), -2.58 (ss_cold_cx_17p), 25 (ss_cold_cx_20p), -54.9 (ss_cold_cx_23p), 38.3 (tt_cx_17p), 34.8 (tt_cx_20p), 33.2 (tt_cx_23p) |
 
 ## Power at the typical corner
 

@@ -8,7 +8,7 @@ result. "Result" names the run that made it; a run not yet made says so.
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail the project's row gain_typical (bench `gain`, four cycles at tt; before 2026-12-23 it failed function_typical) | span +198.1 / +170.3 / +231.4 mV at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic); the pytest passes; signoff's faults check caught the planted fault (PASS, 452 s) in the same run. Extracted core, CI run of 2026-12-23 (`.ci/run` on a clean clone): span +198.1 / +170.3 / +231.6 mV, the fault caught on gain_typical (PASS, 105 s) |
+| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail the project's row gain_typical (bench `gain`, four cycles at tt; before 2026-12-23 it failed function_typical) | span +198.1 / +170.3 / +231.4 mV at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic); the pytest passes; signoff's faults check caught the planted fault (PASS, 452 s) in the same run. Extracted core, CI run of 2026-12-23 (`.ci/run` on a clean clone): span +198.0 / +170.3 / +231.6 mV, the fault caught on gain_typical (PASS, 134 s) |
 | S2 | the trim search read a clipped output | `improx/trim.py` (sign-only search, then n - 1, n, n + 1); `tests/test_trim.py` at 17, 20, 23 pF and MIM 0.9, 1.0, 1.1 with clipping; row offset_trimmed (`trim` at cx = 17, 20, 23 pF) | pytest passes; offset_trimmed worst 38.7 / -53.8 / -38.0 fF at tt / ss_cold / ff_hot over cx = 17, 20, 23 pF, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
 | S3 | the 6-bit bank alone could not cover the electrode over process | `cells/balbank.spice` with RANGE[1:0] over 13.6 pF; row offset_trimmed at 17 and 23 pF at every corner | codes found 33, 63, 93 (tt), 18, 45, 73 (ss_cold), 52, 86, 119 (ff_hot) for cx = 17, 20, 23 pF, none at an end of the range, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
 | S4 | the bench current could not be powered down | bench IBIAS from a kit PMOS mirror on its own bench supply (`improx/frontend.py`); `pd` measures the VDDA pin from a transient | i_pd_na 15.5 / 1.4 / 164.6 nA at tt / ss_cold / ff_hot, CI run (`.ci/run` on a clean clone, `signoff run signoff/improx.toml`, 2026-12-22, schematic) |
@@ -29,7 +29,7 @@ result. "Result" names the run that made it; a run not yet made says so.
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | 1421 s of wall time and 8162 s of CPU for `.ci/run` on a clean clone on 8 cores, 2026-12-23 (extracted core; 1936 to 2186 s and 10,346 s of CPU before, schematic alone); the README names the three longest benches |
+| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | 1501 s of wall time and 7978 s of CPU for `.ci/run` on a clean clone on 8 cores, 2026-12-23 (extracted core; 1936 to 2186 s and 10,346 s of CPU before, schematic alone); the same work varied from 7696 to 9281 s of CPU between runs of one earlier commit; the README names the three longest benches |
 | S10 | the model's long records could only restate its inputs | the model's 11-point residual beside `inl`'s and its 1 s noise record beside `noise_ff_est` | not built yet: the real-number model is later work (`signoff/pending`: model) |
 | S11 | `csa1_stability` could not run in the analog configuration (the deck instantiated `balbank`) | `benches/stab_csa1.sp` with a 20 pF bench stand-in for the bank, one deck for `signoff/csa1_core.toml` and `signoff/improx.toml` | `signoff run signoff/csa1_core.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone): SIGNOFF PASS, csa1_stability 68.0 / 72.7 / 63.1 deg at tt / ss_cold / ff_hot on the extracted core; the same deck gives the same figures in `signoff/improx.toml` in that run |
 | S12 | a circuit fault inside a block moves the model with the transistors | the planted circuit fault that must move a model figure, placed where the model's block runs do not look | not built yet: comes with the model (`signoff/pending`: model_fault) |
