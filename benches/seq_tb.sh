@@ -1,32 +1,53 @@
 #!/bin/sh
-# Command bench of the sequencer: builds tb/sequencer_tb.sv and rtl/sequencer.sv with
-# Icarus from source and runs it. Prints the bench's own "failures = N" line (the
-# reset test, tick positions, break-before-make, VALID and power-down cases).
-# Exits non-zero when it can't build or run, or when the bench printed no count.
+# Command bench of the logic: builds and runs, with Icarus from source,
+#   tb/sequencer_tb.sv  the sequencer alone (reset test, tick positions, break-before-make,
+#                       VALID, power-down cases)
+#   tb/improx_tb.sv     the sequencer driving the real-number model (rtl/improx_model.sv)
+#                       at design values (tests/cases/model_params_tt.txt): VALID timing,
+#                       held output for known electrode changes, power-down mid-cycle
+# and prints each bench's lines, then one "failures = N", the sum of the two benches' own
+# counts. Exits non-zero when either bench can't build or run, or printed no count.
 # Run from the project's root; works in $SIGNOFF_DIR when signoff gives one.
 set -u
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/seq}
 mkdir -p "$work" || exit 2
-vvp_file=$work/sequencer_tb.vvp
-rm -f "$vvp_file"
-if ! iverilog -g2012 -Wall -o "$vvp_file" "$root/rtl/sequencer.sv" "$root/tb/sequencer_tb.sv"; then
-    echo "seq_tb: iverilog failed" >&2
+params=$root/tests/cases/model_params_tt.txt
+if [ ! -r "$params" ]; then
+    echo "seq_tb: no parameter file $params" >&2
     exit 2
 fi
-log=$work/sequencer_tb.log
-# The bench itself exits 1 on failures; the count below is the figure.
-(cd "$work" && vvp -n "$vvp_file") > "$log" 2>&1
-rc=$?
-grep -v "^failures = " "$log"
-count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
-if [ -z "$count" ]; then
-    echo "seq_tb: the bench printed no failure count (vvp exit $rc)" >&2
-    exit 3
-fi
-if [ "$count" -eq 0 ] && [ "$rc" -ne 0 ]; then
-    echo "seq_tb: vvp exit $rc with no failure counted" >&2
-    exit 3
-fi
-echo "failures = $count"
+
+total=0
+# run_bench NAME SOURCES... : builds NAME.vvp, runs it, adds its count to $total.
+run_bench() {
+    name=$1
+    shift
+    vvp_file=$work/$name.vvp
+    log=$work/$name.log
+    rm -f "$vvp_file" "$log"
+    if ! iverilog -g2012 -Wall -s "$name" -o "$vvp_file" "$@"; then
+        echo "seq_tb: iverilog failed on $name" >&2
+        exit 2
+    fi
+    # The bench itself exits 1 on failures; the count below is the figure.
+    (cd "$work" && vvp -n "$vvp_file" "+params=$params") > "$log" 2>&1
+    rc=$?
+    grep -v "^failures = " "$log"
+    count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
+    if [ -z "$count" ]; then
+        echo "seq_tb: $name printed no failure count (vvp exit $rc)" >&2
+        exit 3
+    fi
+    if [ "$count" -eq 0 ] && [ "$rc" -ne 0 ]; then
+        echo "seq_tb: $name: vvp exit $rc with no failure counted" >&2
+        exit 3
+    fi
+    echo "seq_tb: $name counted $count failure(s)"
+    total=$((total + count))
+}
+
+run_bench sequencer_tb "$root/rtl/sequencer.sv" "$root/tb/sequencer_tb.sv"
+run_bench improx_tb "$root/rtl/sequencer.sv" "$root/rtl/improx_model.sv" "$root/tb/improx_tb.sv"
+echo "failures = $total"
 exit 0
