@@ -1,0 +1,324 @@
+"""Fits that turn the model bench's block runs into the parameters of the real-number model
+(rtl/improx_model.sv), and the figures of the model's own records.
+
+Each block run is a transient of one leaf (or the AMP path across csa1_core and csa2) that
+visits a row of levels, one level a period; each fit reads the levels at fixed instants of
+the period and fits the static transfer of that block (the architecture, "The real-number
+model"; design review S10):
+
+  csa1  OUT1 - OUT1(q = 0) = a1 q + a2 q^2 + a3 q^3      q: charge into SUM1 (pC)
+  amp   OUT2 - OUT2(reset) = b0 + b1 d + b2 d^2 + b3 d^3  d = V4 - V2 (V)
+  dda   VOUT - VCM        = c0 + c1 u + c2 u^2 + c3 u^3  u = V(C_SP21) - V(C_SP22) (V)
+
+and a settling time constant from the largest step (the time into a 1 % band / ln 100).
+The OTA1 noise at OUT1 is fitted as a sum of Ornstein-Uhlenbeck processes (Lorentzian
+densities, one a decade) to the .noise density of the sampling phases; the CSA2, reset and
+hold parts are white per sample (their integrated densities).
+
+Every fit refuses what it cannot read: a record too short, not finite, levels out of their
+order, a transfer of the wrong sign or not monotonic, a noise fit that misses the density's
+CDS-weighted variance by more than 10 %.
+"""
+import math
+import re
+
+import numpy as np
+from scipy.optimize import nnls
+
+from .fit import RecordError, inl_fit
+
+K_B = 1.380649e-23
+CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's MIM corners (cap_carea)
+
+
+# --------------------------------------------------------------------------- reading
+def read_wave(path, n_vectors):
+    """An ngspice wrdata file of n_vectors vectors: (t, [v1, v2, ...])."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise RecordError(f"cannot read {path}: {err}") from err
+    if data.shape[1] != 2 * n_vectors or data.shape[0] < 100:
+        raise RecordError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, "
+                          f"{2 * n_vectors} columns and at least 100 rows wanted")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path} holds a value that is not finite")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise RecordError(f"{path}: time is not increasing")
+    return t, [data[:, 2 * i + 1] for i in range(n_vectors)]
+
+
+def _at(t, v, when):
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if when.min() < t[0] or when.max() > t[-1]:
+        raise RecordError(f"a reading at {when.max():.4g} s lies outside the record")
+    return np.interp(when, t, v)
+
+
+def _levels(t, t_period, n_levels):
+    if t[-1] < n_levels * t_period * 0.999:
+        raise RecordError(f"record ends at {t[-1]:.4g} s, before its {n_levels} levels")
+    return np.arange(n_levels) * t_period
+
+
+def _poly_fit(x, y, deg, intercept, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < deg + 3:
+        raise RecordError(f"{what}: {x.size} levels, at least {deg + 3} needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise RecordError(f"{what}: a level is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise RecordError(f"{what}: the levels are not in rising order (swapped samples?)")
+    powers = range(0 if intercept else 1, deg + 1)
+    m = np.column_stack([x ** p for p in powers])
+    coef, *_ = np.linalg.lstsq(m, y, rcond=None)
+    out = dict(zip(powers, coef))
+    return [float(out.get(p, 0.0)) for p in range(deg + 1)]
+
+
+def _monotonic(y, sign, what):
+    d = np.diff(np.asarray(y, dtype=float)) * sign
+    if not np.all(d > 0):
+        raise RecordError(f"{what}: the transfer is not monotonic with the expected sign")
+
+
+def settling_tau(t, v, t_step, t_end, band=0.01):
+    """Time constant of a step response: (time from t_step until v stays within
+    band * |step| of its value at t_end) / ln(1/band)."""
+    keep = (t >= t_step) & (t <= t_end)
+    if keep.sum() < 10:
+        raise RecordError("settling: too few points after the step")
+    tt, vv = t[keep], v[keep]
+    v0, v1 = vv[0], vv[-1]
+    step = abs(v1 - v0)
+    if not step > 0:
+        raise RecordError("settling: the step does not move the output")
+    out = np.nonzero(np.abs(vv - v1) > band * step)[0]
+    if out.size == 0:
+        return float((tt[1] - tt[0]) / math.log(1 / band))
+    last = out[-1]
+    if last + 1 >= tt.size - 2:
+        raise RecordError("settling: the output is not settled before the reading")
+    return float((tt[last + 1] - t_step) / math.log(1 / band))
+
+
+# --------------------------------------------------------------------------- blocks
+def fit_csa1(t, out1, inj, vcm, c_inj, t_period, n_levels, t_base, t_read, t_step):
+    """benches/model_csa1.sp: OUT1 against the charge into SUM1. c_inj in F, times in s.
+    Returns o1_rst (V, OUT1 at q = 0 less VCM), a1..a3 (V/pC^n), tau1 (s), and the levels."""
+    t0 = _levels(t, t_period, n_levels)
+    base = _at(t, out1, t0 + t_base)
+    final = _at(t, out1, t0 + t_read)
+    q = _at(t, inj, t0 + t_read) * c_inj * 1e12            # pC
+    dv = final - base
+    _monotonic(dv, -1, "csa1")                              # more charge in, lower OUT1
+    _, a1, a2, a3 = _poly_fit(q, dv, 3, False, "csa1")
+    if not a1 < 0:
+        raise RecordError(f"csa1: gain {a1:.4g} V/pC is not negative")
+    k = int(np.argmax(np.abs(q)))
+    tau = settling_tau(t, out1, t0[k] + t_step, t0[k] + t_read)
+    vcm0 = float(np.mean(_at(t, vcm, t0 + t_base)))
+    return {"o1_rst": float(np.mean(base)) - vcm0, "a1": a1, "a2": a2, "a3": a3,
+            "tau1": tau}, {"q_pc": q, "dv": dv}
+
+
+def fit_amp(t, out1, out2, vcm, t_period, n_levels, t_v2, t_v4, t_rst, t_read, t_step):
+    """benches/model_amp.sp: OUT2 in AMP against the held difference d = V4 - V2.
+    Returns o2_rst, b0..b3, tau2 and the levels."""
+    t0 = _levels(t, t_period, n_levels)
+    v2 = _at(t, out1, t0 + t_v2)
+    v4 = _at(t, out1, t0 + t_v4)
+    rst = _at(t, out2, t0 + t_rst)
+    amp = _at(t, out2, t0 + t_read)
+    d = v4 - v2
+    dv = amp - rst
+    b0, b1, b2, b3 = _poly_fit(d, dv, 3, True, "amp")
+    _monotonic(dv, 1, "amp")
+    if not b1 > 0:
+        raise RecordError(f"amp: gain {b1:.4g} is not positive (V2 and V4 swapped?)")
+    k = int(np.argmax(np.abs(d)))
+    tau = settling_tau(t, out2, t0[k] + t_step, t0[k] + t_read)
+    vcm0 = float(np.mean(_at(t, vcm, t0 + t_rst)))
+    return {"o2_rst": float(np.mean(rst)) - vcm0, "b0": b0, "b1": b1, "b2": b2, "b3": b3,
+            "tau2": tau}, {"d": d, "dv": dv}
+
+
+def fit_dda(t, out2, vout, vcm, t_period, n_levels, t_v22, t_v21, t_read, t_step):
+    """benches/model_dda.sp: VOUT against u = V(C_SP21) - V(C_SP22).
+    Returns c0..c3, tau3 and the levels."""
+    t0 = _levels(t, t_period, n_levels)
+    u = _at(t, out2, t0 + t_v21) - _at(t, out2, t0 + t_v22)
+    vcm0 = _at(t, vcm, t0 + t_read)
+    y = _at(t, vout, t0 + t_read) - vcm0
+    c0, c1, c2, c3 = _poly_fit(u, y, 3, True, "dda")
+    _monotonic(y, 1, "dda")
+    if not c1 > 0:
+        raise RecordError(f"dda: gain {c1:.4g} is not positive")
+    k = int(np.argmax(np.abs(u)))
+    tau = settling_tau(t, vout, t0[k] + t_step, t0[k] + t_read)
+    return {"c0": c0, "c1": c1, "c2": c2, "c3": c3, "tau3": tau}, {"u": u, "y": y}
+
+
+def fit_vcm(t, vcm, t_release):
+    """benches/model_vcm.sp: VCM's settled level and the time constant of its approach,
+    from the slope of ln|VCM - VCM_end| between 80 % and 5 % of the first deviation."""
+    keep = t >= t_release
+    if keep.sum() < 20:
+        raise RecordError("vcm: too few points after the release")
+    tt, vv = t[keep], vcm[keep]
+    v_end = float(np.mean(vv[tt >= tt[-1] - 0.05 * (tt[-1] - tt[0])]))
+    dev = np.abs(vv - v_end)
+    d0 = float(np.max(dev[:max(3, dev.size // 50)]))
+    if not d0 > 0:
+        raise RecordError("vcm: VCM does not move after the release")
+    sel = (dev < 0.8 * d0) & (dev > 0.05 * d0)
+    if sel.sum() < 5:
+        raise RecordError("vcm: too few points on the approach")
+    slope, _ = np.polyfit(tt[sel], np.log(dev[sel]), 1)
+    if not slope < 0:
+        raise RecordError("vcm: VCM does not approach its level")
+    return {"vcm": v_end, "tau_vcm": float(-1.0 / slope)}
+
+
+def fit_bank(codes, caps):
+    """The bank's capacitance against code (AC runs of balbank): cbal0 + n * cbal_lsb.
+    Refuses a bank that does not rise with the code."""
+    n = np.asarray(codes, dtype=float)
+    c = np.asarray(caps, dtype=float)
+    if n.size < 3 or n.shape != c.shape or not np.all(np.isfinite(c)):
+        raise RecordError("bank: at least three finite codes needed")
+    if np.any(np.diff(n) <= 0):
+        raise RecordError("bank: codes not in rising order")
+    if np.any(np.diff(c) <= 0):
+        raise RecordError("bank: the capacitance does not rise with the code")
+    lsb, c0 = np.polyfit(n, c, 1)
+    return {"cbal0": float(c0), "cbal_lsb": float(lsb)}
+
+
+# --------------------------------------------------------------------------- noise
+def ou_density(f, sig, tau):
+    """One-sided density (V^2/Hz) of an Ornstein-Uhlenbeck process of rms sig and time
+    constant tau."""
+    return 4.0 * sig ** 2 * tau / (1.0 + (2 * np.pi * np.asarray(f) * tau) ** 2)
+
+
+def fit_ou(f, density, f_corners=None, t_d=None):
+    """OU components whose summed densities follow density (V/sqrt(Hz)) in relative error:
+    one component a decade (corner 1/(2 pi tau)), weights >= 0 (non-negative least squares).
+    With t_d, the fit's CDS-weighted variance must be within 10 % of the density's.
+    Returns a list of (tau, sig)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(density, dtype=float) ** 2
+    if f.size < 20 or np.any(np.diff(f) <= 0) or np.any(s <= 0) or not np.all(np.isfinite(s)):
+        raise RecordError("ou fit: the density must rise in f, be positive and finite")
+    if f_corners is None:
+        f_corners = 10.0 ** np.arange(0, 9)
+    taus = 1.0 / (2 * np.pi * np.asarray(f_corners, dtype=float))
+    basis = np.column_stack([ou_density(f, 1.0, tau) for tau in taus])
+    w, _ = nnls(basis / s[:, None], np.ones_like(s))
+    comps = [(float(tau), float(math.sqrt(wk))) for tau, wk in zip(taus, w) if wk > 0]
+    if not comps:
+        raise RecordError("ou fit: no component")
+    if t_d is not None:
+        weight = 4.0 * np.sin(np.pi * f * t_d) ** 2
+        fit = sum(ou_density(f, sig, tau) for tau, sig in comps)
+        v_data = np.trapezoid(s * weight, f)
+        v_fit = np.trapezoid(fit * weight, f)
+        if not abs(v_fit / v_data - 1) < 0.10:
+            raise RecordError(f"ou fit: CDS variance {v_fit:.3g} against {v_data:.3g} V^2")
+    return comps
+
+
+def ou_cds_variance(comps, t_d):
+    """Exact variance of x(t + t_d) - x(t) for the OU sum: sum of 2 sig^2 (1 - e^(-t_d/tau))."""
+    return float(sum(2 * sig ** 2 * (1 - math.exp(-t_d / tau)) for tau, sig in comps))
+
+
+# --------------------------------------------------------------------------- params
+PARAM_ORDER = ["vdda", "temp_c", "cbal0", "cbal_lsb", "vcm", "tau_vcm", "o1_rst", "a1", "a2",
+               "a3", "out1_lo", "out1_hi", "tau1", "o2_rst", "b0", "b1", "b2", "b3", "tau2",
+               "c0", "c1", "c2", "c3", "tau3", "sig_amp", "sig_rst", "sig_hold", "seed"]
+
+
+def write_params(path, params, comps, header):
+    """The model's parameter file: one 'name value' a line, '#' comments."""
+    missing = [k for k in PARAM_ORDER if k not in params]
+    if missing:
+        raise RecordError(f"params: missing {', '.join(missing)}")
+    lines = [f"# {h}" for h in header]
+    for k in PARAM_ORDER:
+        v = params[k]
+        if not np.isfinite(v):
+            raise RecordError(f"params: {k} is not finite")
+        lines.append(f"{k} {int(v)}" if k == "seed" else f"{k} {v:.9g}")
+    lines.append(f"n_fl {len(comps)}")
+    for i, (tau, sig) in enumerate(comps, 1):
+        lines += [f"fl_tau_{i} {tau:.9g}", f"fl_sig_{i} {sig:.9g}"]
+    with open(path, "w", encoding="utf-8") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def model_gain(params, cx0=20e-12):
+    """The model's static gain dVOUT/dC_X at C_X = C_bal (V/F), from its equations."""
+    dq_dc = params["vdda"] / 2 * 1e12                 # pC of charge per F, one phase
+    return 2 * dq_dc * abs(params["a1"]) * params["b1"] * params["c1"]
+
+
+# --------------------------------------------------------------------------- records
+def read_printed(text, name):
+    """The value of 'name = value' that ngspice's print wrote in a log."""
+    m = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not m:
+        raise RecordError(f"no line '{name} = value' in the log")
+    return float(m[-1])
+
+
+def read_model_out(path, columns):
+    """A file written by the model's runner (tb/model_run.sv): rows of `columns` numbers."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise RecordError(f"cannot read {path}: {err}") from err
+    if data.shape[1] != columns or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: not {columns} finite columns")
+    return data
+
+
+def sweep_inl(cx, vout, every=100):
+    """INL (% FS) of the 1 fF sweep and of its 11-point subset (every 100 fF), each against
+    its own least-squares line. Returns (inl_all, inl_11, gain V/F)."""
+    cx = np.asarray(cx, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if cx.size < 2 * every + 1:
+        raise RecordError("sweep: too few points")
+    if np.any(np.diff(cx) <= 0):
+        raise RecordError("sweep: the electrode does not rise")
+    dc = cx - cx[0]
+    inl_all, _ = inl_fit(dc, vout)
+    pick = np.arange(0, cx.size, every)
+    inl_11, _ = inl_fit(dc[pick], vout[pick])
+    slope = np.polyfit(dc, vout, 1)[0]
+    return inl_all, inl_11, float(slope)
+
+
+def record_noise(v, gain, n_avg=30):
+    """rms (F) of the 500 Hz averages of a held-sample record: means of n_avg consecutive
+    samples, less their mean, divided by the gain (V/F)."""
+    v = np.asarray(v, dtype=float)
+    if v.size < 10 * n_avg or not np.all(np.isfinite(v)):
+        raise RecordError("noise record: too short or not finite")
+    if not gain > 0:
+        raise RecordError("noise record: the gain must be positive")
+    m = v[: v.size // n_avg * n_avg].reshape(-1, n_avg).mean(axis=1)
+    return float(np.std(m, ddof=1) / gain)
+
+
+def corner_code(cx, cap_corner):
+    """The bank code that balances cx at the MIM corner from the design values
+    (C_bal = (13.6 pF + n 0.1 pF) * scale), for benches that set a code rather than search."""
+    if cap_corner not in CAP_SCALE:
+        raise RecordError(f"unknown cap corner {cap_corner}")
+    n = round((cx / CAP_SCALE[cap_corner] - 13.6e-12) / 0.1e-12)
+    return int(min(max(n, 0), 159))
