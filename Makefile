@@ -7,6 +7,13 @@
 #   make budget  regenerate docs/error-budget.md (RUN=build/signoff/improx/spec adds the figures of that run)
 #   make crossings  the block benches and whole at the supply, temperature and passive crossings
 #                beyond the CI corners, outside CI; writes docs/crossings.md (~12 minutes, 3 runs at once)
+#   make model-long  the model's ten-second noise records and its sweeps at 17, 20 and 23 pF at
+#                each corner, from the parameters of the last signoff run (RUN=... its folder),
+#                outside CI; writes docs/model-long.md (~8 minutes, 3 runs at once)
+#   make vstep   the held output's sensitivity to a VDDA step on Ph3 (and on Ph1), whole circuit,
+#                at tt, ss_cold and ff_hot, outside CI (~3 minutes, 3 runs at once)
+#   make timing  the sequencer's timing diagrams from the RTL in Icarus (docs/img/timing_*.png)
+#   make flow    the sequencer through the stock OpenROAD flow (bench seq_flow, ~1 minute)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -14,7 +21,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN ?=
 
-.PHONY: all deps rtl sim test pytest signoff pending budget plots layout crossings clean
+.PHONY: all deps rtl sim test pytest signoff pending budget plots layout crossings model-long \
+	vstep timing flow clean
 
 all: rtl
 
@@ -61,6 +69,20 @@ budget:
 
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+model-long: rtl
+	$(PYTHON) -m improx.model_long $(if $(RUN),--run $(RUN))
+
+vstep: deps rtl layout
+	@mkdir -p build; for c in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/improx.toml vstep --corner $$c -j1 --out build/vstep/$$c \
+	    > build/vstep-$$c.log 2>&1 & done; wait; cat build/vstep-*.log
+
+timing:
+	$(PYTHON) -m improx.timing
+
+flow:
+	$(SIGNOFF) sim signoff/improx.toml seq_flow --out build/flow/make
 
 clean:
 	rm -rf build

@@ -16,8 +16,15 @@ its final value (final: the mean of the last part of a record of 5 cycles, 167 u
 release, which outlasts the 150 us limit), the worse of the two. Prints t_wake_us, t_wake_short_us, t_wake_long_us, fs_mv, and
 final_err_mv, final_err_long_mv (each final value less v0: the output came back to the
 +0 pF level).
+
+Writes wakeup_vout.csv in $SIGNOFF_DIR for the datasheet's wake-up curve: both records,
+VOUT from 1 us before release to the end of the record, on a 50 ns grid (linear
+interpolation of the transient's points), time from release; no figure is read from it.
 """
+import os
 import sys
+
+import numpy as np
 
 from improx.fit import span, wake_time
 from improx.frontend import N_STEPS, T_CYCLE, T_RELEASE, FrontEnd
@@ -62,6 +69,16 @@ def long_sleep(n):
     return t_rel, t, v
 
 
+def write_records(path, records, step=50e-9):
+    """records: (name, t, v, t_rel) each; one CSV of record, t_s (from release), vout_v."""
+    with open(path, "w", encoding="utf-8") as f:
+        f.write("record,t_s,vout_v\n")
+        for name, t, v, t_rel in records:
+            grid = np.arange(max(t[0], t_rel - 1e-6), t[-1], step)
+            for tg, vg in zip(grid, np.interp(grid, t, v)):
+                f.write(f"{name},{tg - t_rel:.9g},{vg:.7f}\n")
+
+
 def final_value(t, v, t_rel):
     return v[t >= t[-1] - 0.02 * (t[-1] - t_rel)].mean()
 
@@ -83,6 +100,8 @@ def main():
     print(f"t_wake_short_us = {tw_short * 1e6:.3f}")
     print(f"t_wake_long_us = {tw_long * 1e6:.3f}")
     print(f"t_wake_us = {max(tw_short, tw_long) * 1e6:.3f}")
+    write_records(os.path.join(os.environ["SIGNOFF_DIR"], "wakeup_vout.csv"),
+                  [("short", t, v, t_rel), ("long", t2, v2, t_rel2)])
     return 0
 
 
