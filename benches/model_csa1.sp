@@ -5,15 +5,17 @@
 * VCM at VDDA/2, X held by CSA2's virtual ground. The bridge stays in Ph2 (P24 on) so the
 * sensor (20 pF behind 1 kohm) and a 20 pF bank stand-in sit on SUM1 as in Ph2 and Ph4:
 * the feedback factor C_AMP1/(C_X + C_bal + C_AMP1) is the one of use.
-* Nine periods of 8 us; in each, RST1 is closed for 0-2 us, opens at 2 us, and at 2.5 us a
-* bench capacitor C_INJ = 1 pF on SUM1 takes a voltage step that delivers the charge
-* q_k = qmin + k*dq (pC, k = 0..8) into SUM1; the step falls again at 7.5 us. OUT1 is read
+* Thirteen periods of 8 us; in each, RST1 is closed for 0-2 us, opens at 2 us, and at 2.5 us
+* a bench capacitor C_INJ = 1 pF on SUM1 takes a voltage step that delivers the charge
+* q_k = qmin + k*dq (pC, k = 0..12) into SUM1; the step falls again at 7.5 us. OUT1 is read
 * at 2.4 us (q = 0, RST1 open) and at 7.4 us (4.9 us after the step, less than Ph2's 6.25 us
-* less its first tick). The charge covers OUT1 = VCM -+ 0.3 V at the typical C_AMP1.
+* less its first tick). The charge, -+0.75 pC, covers what a phase delivers in use,
+* (VDDA/2)(C_X - C_bal) for 1 pF and a trimmed offset up to 0.66 pC at ff_hot, and OUT1 =
+* VCM -+ 0.25 V at the typical C_AMP1.
 * Writes csa1_tran.dat: time, v(out1), v(inj), v(vcm).
 
 .param vhalf={vdd/2}
-.param tper=8u qmin=-0.9 dq=0.225 cinj=1p
+.param tper=8u qmin=-0.75 dq=0.125 cinj=1p
 vdda  vdda 0 {vdd}
 vcm   vcm  0 {vhalf}
 ib1   ib1  0 dc 5u
@@ -53,7 +55,7 @@ xdut vdda 0 sense bal vcm sum1 sum1 out1 x ib1 pda pdab p1 p1b p3 p3b p24 p24b r
 .control
 set num_threads=1
 save out1 inj vcm
-tran 10n 72u 0 10n
+tran 10n 104u 0 10n
 wrdata csa1_tran.dat v(out1) v(inj) v(vcm)
 echo "model_csa1 done"
 .endc

@@ -107,21 +107,23 @@ def settling_tau(t, v, t_step, t_end, band=0.01):
 # --------------------------------------------------------------------------- blocks
 def fit_csa1(t, out1, inj, vcm, c_inj, t_period, n_levels, t_base, t_read, t_step):
     """benches/model_csa1.sp: OUT1 against the charge into SUM1. c_inj in F, times in s.
-    Returns o1_rst (V, OUT1 at q = 0 less VCM), a1..a3 (V/pC^n), tau1 (s), and the levels."""
+    Returns o1_rst (V: OUT1 less VCM at the reading with q = 0, so the drift that leakage
+    gives SUM1 over the integration is in it; it is common to Ph2 and Ph4), a1..a3
+    (V/pC^n), tau1 (s), and the levels."""
     t0 = _levels(t, t_period, n_levels)
     base = _at(t, out1, t0 + t_base)
     final = _at(t, out1, t0 + t_read)
     q = _at(t, inj, t0 + t_read) * c_inj * 1e12            # pC
     dv = final - base
     _monotonic(dv, -1, "csa1")                              # more charge in, lower OUT1
-    _, a1, a2, a3 = _poly_fit(q, dv, 3, False, "csa1")
+    a0, a1, a2, a3 = _poly_fit(q, dv, 3, True, "csa1")
     if not a1 < 0:
         raise RecordError(f"csa1: gain {a1:.4g} V/pC is not negative")
     k = int(np.argmax(np.abs(q)))
     tau = settling_tau(t, out1, t0[k] + t_step, t0[k] + t_read)
     vcm0 = float(np.mean(_at(t, vcm, t0 + t_base)))
-    return {"o1_rst": float(np.mean(base)) - vcm0, "a1": a1, "a2": a2, "a3": a3,
-            "tau1": tau}, {"q_pc": q, "dv": dv}
+    return {"o1_rst": float(np.mean(base)) + a0 - vcm0, "a1": a1, "a2": a2, "a3": a3,
+            "tau1": tau}, {"q_pc": q, "dv": dv, "drift": a0}
 
 
 def fit_amp(t, out1, out2, vcm, t_period, n_levels, t_v2, t_v4, t_rst, t_read, t_step):

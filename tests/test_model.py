@@ -9,7 +9,7 @@ import pytest
 from improx import model as mdl
 from improx.fit import RecordError
 
-CSA1 = dict(c_inj=1e-12, t_period=8e-6, n_levels=9, t_base=2.4e-6, t_read=7.4e-6,
+CSA1 = dict(c_inj=1e-12, t_period=8e-6, n_levels=13, t_base=2.4e-6, t_read=7.4e-6,
             t_step=2.5e-6)
 AMP = dict(t_period=14e-6, n_levels=9, t_v2=2.45e-6, t_v4=4.95e-6, t_rst=5.45e-6,
            t_read=10.95e-6, t_step=6.0e-6)
@@ -17,19 +17,20 @@ DDA = dict(t_period=6e-6, n_levels=9, t_v22=2.45e-6, t_v21=4.5e-6, t_read=5.6e-6
            t_step=3.0e-6)
 
 
-def csa1_record(a1=-1 / 3, a2=0.0, tau=0.3e-6, vcm=0.6, o1=0.001, order=1):
-    """OUT1 and the injection voltage of benches/model_csa1.sp for a known transfer."""
-    t = np.arange(0, 72e-6, 10e-9)
+def csa1_record(a1=-1 / 3, a2=0.0, tau=0.3e-6, vcm=0.6, o1=0.001, order=1, leak=0.0):
+    """OUT1 and the injection voltage of benches/model_csa1.sp for a known transfer; leak:
+    a drift of OUT1 (V/s) from RST1's opening, as leakage of SUM1 gives it."""
+    t = np.arange(0, 104e-6, 10e-9)
     tm = t % 8e-6
     k = np.floor(t / 8e-6)
     if order < 0:
-        k = 8 - k
-    q = -0.9 + 0.225 * k                                    # pC
+        k = 12 - k
+    q = -0.75 + 0.125 * k                                   # pC
     on = (tm >= 2.5e-6) & (tm < 7.5e-6)
     inj = np.where(on, q, 0.0)                              # V on 1 pF = pC
     target = a1 * q + a2 * q ** 2
     settle = 1 - np.exp(-np.clip(tm - 2.5e-6, 0, None) / tau)
-    out1 = vcm + o1 + np.where(on, target * settle, 0.0)
+    out1 = vcm + o1 + np.where(on, target * settle, 0.0) + leak * np.clip(tm - 2e-6, 0, None)
     return t, out1, inj, np.full_like(t, vcm)
 
 
@@ -39,6 +40,14 @@ def test_csa1_known_gain_and_settling():
     assert abs(p["a2"]) < 1e-4
     assert p["o1_rst"] == pytest.approx(0.001, abs=1e-6)
     assert p["tau1"] == pytest.approx(0.3e-6, rel=0.05)
+
+
+def test_csa1_leakage_drift_is_no_bow():
+    # a drift common to every level (SUM1 leakage) goes into o1_rst, not into a2
+    p, lv = mdl.fit_csa1(*csa1_record(leak=-600.0), **CSA1)
+    assert abs(p["a2"]) < 1e-4
+    assert p["a1"] == pytest.approx(-1 / 3, rel=1e-3)
+    assert p["o1_rst"] == pytest.approx(0.001 - 600.0 * 5.4e-6, abs=2e-5)
 
 
 def test_csa1_doubled_gain_and_bow():
