@@ -30,7 +30,7 @@ run_bench() {
         echo "seq_tb: iverilog failed on $name" >&2
         exit 2
     fi
-    # The bench itself exits 1 on failures; the count below is the figure.
+    # The count below is the figure; a bench that stops on $fatal exits non-zero.
     (cd "$work" && vvp -n "$vvp_file" "+params=$params") > "$log" 2>&1
     rc=$?
     grep -v "^failures = " "$log"

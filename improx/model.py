@@ -17,7 +17,7 @@ hold parts are white per sample (their integrated densities).
 
 Every fit refuses what it cannot read: a record too short, not finite, levels out of their
 order, a transfer of the wrong sign or not monotonic, a noise fit that misses the density's
-CDS-weighted variance by more than 10 %.
+CDS-weighted variance by more than 30 % (within that, the fit is scaled to it).
 """
 import math
 import re
@@ -206,11 +206,15 @@ def ou_density(f, sig, tau):
     return 4.0 * sig ** 2 * tau / (1.0 + (2 * np.pi * np.asarray(f) * tau) ** 2)
 
 
-def fit_ou(f, density, f_corners=None, t_d=None):
-    """OU components whose summed densities follow density (V/sqrt(Hz)) in relative error:
-    one component a decade (corner 1/(2 pi tau)), weights >= 0 (non-negative least squares).
-    With t_d, the fit's CDS-weighted variance must be within 10 % of the density's.
-    Returns a list of (tau, sig)."""
+def fit_ou(f, density, f_corners=None, t_d=None, tol=0.30):
+    """OU components whose summed densities follow density (V/sqrt(Hz)): one component a
+    decade (corner 1/(2 pi tau)), weights >= 0 (non-negative least squares), in relative
+    error, or with t_d in each point's share of the CDS-weighted variance.
+    A sum of Lorentzians falls monotonically, so a density with a peak (a loop near its
+    margin) is followed only in the large. With t_d, the fit's CDS-weighted variance must be
+    within tol of the density's, and the components are then scaled so that it equals it
+    (the held difference's variance is what the record's noise rests on). Returns a list of
+    (tau, sig)."""
     f = np.asarray(f, dtype=float)
     s = np.asarray(density, dtype=float) ** 2
     if f.size < 20 or np.any(np.diff(f) <= 0) or np.any(s <= 0) or not np.all(np.isfinite(s)):
@@ -219,7 +223,16 @@ def fit_ou(f, density, f_corners=None, t_d=None):
         f_corners = 10.0 ** np.arange(0, 9)
     taus = 1.0 / (2 * np.pi * np.asarray(f_corners, dtype=float))
     basis = np.column_stack([ou_density(f, 1.0, tau) for tau in taus])
-    w, _ = nnls(basis / s[:, None], np.ones_like(s))
+    if t_d is None:
+        w, _ = nnls(basis / s[:, None], np.ones_like(s))
+    else:
+        # the error in each point's share of the CDS-weighted variance (f * weight * S on a
+        # log grid), with a light term in relative error that keeps the shape elsewhere
+        c = f * 4.0 * np.sin(np.pi * f * t_d) ** 2
+        scale = np.max(s * c)
+        a = np.vstack([basis * c[:, None] / scale, 0.05 * basis / s[:, None]])
+        b = np.concatenate([s * c / scale, 0.05 * np.ones_like(s)])
+        w, _ = nnls(a, b)
     comps = [(float(tau), float(math.sqrt(wk))) for tau, wk in zip(taus, w) if wk > 0]
     if not comps:
         raise RecordError("ou fit: no component")
@@ -228,8 +241,10 @@ def fit_ou(f, density, f_corners=None, t_d=None):
         fit = sum(ou_density(f, sig, tau) for tau, sig in comps)
         v_data = np.trapezoid(s * weight, f)
         v_fit = np.trapezoid(fit * weight, f)
-        if not abs(v_fit / v_data - 1) < 0.10:
+        if not abs(v_fit / v_data - 1) < tol:
             raise RecordError(f"ou fit: CDS variance {v_fit:.3g} against {v_data:.3g} V^2")
+        k = math.sqrt(v_data / v_fit)
+        comps = [(tau, sig * k) for tau, sig in comps]
     return comps
 
 

@@ -17,7 +17,8 @@
 //     (0, 0 V) at once and all through power-down, and after the release the first held
 //     value read with VALID high is right for the new cx;
 //   - the model never saw a bridge pair closed together.
-// It prints "failures = N" and ends with a non-zero exit code when N > 0.
+// It prints "failures = N" (the figure) and ends with $finish; $fatal ends it only where
+// the bench itself cannot go on.
 
 `timescale 1ns / 1ps
 
@@ -344,7 +345,9 @@ module improx_tb;
     $display("held samples read: %0d", held_count);
     if (held_count < 20) fail("too few held samples read");
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "model bench failed");
+    // counted failures are the figure (benches/seq_tb.sh reads the count); $fatal is kept
+    // for what stops the bench itself
+    if (failures != 0) $display("model bench: %0d failure(s)", failures);
     $finish;
   end
 

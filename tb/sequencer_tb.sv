@@ -16,7 +16,8 @@
 //     (outputs must clear without CLK), PD lowered 2 ms later and CLK restarted;
 //     a PD pulse shorter than a tick between edges; one across a CLK edge; an RST_N
 //     pulse: each must restart the warm-up (64 ticks, two AMPs before VALID).
-// It prints "failures = N" and ends with a non-zero exit code when N > 0.
+// It prints "failures = N" (the figure) and ends with $finish; $fatal ends it only where
+// the bench itself cannot go on.
 
 `timescale 1ns / 1ps
 
@@ -252,7 +253,9 @@ module sequencer_tb;
     $display("periods checked = %0d", periods);
     if (periods < 1500) fail("too few periods checked");
     $display("failures = %0d", failures);
-    if (failures != 0) $fatal(1, "sequencer bench failed");
+    // counted failures are the figure (benches/seq_tb.sh reads the count); $fatal is kept
+    // for what stops the bench itself
+    if (failures != 0) $display("sequencer bench: %0d failure(s)", failures);
     $finish;
   end
 

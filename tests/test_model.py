@@ -136,6 +136,26 @@ def test_ou_fit_recovers_known_density():
     assert mdl.ou_cds_variance(fit, t_d) == pytest.approx(v_data, rel=0.1)
 
 
+def test_ou_fit_of_a_peaked_density_keeps_its_cds_variance():
+    # a closed loop near its margin peaks, which Lorentzians cannot: a mild peak is followed
+    # in the large and scaled to its CDS-weighted variance; a sharp one is refused
+    f = np.logspace(0, 9, 181)
+    t_d = 26 / 1.92e6
+    weight = 4 * np.sin(np.pi * f * t_d) ** 2
+
+    def loop(zeta, f0=2e5):
+        h2 = 1.0 / ((1 - (f / f0) ** 2) ** 2 + (2 * zeta * f / f0) ** 2)
+        return np.sqrt((1e-14 + 1e-10 / f) * h2 + 1e-18 / (1 + (f / 1e8) ** 2))
+
+    dens = loop(1.2)
+    fit = mdl.fit_ou(f, dens, t_d=t_d)
+    v_data = np.trapezoid(dens ** 2 * weight, f)
+    v_fit = np.trapezoid(sum(mdl.ou_density(f, sig, tau) for tau, sig in fit) * weight, f)
+    assert v_fit == pytest.approx(v_data, rel=1e-9)
+    with pytest.raises(RecordError):
+        mdl.fit_ou(f, loop(0.15), t_d=t_d)
+
+
 def test_ou_fit_refuses_garbled():
     f = np.logspace(0, 9, 181)
     with pytest.raises(RecordError):

@@ -41,35 +41,17 @@ VALID rises after the second AMP.
 
 ## Results
 
-Two views, side by side, each from one run. **Schematic**: every leaf a transistor-level
-netlist with estimated wire loads, from `.ci/run` on a clean clone, 2026-12-22 (before
-csa1_core was drawn, and before its self-cascode replicas MB5 and MB8 were resized after the
-crossings). **Extracted core**: csa1_core drawn (`layout/csa1_core.py`) and extracted
-(capacitance only), the other leaves still schematic, from `.ci/run` on a clean clone,
-2026-12-23 (the run that the CI time below gives), whose `signoff run signoff/improx.toml` ended SIGNOFF OPEN (every
-failure a part not built yet, listed in `signoff/pending`) with its planted fault caught,
-and `signoff run signoff/csa1_core.toml` SIGNOFF PASS (DRC 0, LVS match, its row met, its
-layout fault caught). The noise figure is a `.noise` estimate, as the specification asks.
+From one run, `.ci/run` on a clean clone (named in the table's first line), whose
+`signoff run signoff/improx.toml` and `signoff run signoff/csa1_core.toml` ended as the
+section "Sign-off" below gives. Views: **extracted core** (csa1_core drawn and extracted,
+capacitance only, the other leaves schematic), **schematic** (block benches of leaves not
+drawn), **model** (the real-number model with its parameters from block runs at the same
+corner), **flow** (the sequencer routed by the stock OpenROAD flow), **layout** (the drawn
+core alone). The noise row is a `.noise` estimate, as the specification asks; the model's
+one-second record stands beside it. The same table is in the datasheet (`docs/datasheet.md`).
 
-| row | limit | schematic tt / ss_cold / ff_hot | extracted core tt / ss_cold / ff_hot |
-|---|---|---|---|
-| function_typical, function: held-output change for 0 → 1 pF (mV) | ≥ 100 | 198.1 / 170.3 / 231.4 | 198.0 / 170.3 / 231.6 |
-| gain_typical (project row): gain at the nominal code (mV/fF) | 0.19 … 0.21, tt | — | 0.1981 / — / — |
-| inl (% FS) | ≤ 1 | 0.027 / 0.026 / 0.040 | 0.018 / 0.021 / 0.013 |
-| inl_ff_low_supply (project row): inl at ff, 70 °C, bcs, 1.14 V (% FS) | ≤ 1 | — | — / — / 0.022 |
-| noise, a .noise estimate (fF rms in 500 Hz) | ≤ 2 (stretch 1) | 0.53 / 0.59 / — | 0.53 / 0.58 / — |
-| wakeup, worse of a 20 µs sleep and the power-down operating point (µs) | ≤ 150 | 65.0 / 65.9 / 64.6 (20 µs sleep only) | 65.0 / 66.2 / 64.6 |
-| pd_current, VDDA pin (nA) | ≤ 1000 (stretch 200) | 15.5 / 1.4 / 164.6 | 16.1 / 1.3 / 164.3 |
-| power (µW) | ≤ 250 | 110.8 / — / — | 110.4 / — / — |
-| offset_pretrim, mean ± 3σ of 10 mismatch samples (fF) | ±150 | −105.2 … −9.9 | −109.0 … −7.3 |
-| offset_trimmed, cx = 17, 20, 23 pF (fF, worst of three) | ±80 | 38.7 / −53.8 / −38.0 | 38.3 / −54.9 / −38.9 |
-| ota1_saturation: least VDS − VDSAT of the pair and tail (mV) | ≥ 0 | 228.7 / 155.2 / 300.2 | 230.1 / 156.3 / 301.9 |
-| csa1_stability (deg) | ≥ 60 | 68.0 / 72.5 / 63.3 | 68.0 / 72.7 / 63.1 |
-| csa2_stability (deg) | ≥ 60 | 88.7 / 101.8 / 73.4 | 88.7 / 101.8 / 73.4 |
-| dda_stability (deg) | ≥ 60 | 83.6 / 91.8 / 70.9 | 83.6 / 91.8 / 70.8 |
-| vout_hold (project row): VOUT peak-to-peak over a cycle with constant input, VALID high (% FS) | ≤ 1 | 0.23 / 0.30 / 0.39 | 0.24 / 0.30 / 0.40 |
-| seq_bench: sequencer bench failures | 0 | 0 | 0 |
-| model_gain, seq_route, seq_slack_slow, seq_slack_fast | | not built | not built (pending) |
+<!-- figures:begin -->
+<!-- figures:end -->
 
 Gain: 0.198 mV/fF at tt, 0.171 at ss_cold, 0.232 at ff_hot, 0.209 at ff and 1.14 V (bench
 inl, extracted-core run), against 0.200, 0.173, 0.233 and 0.211 from A = VDDA/C_AMP1 ·

@@ -288,3 +288,103 @@ below (item 1: a weakness that no row judged).
    at tt / ss_cold / ff_hot (57.8 / 58.6 / 56.2 before); sat_margin_mv 230.1 / 156.3 /
    301.9 mV; `stab_csa1` 68.0 / 72.7 / 63.1 deg. The case stays as the project's row
    `inl_ff_low_supply` (row inl at ff_hot narrowed to 1.14 V).
+
+## Real-number model
+
+The model (`rtl/improx_model.sv`) and its parameters from the block runs of bench `model`
+(`benches/model.py`; the fits in `improx/model.py`). Development runs: `signoff sim
+signoff/improx.toml model --corner C -j1`, 2026-12-23, extracted core. A first cut of the
+model, its runner and its self-checking bench came from a helper; its findings are items
+3 to 5.
+
+1. **The model's INL at ff_hot read 0.054 % FS at the 11 points of bench inl, against the
+   transistors' 0.013 %** (first form of the CSA1 fit: nine levels of charge over -+0.9 pC,
+   the cubic forced through OUT1 = OUT1(q = 0)). Two causes, both in the fit and not in the
+   circuit: (a) at ff_hot OUT1 drifts by -3.4 mV over the 5 us integration with no charge
+   (SUM1's leakage at 70 C), and the fit without a constant took that drift for a bow, a2 =
+   -0.0062 against -0.0005 V/pC^2 with a constant term (a drift common to Ph2 and Ph4
+   cancels in the held difference, and so do even terms); (b) the levels reached OUT1 =
+   VCM -+ 0.33 V, where the folded cascode compresses, and the cubic carried that
+   compression into the range of use (a3 = 0.0020 V/pC^3). Fix: the fit has a constant term,
+   which goes into o1_rst (OUT1's level at the reading with no charge), and the deck's 13
+   levels span -+0.75 pC, what a phase delivers for 1 pF plus a trimmed offset at ff_hot:
+   a3 = 0.0007 V/pC^3; the model's INL at ff_hot 0.020 % at the 11 points (0.025 % over the
+   1001), gain error +0.111 %.
+2. **The model's noise restates the `.noise` densities within a few per cent** (1 s records:
+   0.537 / 0.574 / 0.484 fF rms at tt / ss_cold / ff_hot against the `.noise` estimate of the
+   same run, 0.525 / 0.584 / 0.503 fF). Expected: the model draws the same densities; what it
+   adds is the CDS weighting and the flicker's correlation from the sampling instants in
+   time, and a record whose spread shows (the ten one-second parts of a ten-second record in
+   `docs/model-long.md`). The OTA1 part is fitted as one Ornstein-Uhlenbeck process a
+   decade from 1 Hz to 100 MHz (non-negative least squares in relative error); the fit must
+   give the CDS-weighted variance of the density within 10 % or the bench stops.
+3. **Icarus 13 and SystemVerilog strings and `$isunknown`**: `$isunknown` on a concatenation
+   of ports returned 1 with every input known (in a function or an initial block), so the
+   model stopped at PDA's fall; fix: reduction XOR against 1'bx. `getc` is not supported
+   (index the string), "\r" compared equal to "r" (which cut the name o1_rst; compare bytes
+   10 and 13), `case` on a string stopped the run with a %cmp/u width error (if/else), and
+   `.len()` on an element of a string array was wrong (names from a function).
+4. **The 30,000-sample noise run took 53 s at first**, 32 s of it the sequencer and its
+   clock; VCM advanced as a state (one exp an edge) brought it to 42 s on an idle machine
+   (44 to 55 s in the development runs beside other work).
+5. **The held sample two ticks after S21 opens is 1.7e-4 of a step short in the first cycle
+   after it** (tau3 = 0.3 us in the bench's design values): VOUT follows OUT2 while S21 is
+   closed, and OUT2 is itself still settling at tick 58. Model behaviour, as in the
+   transistors (a held sample carries ~0.15 % of the change since the cycle before, "Whole
+   circuit", item 8); the self-checking bench's tolerance is built from these terms.
+6. **The planted fault that moves the model** is a driver-pair slip at the top level (AMP's
+   true drive on both gates of its transmission gate). The model's block runs drive
+   csa1_core's pins from the bench and never see it; on the whole circuit the AMP gate is
+   on through its PMOS while S2 and S4 sample, and the gain falls to 0.00012 mV/fF at tt
+   (scratch `signoff sim` of `gain` in a patched copy), so `model_gain` leaves its band.
+
+7. **The model fault gave no value at tt and ss_cold instead of failing its row** (`.ci/run`
+   on a clean clone, 2026-12-23, first run with the model: "ou fit: CDS variance 2.37e-07
+   against 2.65e-07 V^2"). The fault also reaches the noise deck, which runs on improx_core
+   with its top-level joins: with A1 and A2 joined while S2 and S4 sample, OUT1's density
+   changed shape, and the OU fit in relative error missed the CDS-weighted variance by 11 %,
+   over the 10 % the fit allowed, so the bench stopped. At ff_hot it ran and failed the row
+   (gain_err_pct +116,544 %). Cause: a fit in relative error spends itself on the decades
+   that carry no variance. Fix: the fit weighs each point's share of the CDS-weighted
+   variance (with a light relative term for the shape), then scales the components to the
+   density's CDS variance, and refuses a fit more than 30 % off before the scale (the
+   development runs' densities: 0.96 to 1.03 before the scale; the faulted one 0.995).
+8. **The logic fault gave no value instead of failing seq_bench** (same run): with failures
+   counted, both Icarus benches ended on `$fatal`, and signoff took the "FATAL" line for a
+   crash of the bench, though benches/seq_tb.sh printed "failures = 4084". Fix: the benches
+   end on `$finish` after printing their count (the count is the figure); `$fatal` is left
+   for what stops a bench itself (a missing parameter file, an unknown input).
+
+## VDDA-step sensitivity (bench vstep, outside CI)
+
+1. **The held output moves by -15.1 fF per mV of VDDA step on Ph3 at tt, not the plan's
+   "about 20 fF per mV"** (`signoff sim signoff/improx.toml vstep --corner C -j1`,
+   2026-12-23, extracted core: -15.1 / -14.0 / -15.5 fF/mV at tt / ss_cold / ff_hot; +12.7
+   / +11.9 / +13.4 fF/mV for a step on Ph1). Causes: the plan's C_X dV is right as a charge
+   (20 fC per mV), but the signal is VDDA times the imbalance, so referred to the input it
+   is C_bal dV / VDDA = 16.7 fF/mV at 1.2 V; a step on Ph3 moves the bank's charge while the
+   electrode sits on VSS, so it reads negative, and one on Ph1 positive; VCM follows VDDA/2
+   with its 2.4 us time constant and has not come back when S4 opens (0.041 dV) or is still
+   high when S22 opens inside Ph1 (0.456 dV, scratch run reading VCM): with those the
+   charge estimate gives -15.3 and +12.9 fF/mV, within 2 % of the bench. No change to the
+   circuit; the datasheet gives the figure and what it means for supply ripple.
+2. **bench wakeup's two records overwrote one waveform file** (FrontEnd.waveform writes by
+   vector name): no figure depended on it; the bench writes both records into its own
+   wakeup_vout.csv for the plot.
+
+## Sequencer through the OpenROAD flow (bench seq_flow)
+
+A first cut of `flow/` came from a helper; its findings:
+
+1. At the fast corner the flow's hold repair inserted one hold buffer on the path from the
+   state flop cyc to S21 (17 repair buffers in all); final hold slack 0.13 ns, which sets
+   both slack figures (the worst setup slack, ~260 ns, is set by the loose budget on the
+   asynchronous inputs). Without the 5 % derate the fast hold slack was 0.138 ns, so the
+   derate is applied.
+2. With only the inputs' activity set, OpenSTA gave the logic no switching (2.63 uW, clock
+   and flops alone); the power figure uses a global activity of 0.1 a clock period with
+   RST_N and PD held.
+3. A number check in the first script used `expr STRING : REGEX` with a group, which
+   returns the group's text, so an integer slack was refused; fixed (grep -Ex) before any
+   figure was kept. The flow's DRC report is empty when routing is clean, so the count is
+   read only after the report exists and the routing log says routing completed.

@@ -1,0 +1,325 @@
+# IMPROX datasheet
+
+Capacitive proximity readout front end for IHP SG13G2, `sg13_lv` devices.
+
+IMPROX reads one grounded electrode of 20 ± 3 pF and gives a held voltage proportional
+to its change in capacitance: 0.20 mV/fF by design at typical, one held sample per 30 kHz
+cycle, 2 fF rms input-referred noise required in a 500 Hz band (the average of 30 held
+samples). It is made for on-body detection in a wrist or ear wearable, in short
+duty-cycled bursts: power-down clears it without a clock, and the first held sample after
+a release comes about 65 µs later.
+
+The technique is correlated double sampling through an H-bridge. In Ph1 the electrode
+charges to VDDA while a balancing bank empties to VSS; in Ph2 both share their charge into
+a charge amplifier whose virtual ground is VDDA/2. Ph3 and Ph4 repeat this with the
+polarities reversed. The held difference cancels the first amplifier's offset and flicker
+noise ("A Capacitive Sensor Readout IC With Antenna-Integrated Sensor for Proximity
+Detection in Handheld Mobile Devices", Section II-B).
+
+Each figure here gives its view: **schematic** (every leaf a transistor-level netlist with
+estimated wire loads), **extracted core** (csa1_core drawn and extracted, capacitance
+only, the other leaves schematic) or **model** (the real-number model, `rtl/improx_model.sv`, with its parameters fitted at
+each corner from block runs of the same netlists). It also names the run that made it.
+
+## Block diagram
+
+```
+ SENSE ──┬─[H-bridge: Ph1 VDDA | Ph3 VSS | Ph2,Ph4 → SUM1]─┐           C_AMP1 3 pF
+ (C_X)   │                                                  ├─ SUM1 ═ INN1 ─┤├─┬─ OUT1 ─[S4]─ A1 ┤├ X ─┐
+ BAL ────┴─[H-bridge: Ph1 VSS | Ph3 VDDA | Ph2,Ph4 → SUM1]─┘  OTA1 (+ at VCM)    │   └─[S2]─ A2 ┤├ VSS │
+ (balbank: 13.6 pF + RANGE[1:0] 3.2/6.4 pF + TRIM[5:0] 0.1..3.2 pF) RST1 across C_AMP1    A1─[AMP]─A2     │
+                                               ┌─────────────────────────────────────────────────────┘
+                                               X ═ INN2 ─ CSA2 (two-stage Miller, C_AMP2 2 pF, RST2) ─ OUT2
+ OUT2 ─[S21]─ C_SP21 ─┐
+ OUT2 ─[S22]─ C_SP22 ─┴─ DDA: VOUT − VCM = V(C_SP21) − V(C_SP22), VOUT ═ FB ─ VOUT (held)
+ IBIAS ─ bias (cascoded mirrors, VCM = VDDA/2 from 2 × 470 kΩ rhigh and 10 pF, power-down)
+ CLK, RST_N, PD ─ sequencer (rtl/sequencer.sv) ─ drivers (kit cells) ─ phase pairs; VALID
+ ═ : a loop-break port pair, joined by a wire in the top cell (stability and noise decks open it)
+
+ VOUT − VDDA/2 = A (C_X − C_bal),  A = VDDA/C_AMP1 · C_SP/(2 C_AMP2) = 0.20 mV/fF at tt
+ C_bal = 13.6 pF + n · 0.1 pF,  n = 32 · RANGE + TRIM (0 … 159)
+```
+
+Design values of the gain: A is ratiometric to VDDA and inversely proportional to the MIM
+corner, because C_X lies outside the IP. It is 0.200 mV/fF at tt (1.2 V), 0.173 at ss_cold
+(1.14 V, MIM +10 %) and 0.233 at ff_hot (1.26 V, MIM −10 %), from the equation above (the
+architecture, "Signal path"). The full scale for 1 pF is therefore 0.17 to 0.23 V above
+VDDA/2. The measured gains are in "Figures".
+
+## Pins
+
+The top cell is `improx` in `cells/improx.spice`. The port order is VDDA VDDD VSS SENSE
+VOUT IBIAS CLK RST_N PD TRIM0 … TRIM5 RANGE0 RANGE1 VALID. The IP has no pads and no ESD
+devices.
+
+| pin | direction | domain | level, range | load or source on the bench | notes |
+|---|---|---|---|---|---|
+| VDDA | supply | analog | 1.14 … 1.26 V | ideal bench source | OTA1, CSA2, DDA, bias, the VCM divider and the bridge rails. The bridge charges the electrode and the bank from this pin, so its ripple reads as capacitance ("VDDA-step sensitivity") |
+| VDDD | supply | digital | 1.14 … 1.26 V; every corner run has VDDD = VDDA | ideal bench source | sequencer, switch drivers (kit standard cells at transistor level), the bank's bit inverters |
+| VSS | ground | — | 0 V | — | the electrode's grounded plate returns here; one ground, and every substrate tap is on it |
+| SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 60 fF of estimated wiring inside the IP. Pad and ESD capacitance outside the IP adds to C_X |
+| VOUT | analog out | VDDA | VDDA/2 + A (C_X − C_bal); near VDDA/2 after trim, up to about VDDA/2 + 0.25 V at full scale with residual offsets (architecture, "Signal path") | 5 pF ∥ 1 MΩ | held: it changes once a cycle, while S21 conducts (ticks 58–60). Its zero is the internal VCM, which follows VDDA/2, so read it against VDDA/2 or ratiometric to VDDA |
+| IBIAS | analog in | VDDA | 5 µA flowing into the pin | a kit PMOS mirror (4 µm / 2 µm) on a bench supply at VDDA | a self-biased cascode NMOS diode, behind a power-down switch. In power-down the IP pulls the pin up to VDDA, so a mirror from VDDA then carries nothing. The source must be one that can be powered down this way |
+| CLK | digital in | VDDD | 1.92 MHz, 50 % duty cycle | through 1 kΩ into 1 pF, 5 ns edges | 64 ticks per 30 kHz CDS cycle. In ngspice runs the sequencer is d_cosim with inputs at VDDD/2 (`cells/seq_logic.spice`). The input load of the built sequencer comes with the flow |
+| RST_N | digital in, asynchronous, active low | VDDD | static | through 1 kΩ into 1 pF | low: the same as PD high (every state cleared, analog powered down) |
+| PD | digital in, asynchronous, active high | VDDD | static | through 1 kΩ into 1 pF | power-down; acts without CLK ("Modes") |
+| TRIM0 … TRIM5 | digital in, static | VDDD | bank code, binary 0.1 … 3.2 pF | through 1 kΩ into 1 pF | each drives one `sg13g2_inv_1` input and one transmission-gate NMOS gate in the bank. Change the code only between a held sample and the next Ph1 ("Trim") |
+| RANGE0, RANGE1 | digital in, static | VDDD | bank code, 3.2 and 6.4 pF | through 1 kΩ into 1 pF | as TRIM; n = 32 · RANGE + TRIM |
+| VALID | digital out | VDDD | 0 / VDDD from a kit `sg13g2_buf_2` | unloaded on the bench | high from tick 62 of the second cycle after a release; falls at once with PD or RST_N |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDDA | 1.14 | 1.20 | 1.26 | V | CI corners: 1.14 V at ss_cold, 1.2 V at tt, 1.26 V at ff_hot (crossings outside CI also run 1.26 V slow and cold, and 1.14 V fast and hot) |
+| VDDD | 1.14 | 1.20 | 1.26 | V | equal to VDDA in every run |
+| temperature | −20 | 27 | 70 | °C | |
+| electrode offset capacitance C_X | 17 | 20 | 23 | pF | grounded plate on VSS. The bank covers 17–23 pF at both MIM corners (architecture, "Blocks") |
+| electrode change | 0 | | 1 | pF | the linear range after trim |
+| electrode series resistance | | 1 | | kΩ | the bench value; the rail switches add about 2 kΩ (`cells/csa1_core.spice`) |
+| IBIAS | | 5 | | µA | into the pin, from a source at VDDA |
+| CLK frequency | | 1.92 | | MHz | 30 kHz CDS rate; every figure is at 1.92 MHz |
+| bank code n | 0 | 64 | 159 | | C_bal = 13.6 pF + n · 0.1 pF at typical MIM; 64 balances 20.0 pF |
+
+## Timing
+
+Both diagrams are drawn from `rtl/sequencer.sv` itself, run in Icarus by
+`python3 -m improx.timing`. A small driver holds PD high, releases it between two CLK
+edges, runs three cycles and raises PD again in Ph3 of the fourth. Every level drawn is one that the RTL
+took in that run.
+
+![One CDS cycle, drawn from the RTL run in Icarus](img/timing_cycle.png)
+
+Ticks are numbered 1 … 64. A signal "a–b" is high during ticks a … b of every cycle:
+
+| signal | high in ticks | what it does |
+|---|---|---|
+| P1 (Ph1) | 1–12 | rail switches: SENSE to VDDA, BAL to VSS |
+| P24 (Ph2) | 14–25 | bridge to SUM1; S2 14–24 samples OUT1 on C_SP12 |
+| P3 (Ph3) | 27–38 | rail switches: SENSE to VSS, BAL to VDDA |
+| P24 (Ph4) | 40–51 | bridge to SUM1; S4 40–50 samples OUT1 on C_SP11 (X held by RST2) |
+| R1 (RST1) | all but 13–26 and 39–52 | CSA1 integrates around each bridge phase |
+| R2 (RST2) | all but 52–62 | CSA2 amplifies |
+| AMP | 53–61 | C_SP11's plate A1 joined to A2 |
+| S21 | 58–60 | OUT2's amplified level onto C_SP21, after OUT2 has settled: VOUT changes here |
+| S22 | 1–11 | OUT2's reset level onto C_SP22 |
+| VALID | from tick 62 of cycle 2 | held output valid |
+
+Every break-before-make pair is at least one whole tick (521 ns) apart at the sequencer.
+The self-checking bench `tb/sequencer_tb.sv` (bench `seq_tb`) holds the RTL to this table.
+
+![Power-down and release, drawn from the RTL run in Icarus](img/timing_pd.png)
+
+Release, at 1.92 MHz, in the Icarus run of `python3 -m improx.timing`:
+
+- PD (or RST_N) clears every state at once, without CLK: PDA = 1, the bridge and
+  samplers open, R1 and R2 closed, VALID = 0.
+- The release passes a two-flop synchroniser: PDA falls at the second rising CLK edge
+  after PD falls, 1 to 2 ticks later (0.625 µs in the drawn run).
+- Then come 64 warm-up ticks (33.3 µs), with R1 and R2 closed and the bridge and
+  samplers open, while the bias and VCM settle. Cycle 1 begins with Ph1 (33.958 µs after
+  release in the drawn run).
+- The first held sample is ready when S21 opens at the end of tick 60 of cycle 1,
+  about 65 µs after release.
+- VALID rises at tick 62 of cycle 2, 189 ticks after PDA falls (99.063 µs after release in
+  the drawn run).
+
+## Modes and what a host does
+
+**Power-down (PD = 1, or RST_N = 0).** The bias is off. IBIAS is pulled to VDDA. The VCM
+divider is cut at both ends, so VCM floats on its 10 pF. The integrating capacitors are
+shorted and every bridge and sampling switch is open. VALID is low and VOUT is not held.
+CLK may stop. The bank code pins keep their levels and may change freely. The VDDA current
+in power-down is the row `pd_current` ("Figures"). The held capacitors keep some charge
+through a sleep, and the output needs a whole sample to recover ("Wake-up").
+
+**Warm-up.** After PD falls, the host keeps CLK running and waits. Nothing in the
+first 2 + 64 ticks produces a sample.
+
+**Running.** One held sample per 64-tick cycle (30 kHz). VOUT changes while S21
+conducts (ticks 58–60) and holds through the rest of the cycle. The row `vout_hold`
+bounds its peak-to-peak over a cycle with a constant input. The benches read VOUT at
+tick 63, two ticks after S21 opens. A host can time the same read from VALID: one tick
+after VALID rises, then every 64 ticks. The 500 Hz band of the noise row is the average of
+30 consecutive held samples (1 ms).
+
+**Trim.** The bank code n sets C_bal to balance the electrode. The same search serves at
+power-up and whenever the electrode's rest value may have moved ("Trim procedure").
+
+## Trim procedure
+
+The search that every bench uses (`improx/trim.py`; the architecture, "Budgets": trim
+search) is one a host can run as it stands. It decides on the sign of VOUT − VDDA/2
+alone until a positive and a negative reading lie within the linear range of each other,
+and only then uses their size.
+
+1. With PD high, set n = 64 (RANGE = 2, TRIM = 0), the nominal code for 20 pF. Have the
+   electrode at its rest value, with no target near it.
+2. Release PD and keep CLK running. Read VOUT − VDDA/2 two ticks after S21 opens in
+   cycle 1 (tick 63, about 66 µs after release). The benches take this first sample as
+   the search's first decision.
+3. Each reading decides one side: at or above zero, C_X ≥ C_bal and the answer is n or
+   above; below zero, the answer is below n. Set the next code at once after the
+   reading, before tick 1 of the next cycle. The next cycle's held sample is the reading
+   at the new code. One reading is one cycle, 33.3 µs.
+4. Halve the interval of codes 0 … 159 on the sign alone. A clipped output is not
+   monotonic in the imbalance, so never jump on the size of a reading far from balance.
+5. Once a positive and a negative reading lie within 10 codes of each other (1.0 pF at
+   typical MIM, 1.1 pF at +10 %, inside the linear range), take the next code from the
+   straight line between them. Each reading still moves only one end of the interval.
+6. When the interval is down to one code, n, read n and n + 1 and keep the one with the
+   smaller |VOUT − VDDA/2|.
+7. Leave the code static from then on. The first cycle after a code change still carries
+   a small part of the change since the cycle before (about 0.15 % of it; the design
+   notes, "Whole circuit", item 8). So a host that keeps the trimmed output as its zero
+   reads it in a fresh cycle at the final code, as benches `whole`, `inl` and `trim` do.
+
+In the nine runs of bench `trim` in the extracted-core CI run (`.ci/run` on a clean clone,
+2026-12-23), the search took 4 to 6 readings after the first sample. The residual offset
+after trim is the row `offset_trimmed` ("Figures"). The trim's quantisation is ±0.05 pF
+at typical MIM (LSB/2; 55 fF at MIM +10 %).
+
+## VDDA-step sensitivity
+
+`.noise` sees no supply, but the bridge charges its capacitors from VDDA itself. The
+electrode takes VDDA in Ph1 and the bank takes it in Ph3, so any difference of VDDA
+between the two rail phases arrives as charge. With the Ph3 rail at VDDA + dV:
+
+    V4 − V2 = [VDDA (C_X − C_bal) − C_bal dV] / C_AMP1
+
+A step on Ph3 alone moves the bank's charge by C_bal · dV (the electrode is on VSS then),
+which is 20 fC per mV at balance. The signal is VDDA times the imbalance, so the step
+reads as an electrode change of −C_bal · dV / VDDA: −16.7 fF/mV at 1.2 V by this first
+estimate, negative. A step on Ph1 moves the electrode's charge instead, with the other
+sign. VCM follows VDDA/2 through its divider (235 kΩ, 10 pF, τ = 2.4 µs at tt), which adds
+two terms. First, VCM has not wholly come back when S2 or S4 opens after the step, which
+takes a few per cent off. Second, VCM is the level that S22 samples as OUT2's reset level
+in ticks 1 … 11, inside the Ph1 window, so the Ph1 figure is smaller. The architecture's
+"Budgets" puts this at C_X · ΔV, 1 mV → 20 fF. As a charge that is right (20 fC).
+Referred to the input it is divided by VDDA, and its sign depends on which rail phase
+moves.
+
+Bench `vstep` measures this on the whole circuit, with the sequencer acting, at the code
+for the corner (64 at tt) and 20 pF. After release, one cycle each: +0 pF; VDDA raised by
+2 mV from tick 26 to tick 39, around Ph3 (ticks 27–38); the same lowered by 2 mV; VDDA
+raised by 2 mV from tick 64 to tick 13, around Ph1; and +1 pF for the gain. Each window is
+checked against the sequencer's own P3 or P1 edges in that cycle.
+
+    signoff sim signoff/improx.toml vstep --corner tt -j1
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| gain_mv_per_ff | 0.19807 | 0.17033 | 0.23156 | mV/fF |
+| sens_up_ff_per_mv (Ph3, +2 mV) | −15.095 | −14.025 | −15.507 | fF/mV |
+| sens_dn_ff_per_mv (Ph3, −2 mV) | −15.094 | −13.963 | −15.461 | fF/mV |
+| sens_ff_per_mv (Ph3, through both steps) | −15.094 | −13.994 | −15.484 | fF/mV |
+| sens_ph1_ff_per_mv (Ph1, +2 mV) | +12.746 | +11.905 | +13.400 | fF/mV |
+
+View: extracted core. Runs: `signoff sim signoff/improx.toml vstep --corner C -j1`,
+2026-12-23, one for each corner, at codes 64, 46 and 86. The two Ph3 steps agree within
+0.07 fF/mV, so the response is linear at this size. The magnitude falls below
+C_bal/VDDA most at ss_cold (14.0 against 17.6 fF/mV at 1.14 V), where VCM's time constant
+is longest (3.8 µs), and least at ff_hot (15.5 against 15.9 fF/mV at 1.26 V).
+
+A scratch run of the same circuit at tt, outside the committed benches, read VCM
+0.041 · dV above its level when S4 opened after the Ph3 step, and 0.456 · dV above it
+when S22 opened during the Ph1 step. With these the charge estimate gives −15.3 fF/mV
+for Ph3 and +12.9 fF/mV for Ph1, within 2 % of the figures above.
+
+What it means for supply noise in the 500 Hz band. The numbers below are derived from
+the tt figures; they are not simulations.
+
+- Each held sample reads about |S| · (V_Ph3 − V_Ph1), with |S| ≈ 12 to 15.5 fF/mV over
+  the corners, plus smaller terms from the VCM lag. A VDDA that stays equal through a
+  whole cycle cancels at balance, because the transfer is ratiometric. Its only effect is
+  then a gain change of dV/VDDA (0.083 % per mV).
+- Slow ripple in the band moves VDDA between Ph1 and Ph3, 26 ticks (13.5 µs) apart, by
+  2π f · 13.5 µs of its amplitude. At 500 Hz that is 0.042, so about 0.6 fF per mV of
+  ripple amplitude.
+- Ripple within 500 Hz of a multiple of 30 kHz folds into the band at full weight:
+  2 |sin(π f · 13.5 µs)| is 1.9 at 30 kHz and 1.1 at 60 kHz. Near 30 kHz that is about
+  29 fF per mV of amplitude, so a tone there must stay below about 0.07 mV amplitude to
+  keep its in-band error under 2 fF peak. Supply noise in those bands also counts. Keep the VDDA regulator's noise and any
+  switching ripple away from 30 kHz and its multiples, or decouple VDDA heavily at those
+  frequencies.
+- VOUT's zero is VCM, which follows VDDA/2. A host that digitises VOUT against a fixed
+  reference also sees 0.5 mV per mV of VDDA at the read instant, 2.5 fF per mV at
+  0.198 mV/fF. Digitise ratiometric to VDDA.
+
+## Wake-up
+
+![VOUT after power-down release, bench wakeup at tt](img/wakeup_tt.png)
+
+Bench `wakeup` releases the IP twice. The first release follows a 20 µs sleep, during
+which the electrode goes back from +1 pF to +0 pF, so the output has a whole full scale to
+travel. The second starts from the power-down operating point. In each case the bench
+takes the time until VOUT stays within 1 % of full scale of its final value. In both
+curves VOUT holds the old difference of C_SP21 and C_SP22 until the first S21 of cycle 1
+(about 65 µs). In the second, C_SP22's first new reset sample (ticks 1–11 of cycle 1)
+moves it at about 34 µs. From `signoff sim signoff/improx.toml wakeup --corner tt -j1`,
+2026-12-23, extracted core: t_wake_short_us = 64.999, t_wake_long_us = 64.779,
+fs_mv = 197.84. Drawn by `python3 -m improx.plots --run <run folder>/spec --only wakeup`.
+The row at every corner is in "Figures".
+
+## Power
+
+Active power from VDDA (with the IBIAS current counted at VDDA) and VDDD is the row
+`power`, at tt. Power-down current at the VDDA pin is the row `pd_current` ("Figures").
+
+The sequencer's own power comes from the OpenROAD flow of `rtl/sequencer.sv` (bench
+`seq_flow`: synthesis to detailed routing with sg13g2_stdcell, then OpenSTA's report_power
+at the typical library corner, 1.20 V, 25 °C, CLK at 1.92 MHz, RST_N and PD held, every
+other net at a switching activity of 0.1 a clock period): the row "(seq_flow) sequencer
+power" in "Figures", against its 5 µW allocation (architecture, "Blocks"). It sits on VDDD
+and is not in the row `power`, whose runs act through d_cosim (the sequencer there is
+ideal logic; the drivers are transistors).
+
+## Figures
+
+Every row of the specification and the project's own rows, from one run; views: **extracted
+core** (csa1_core drawn and extracted, the other leaves schematic), **schematic** (a block
+bench of a leaf not drawn), **model**, **flow** (the routed sequencer), **layout** (the drawn
+core alone, `signoff/csa1_core.toml`). Rows marked (model), (seq_flow) are figures printed
+beside the rows, with no limit of their own.
+
+<!-- figures:begin -->
+<!-- figures:end -->
+
+## The real-number model
+
+`rtl/improx_model.sv` is a real-number SystemVerilog model of the front end for a user's
+system simulation (Icarus Verilog, `iverilog -g2012`), driven by the sequencer's own
+outputs. It reads like the per-cycle equations of "Block diagram", with each block's static
+transfer in place of its linear gain: OUT1 against the charge of a phase (a cubic in the
+charge), the AMP transfer (OUT2 against the held difference V4 − V2, a cubic, its constant
+term the reset injection), the DDA over its input range (a cubic, its constant term the
+offset and the S21/S22 injection), first-order settling in every phase, VCM's rise after
+power-down, and noise: OTA1's noise at OUT1 as a sum of Ornstein-Uhlenbeck processes
+fitted to the `.noise` density of the sampling phases and read at the instants S2 and S4
+open (so the CDS weighting and the flicker's correlation come from the timing), the CSA2,
+reset and hold parts white per held sample, and the bridge's kT/C. The draws are Gaussian
+reals (Box-Muller on a seeded generator).
+
+Bench `model` makes the parameters at each corner from block runs of the netlists signoff
+simulates (csa1_core extracted; `benches/model_csa1.sp`, `model_amp.sp`, `model_dda.sp`,
+`model_vcm.sp`, `model_bank.sp`, `noise.sp`), writes them as `model_params.txt` in its run
+folder (one `name value` a line), and compares the model's gain with the whole circuit's
+at the same code (row `model_gain`, ±3 %). A user runs the model through
+`tb/model_run.sv`:
+
+    iverilog -g2012 -s model_run -o model_run.vvp rtl/sequencer.sv rtl/improx_model.sv tb/model_run.sv
+    vvp -n model_run.vvp +params=model_params.txt +code=64 +mode=sweep|noise|points +out=FILE [+cx0=20e-12] [+n=30000] [+cx_list=...]
+
+Records longer than CI holds (ten-second noise records, sweeps at 17, 20 and 23 pF) come
+from `make model-long` and are in `docs/model-long.md`.
+
+## Curves
+
+| image | what | view | run |
+|---|---|---|---|
+| `img/transfer_tt.png` | held output against electrode change, and the residual from the least-squares line (bench `inl`, tt) | extracted core | `.ci/run` on a clean clone, 2026-12-23, drawn by `make plots` |
+| `img/noise_tt.png` | left: output noise densities of the held phases (bench `noise`, tt), a `.noise` estimate; right: the spectrum of the model's 1 s record of held samples (bench `model`, tt), input-referred, against the `.noise` estimate as a white level | extracted core; model | the same run |
+| `img/trim_search.png` | the trim search's codes, cycle by cycle, at each corner (bench `whole`) | extracted core | the same run |
+| `img/wakeup_tt.png` | VOUT after power-down release, both starts (bench `wakeup`, tt) | extracted core | the same run |
+| `img/timing_cycle.png`, `img/timing_pd.png` | the sequencer's timing | RTL in Icarus | `python3 -m improx.timing` |
+| `img/csa1_core_layout.png` | the drawn core | layout | `make layout` |
