@@ -71,7 +71,7 @@ crossings: rtl layout
 	$(PYTHON) benches/crossings.py
 
 model-long: rtl
-	$(PYTHON) -m improx.model_long $(if $(RUN),--run $(RUN))
+	$(PYTHON) -m improx.model_long $(if $(RUN),--run $(RUN)) $(if $(LABEL),--label "$(LABEL)")
 
 vstep: deps rtl layout
 	@mkdir -p build; for c in tt ss_cold ff_hot; do \

@@ -15,7 +15,7 @@ design review S10).
 4. The transistors: the whole circuit (improx/frontend.py, sequencer through d_cosim),
    released from power-down at the code set for the corner (not searched: the gain does not
    need the balance, only the linear range), one held sample at +0 pF after the first, one
-   at +1 pF.
+   at +1 pF. This transient runs in its own ngspice process beside steps 1 to 3.
 
 Prints gain_err_pct (model against transistors, row model_gain), gain_model_mv_per_ff,
 gain_tr_mv_per_ff, inl_pct_fs (model, 1001 points), inl11_pct_fs (model, 11 points),
@@ -26,6 +26,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from improx import model as mdl
 from improx.blocks import run_deck
@@ -107,6 +108,27 @@ def main():
     env = environment()
     d = env["dir"]
     code = mdl.corner_code(CX0, env.get("cap") or "typ")
+    # the whole circuit's transient runs beside the block runs and the model (its own
+    # ngspice process, one thread); its result is taken at the end
+    with ThreadPoolExecutor(1) as pool:
+        whole = pool.submit(transistor_samples, code)
+        return report(env, d, code, whole)
+
+
+def transistor_samples(code):
+    """The whole circuit at the code: held samples at +0 and +1 pF (V)."""
+    fe = FrontEnd("model_whole", cx=CX0)
+    try:
+        fe.start(code)
+        v0 = fe.held()
+        fe.set_step(N_STEPS)
+        v1 = fe.held()
+    finally:
+        fe.close()
+    return v0, v1
+
+
+def report(env, d, code, whole):
     params, comps, est = block_params(env)
     pfile = os.path.join(d, "model_params.txt")
     mdl.write_params(pfile, params, comps, [
@@ -144,14 +166,7 @@ def main():
         raise RecordError(f"noise: {nz.shape[0]} held samples, {N_NOISE} wanted")
     noise_1s = mdl.record_noise(nz[:, 0], g_model)
 
-    fe = FrontEnd("model_whole", cx=CX0)
-    try:
-        fe.start(code)
-        v0 = fe.held()
-        fe.set_step(N_STEPS)
-        v1 = fe.held()
-    finally:
-        fe.close()
+    v0, v1 = whole.result()
     g_tr = (v1 - v0) / (N_STEPS * C_STEP)
     if g_tr == 0:
         raise RecordError("transistor gain is zero")

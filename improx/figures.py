@@ -97,10 +97,18 @@ def _printed(path, name):
     return float(m[-1])
 
 
+# rows of no transistor corner (the logic's bench and flow): one value
+NO_CORNER = {"seq_bench", "seq_route", "seq_slack_slow", "seq_slack_fast"}
+
+
 def _cell(row, vals, digits):
     got = vals.get(row)
     if not got:
         raise RecordError(f"row {row}: no value in the run")
+    if row in NO_CORNER:
+        if len(got) != 1:
+            raise RecordError(f"row {row}: {len(got)} values, one wanted")
+        return f"{_n(got[0][1], digits)} (no corner)"
     if row == "offset_pretrim":
         xs = sorted(v for _, v in got)
         return f"{_n(xs[0], digits)} … {_n(xs[-1], digits)} (tt)"

@@ -261,6 +261,15 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     sample in the nine runs), inl 1932, wakeup 1471, offset 1101, whole 771, power 130, pd
     122, gain 103, the decks 50. At the 1500 s aim and within the 9000 s one, on a day when
     the fault's bench took 134 s against 105 s before (item 10).
+13. **With the model, the flow and their faults** (aims now 30 minutes of wall time and
+    10,800 s of CPU on 8 cores): `.ci/run` on a clean clone of commit 8cad94d, 2026-12-23:
+    1750 s of wall time, 8421 s of CPU; spec 1282 s, faults 462 s. The faults were the
+    longest step after the rows: signoff ran the model fault's three corners two at a time,
+    each a whole bench `model` (about 210 s: block runs 50 s, the model in Icarus 45 s, the
+    whole circuit's four cycles about 100 s, one after another). Attempt: the whole
+    circuit's transient in its own ngspice process beside the block runs and the model
+    (`signoff sim ... model --corner tt`: 118 s of wall time against about 210 s, 219 s of
+    CPU, figures unchanged). Measured in the final run (README, "CI time").
 
 ## Crossings (outside CI)
 
@@ -310,14 +319,15 @@ model, its runner and its self-checking bench came from a helper; its findings a
    levels span -+0.75 pC, what a phase delivers for 1 pF plus a trimmed offset at ff_hot:
    a3 = 0.0007 V/pC^3; the model's INL at ff_hot 0.020 % at the 11 points (0.025 % over the
    1001), gain error +0.111 %.
-2. **The model's noise restates the `.noise` densities within a few per cent** (1 s records:
-   0.537 / 0.574 / 0.484 fF rms at tt / ss_cold / ff_hot against the `.noise` estimate of the
-   same run, 0.525 / 0.584 / 0.503 fF). Expected: the model draws the same densities; what it
-   adds is the CDS weighting and the flicker's correlation from the sampling instants in
-   time, and a record whose spread shows (the ten one-second parts of a ten-second record in
-   `docs/model-long.md`). The OTA1 part is fitted as one Ornstein-Uhlenbeck process a
-   decade from 1 Hz to 100 MHz (non-negative least squares in relative error); the fit must
-   give the CDS-weighted variance of the density within 10 % or the bench stops.
+2. **The model's noise restates the `.noise` densities within a few per cent** (`.ci/run`
+   on a clean clone of commit 8cad94d, 2026-12-23: 1 s records 0.538 / 0.593 / 0.507 fF rms
+   at tt / ss_cold / ff_hot against the `.noise` estimate of the same block run, 0.525 /
+   0.584 / 0.503 fF). Expected: the model draws the same densities; what it adds is the CDS
+   weighting and the flicker's correlation from the sampling instants in time, and a record
+   whose spread shows (the ten one-second parts of a ten-second record in "Model: records
+   longer than CI holds"). The OTA1 part is one Ornstein-Uhlenbeck process a decade from
+   1 Hz to 100 MHz (non-negative least squares), scaled to the density's CDS-weighted
+   variance (item 7).
 3. **Icarus 13 and SystemVerilog strings and `$isunknown`**: `$isunknown` on a concatenation
    of ports returned 1 with every input known (in a function or an initial block), so the
    model stopped at PDA's fall; fix: reduction XOR against 1'bx. `getc` is not supported
@@ -354,6 +364,13 @@ model, its runner and its self-checking bench came from a helper; its findings a
    crash of the bench, though benches/seq_tb.sh printed "failures = 4084". Fix: the benches
    end on `$finish` after printing their count (the count is the figure); `$fatal` is left
    for what stops a bench itself (a missing parameter file, an unknown input).
+9. **The model's INL stands above the transistors' at ss_cold and ff_hot** (same run, 11
+   points: model 0.010 / 0.041 / 0.020 % FS against bench inl's 0.018 / 0.021 / 0.013 % FS;
+   both far inside 1 %). At ss_cold the model's bow comes mostly from the DDA's fitted
+   curvature (c2 = -0.014 1/V against +0.002 at tt); whether the DDA block run, read 1.04 us
+   after S21 opens with OUT2 from a 10 kohm source, bows more than the DDA does in the whole
+   circuit was not traced. Left as it is: the rows hold both, and the figures stand side by
+   side in the datasheet.
 
 ## VDDA-step sensitivity (bench vstep, outside CI)
 
