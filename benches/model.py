@@ -40,14 +40,8 @@ N_NOISE = 30000
 SEED = 1
 RTL = ["rtl/sequencer.sv", "rtl/improx_model.sv", "tb/model_run.sv"]
 
-# instants of the block decks' periods (s), as the decks state them
-CSA1 = dict(c_inj=1e-12, t_period=8e-6, n_levels=13, t_base=2.4e-6, t_read=7.4e-6,
-            t_step=2.5e-6)
-AMP = dict(t_period=14e-6, n_levels=9, t_v2=2.45e-6, t_v4=4.95e-6, t_rst=5.45e-6,
-           t_read=10.95e-6, t_step=6.0e-6)
-DDA = dict(t_period=6e-6, n_levels=9, t_v22=2.45e-6, t_v21=4.5e-6, t_read=5.6e-6,
-           t_step=3.0e-6)
 BANK_CODES = [0, 32, 64, 96, 128, 159]
+CSA1, AMP, DDA = mdl.CSA1_DECK, mdl.AMP_DECK, mdl.DDA_DECK
 
 
 def block_params(env):

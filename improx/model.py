@@ -30,6 +30,15 @@ from .fit import RecordError, inl_fit
 K_B = 1.380649e-23
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's MIM corners (cap_carea)
 
+# the instants of the block decks' periods (s) and their levels, as the decks state them
+# (benches/model_csa1.sp, model_amp.sp, model_dda.sp); the fits read the records there
+CSA1_DECK = dict(c_inj=1e-12, t_period=8e-6, n_levels=13, t_base=2.4e-6, t_read=7.4e-6,
+                 t_step=2.5e-6)
+AMP_DECK = dict(t_period=14e-6, n_levels=9, t_v2=2.45e-6, t_v4=4.95e-6, t_rst=5.45e-6,
+                t_read=10.95e-6, t_step=6.0e-6)
+DDA_DECK = dict(t_period=6e-6, n_levels=9, t_v22=2.45e-6, t_v21=4.5e-6, t_read=5.6e-6,
+                t_step=3.0e-6)
+
 
 # --------------------------------------------------------------------------- reading
 def read_wave(path, n_vectors):

@@ -9,12 +9,7 @@ import pytest
 from improx import model as mdl
 from improx.fit import RecordError
 
-CSA1 = dict(c_inj=1e-12, t_period=8e-6, n_levels=13, t_base=2.4e-6, t_read=7.4e-6,
-            t_step=2.5e-6)
-AMP = dict(t_period=14e-6, n_levels=9, t_v2=2.45e-6, t_v4=4.95e-6, t_rst=5.45e-6,
-           t_read=10.95e-6, t_step=6.0e-6)
-DDA = dict(t_period=6e-6, n_levels=9, t_v22=2.45e-6, t_v21=4.5e-6, t_read=5.6e-6,
-           t_step=3.0e-6)
+CSA1, AMP, DDA = mdl.CSA1_DECK, mdl.AMP_DECK, mdl.DDA_DECK
 
 
 def csa1_record(a1=-1 / 3, a2=0.0, tau=0.3e-6, vcm=0.6, o1=0.001, order=1, leak=0.0):
