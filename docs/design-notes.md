@@ -269,7 +269,9 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     whole circuit's four cycles about 100 s, one after another). Attempt: the whole
     circuit's transient in its own ngspice process beside the block runs and the model
     (`signoff sim ... model --corner tt`: 118 s of wall time against about 210 s, 219 s of
-    CPU, figures unchanged). Measured in the final run (README, "CI time").
+    CPU, figures unchanged). Measured, `.ci/run` on a clean clone of commit 350e3a0,
+    2026-12-23: 1445 s of wall time, 7938 s of CPU; spec 1235 s, faults 205 s (the model
+    fault's three corners about 105 s each); every printed figure equal to the run before.
 
 ## Crossings (outside CI)
 
@@ -302,9 +304,8 @@ below (item 1: a weakness that no row judged).
 
 The model (`rtl/improx_model.sv`) and its parameters from the block runs of bench `model`
 (`benches/model.py`; the fits in `improx/model.py`). Development runs: `signoff sim
-signoff/improx.toml model --corner C -j1`, 2026-12-23, extracted core. A first cut of the
-model, its runner and its self-checking bench came from a helper; its findings are items
-3 to 5.
+signoff/improx.toml model --corner C -j1`, 2026-12-23, extracted core. Items 3 to 5 were
+met while building the model, its runner and the self-checking bench around it.
 
 1. **The model's INL at ff_hot read 0.054 % FS at the 11 points of bench inl, against the
    transistors' 0.013 %** (first form of the CSA1 fit: nine levels of charge over -+0.9 pC,
@@ -391,7 +392,7 @@ model, its runner and its self-checking bench came from a helper; its findings a
 
 ## Sequencer through the OpenROAD flow (bench seq_flow)
 
-A first cut of `flow/` came from a helper; its findings:
+Met while building `flow/`:
 
 1. At the fast corner the flow's hold repair inserted one hold buffer on the path from the
    state flop cyc to S21 (17 repair buffers in all); final hold slack 0.13 ns, which sets

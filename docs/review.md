@@ -29,7 +29,7 @@ result. "Result" names the run that made it; a run not yet made says so.
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | with the model, the flow and their faults: 1750 s of wall time and 8421 s of CPU for `.ci/run` on a clean clone of commit 8cad94d, 2026-12-23 (8 cores); the model bench's whole-circuit transient since runs beside its block runs (design notes, "CI time", item 13); the final run is in the README, "CI time" |
+| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | with the model, the flow and their faults: 1750 s of wall time and 8421 s of CPU for `.ci/run` on a clean clone of commit 8cad94d, 2026-12-23 (8 cores); then, with the model bench's whole-circuit transient beside its block runs (design notes, "CI time", item 13), 1445 s and 7938 s of CPU on a clean clone of commit 350e3a0, the same day, every figure equal |
 | S10 | the model's long records could only restate its inputs | each block's static transfer fitted per corner from block runs (bench `model`: CSA1 against charge, the AMP transfer, the DDA with S21/S22 injection, each a cubic; VCM, the bank); noise from the `.noise` densities as Ornstein-Uhlenbeck processes read at the sampling instants, Gaussian reals by Box-Muller; the model's 11-point residual beside `inl`'s and its 1 s noise record beside `noise_ff_est` (datasheet, "Figures") | `.ci/run` on a clean clone of commit 8cad94d, 2026-12-23: model INL at the 11 points 0.010 / 0.041 / 0.020 % FS against bench inl's 0.018 / 0.021 / 0.013 (tt / ss_cold / ff_hot), so the model bows (a linear model gives 0); 1 s noise 0.538 / 0.593 / 0.507 fF against the `.noise` estimate 0.525 / 0.584 / 0.503 fF (it restates the densities, as design notes "Real-number model", item 2 says; ten one-second parts of a ten-second record in "Model: records longer than CI holds") |
 | S11 | `csa1_stability` could not run in the analog configuration (the deck instantiated `balbank`) | `benches/stab_csa1.sp` with a 20 pF bench stand-in for the bank, one deck for `signoff/csa1_core.toml` and `signoff/improx.toml` | `signoff run signoff/csa1_core.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone): SIGNOFF PASS, csa1_stability 68.0 / 72.7 / 63.1 deg at tt / ss_cold / ff_hot on the extracted core; the same deck gives the same figures in `signoff/improx.toml` in that run |
 | S12 | a circuit fault inside a block moves the model with the transistors | planted fault `amp_pair_true_on_both`: AMP's true drive on both gates of its transmission gate at the top level (a driver-pair slip), where the block runs that set the model's gain drive csa1_core's pins from the bench | same run: faults check PASS, the fault fails `model_gain` (the whole circuit's gain falls to 0.0001 to 0.0002 mV/fF at the three corners, the model's stays at its fitted value) |
