@@ -3,7 +3,7 @@
 #   make test    what CI runs: pytest, then signoff on every configuration, then the pending list
 #   (both first install the Python packages the project imports and build the sequencer)
 #   make plots   redraw docs/img from the last signoff run
-#   make layout  draw csa1_core: build/layout/csa1_core.gds and docs/img/csa1_core_layout.png
+#   make layout  draw every leaf under layout/: build/layout/NAME.gds and docs/img/NAME_layout.png
 #   make budget  regenerate docs/error-budget.md (RUN=build/signoff/improx/spec adds the figures of that run)
 #   make crossings  the block benches and whole at the supply, temperature and passive crossings
 #                beyond the CI corners, outside CI; writes docs/crossings.md (~12 minutes, 3 runs at once)
@@ -60,9 +60,12 @@ test: deps pytest signoff pending
 plots:
 	$(PYTHON) -m improx.plots
 
+# every drawn leaf: layout/NAME.py (layout/prims.py holds their shared drawing primitives)
+DRAWN := $(filter-out prims,$(basename $(notdir $(wildcard layout/*.py))))
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-	  -rd png=docs/img/csa1_core_layout.png -r layout/csa1_core.py
+	@for n in $(DRAWN); do echo "layout/$$n.py"; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	    -rd png=docs/img/$${n}_layout.png -r layout/$$n.py || exit 1; done
 
 budget:
 	$(PYTHON) -m improx.budget $(if $(RUN),--run $(RUN))

@@ -17,219 +17,61 @@
 # M5 and TopMetal1 only in the MIMs. Parallel fingers are merged by LVS: where a device is
 # split differently from the schematic, total W and L are the schematic's (noted below).
 import os
-import pya
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
+from prims import *  # noqa: E402,F401,F403  (box, hw, vw, via, label, tap, Mos, mim, ly)
+import prims  # noqa: E402
 
 AX = 100.0                       # axis of the input pair, the tail and M3/M4
 HX, HY = 26.0, 72.0              # origin of the H-bridge's left (SENSE) half
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("csa1_core")
-
-GDS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-       "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
-       "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
-TEXT = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
-METALS = ["M1", "M2", "M3", "M4", "M5"]
-CUTS = ["V1", "V2", "V3", "V4"]
-W = 0.3                          # signal wire width on M2-M4 (0.055 enclosure of a 0.19 via)
-
-
-def g(v):                        # onto the 5 nm grid
-    return round(v / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1, t=None):
-    b = pya.DBox(g(min(x0, x1)), g(min(y0, y1)), g(max(x0, x1)), g(max(y0, y1)))
-    top.shapes(ly.layer(*GDS[layer])).insert(b if t is None else b.transformed(t))
-
-
-def hw(layer, x0, x1, y, w=W):   # horizontal wire, ends covering a via at x0 and x1
-    box(layer, min(x0, x1) - w / 2, y - w / 2, max(x0, x1) + w / 2, y + w / 2)
-
-
-def vw(layer, x, y0, y1, w=W):   # vertical wire
-    box(layer, x - w / 2, min(y0, y1) - w / 2, x + w / 2, max(y0, y1) + w / 2)
-
-
-def via(x, y, lo, hi):
-    """Stacked vias from metal lo to metal hi at (x, y), with landing pads between."""
-    i0, i1 = METALS.index(lo), METALS.index(hi)
-    for i in range(i0, i1):
-        box(CUTS[i], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for i in range(i0, i1 + 1):
-        p = 0.155 if METALS[i] == "M1" else 0.195
-        box(METALS[i], x - p, y - p, x + p, y + p)
-
-
-def label(net, layer, x, y):
-    top.shapes(ly.layer(*TEXT[layer])).insert(pya.DText(net, pya.DTrans(pya.DVector(g(x), g(y)))))
-
-
-def tap(kind, x0, y0, x1, y1):
-    """Substrate tap (p, VSS) or NWell tap (n, VDDA): Activ, contacts on a 0.36 grid, Metal1."""
-    box("Activ", x0, y0, x1, y1)
-    if kind == "p":
-        box("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    else:
-        box("NWell", x0 - 0.31, y0 - 0.31, x1 + 0.31, y1 + 0.31)
-    nx, ny = int((x1 - x0 - 0.3) / 0.36) + 1, int((y1 - y0 - 0.3) / 0.36) + 1
-    cx0 = (x0 + x1) / 2 - (nx - 1) * 0.18
-    cy0 = (y0 + y1) / 2 - (ny - 1) * 0.18
-    for i in range(nx):
-        for j in range(ny):
-            box("Cont", cx0 + 0.36 * i - 0.08, cy0 + 0.36 * j - 0.08,
-                cx0 + 0.36 * i + 0.08, cy0 + 0.36 * j + 0.08)
-    box("M1", x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
-
-
-class Mos:
-    """One kit PCell (nmos/pmos) with its gate bars and source/drain buses.
-
-    (x, y) is the lower left of the active; flip=True mirrors it about its centre line so
-    that the gate bars lie below. strips: net of each source/drain column, left to right;
-    gates: net of each finger. bars: {net: height of its Metal1 gate bar above the active};
-    a strip whose net has a bar rises to it on Metal1 (a diode). bus: {net: y of its Metal2
-    bus}; a bus beyond the active's free edge is reached by the strips on Metal1.
-    rail: {net: y} strips running on Metal1 to a tap rail beyond the free edge."""
-
-    def __init__(self, kind, x, y, w, l, ng, strips, gates, bars, bus=None, rail=None,
-                 flip=False):
-        self.cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-        fw = w / ng
-        self.t = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x), g(y + fw))) if flip else \
-            pya.DTrans(pya.DVector(g(x), g(y)))
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), self.t))
-        sx, gx, act = self._read(fw)
-        assert len(sx) == ng + 1 and len(gx) == ng, (kind, w, l, ng, sx, gx)
-        self.x0, self.x1, self.fw, self.flip = x + act.left, x + act.right, fw, flip
-        bus, rail = bus or {}, rail or {}
-        self.bus, self.bar = {}, {}
-        t = self.t
-        for net, h in bars.items():          # gate bars: fingers rise to them, a contact each
-            fs = [gx[i] for i in range(ng) if gates[i] == net]
-            for (a, b) in fs:
-                c = (a + b) / 2
-                box("GatPoly", a, fw, b, fw + h + 0.15, t)
-                box("GatPoly", min(a, c - 0.15), fw + h - 0.15, max(b, c + 0.15), fw + h + 0.15, t)
-                box("Cont", c - 0.08, fw + h - 0.08, c + 0.08, fw + h + 0.08, t)
-            c0, c1 = (fs[0][0] + fs[0][1]) / 2, (fs[-1][0] + fs[-1][1]) / 2
-            xa = min(0.0, fs[0][0], c0 - 0.155) if net in strips else min(fs[0][0], c0 - 0.155)
-            xb = max(fs[-1][1], c1 + 0.155)
-            for i, n in enumerate(strips):
-                if n == net:
-                    xa, xb = min(xa, sx[i] - 0.08), max(xb, sx[i] + 0.08)
-            box("M1", xa, fw + h - 0.15, xb, fw + h + 0.15, t)
-            self.bar[net] = (x + xa, x + xb, self._gy(fw + h))
-        for i, n in enumerate(strips):
-            s = sx[i]
-            if n in bars:                    # diode: the strip rises to its gate bar
-                lower = [h for m, h in bars.items() if m != n and h < bars[n]]
-                assert not lower, f"strip {n} would cross a lower bar"
-                box("M1", s - 0.08, fw - 0.1, s + 0.08, fw + bars[n], t)
-            if n in rail:                    # down to a tap rail
-                ly_ = self._ly(rail[n])
-                box("M1", s - 0.08, ly_, s + 0.08, 0.1, t)
-            if n in bus:
-                h = self._ly(bus[n])
-                assert h < fw - 0.15, f"bus {n} on the gate side"
-                if h - 0.155 < 0:
-                    box("M1", s - 0.08, h - 0.155, s + 0.08, 0.1, t)
-                box("M1", s - 0.115, h - 0.155, s + 0.115, h + 0.155, t)
-                box("V1", s - 0.095, h - 0.095, s + 0.095, h + 0.095, t)
-        for net, yb in bus.items():
-            h = self._ly(yb)
-            xs = [sx[i] for i, n in enumerate(strips) if n == net]
-            xa, xb = min(xs) - 0.2, max(xs) + 0.2
-            box("M2", xa, h - 0.15, xb, h + 0.15, t)
-            self.bus[net] = (x + xa, x + xb, self._gy(h))
-        self.gx = [(x + a, x + b) for a, b in gx]
-        self.sx = [x + s for s in sx]
-
-    def ext(self, net, x):
-        """Carry the gate bar of net on Metal1 to x."""
-        a, b, y = self.bar[net]
-        box("M1", min(a, x - 0.155), y - 0.15, max(b, x + 0.155), y + 0.15)
-        self.bar[net] = (min(a, x - 0.155), max(b, x + 0.155), y)
-
-    def bext(self, net, x):
-        """Carry the Metal2 bus of net to x."""
-        a, b, y = self.bus[net]
-        box("M2", min(a, x - 0.15), y - 0.15, max(b, x + 0.15), y + 0.15)
-        self.bus[net] = (min(a, x - 0.15), max(b, x + 0.15), y)
-
-    def _gy(self, h):                        # local height -> global y
-        return g(self.t.disp.y - h if self.flip else self.t.disp.y + h)
-
-    def _ly(self, y):                        # global y -> local height
-        return (self.t.disp.y - y) if self.flip else (y - self.t.disp.y)
-
-    def _read(self, fw):
-        """Source/drain strip centres, gate extents and active box as the PCell drew them; the
-        finger must be whole (contacts in every strip, finger width as asked)."""
-        strips, gates, act, conts = set(), set(), None, []
-        for li in ly.layer_indexes():
-            info = ly.get_info(li)
-            for s in self.cell.shapes(li).each():
-                if s.is_text():
-                    continue
-                b = s.dbbox()
-                if (info.layer, info.datatype) == (8, 0):
-                    strips.add(round((b.left + b.right) / 2, 3))
-                elif (info.layer, info.datatype) == (5, 0):
-                    gates.add((round(b.left, 3), round(b.right, 3)))
-                elif (info.layer, info.datatype) == (1, 0) and (act is None or b.area() > act.area()):
-                    act = b
-                elif (info.layer, info.datatype) == (6, 0):
-                    conts.append((b.left + b.right) / 2)
-        strips = sorted(strips)
-        assert abs(act.height() - fw) < 0.001, f"finger drawn {act.height()} um, asked {fw}"
-        for s in strips:
-            assert any(abs(c - s) < 0.01 for c in conts), f"no contact in strip at {s}"
-        return strips, sorted(gates), act
-
-
-def mim(x, y, s, top_dx, bot_dx):
-    """cmim of s x s um with its lower left at (x, y). The top plate leaves through a
-    TopMetal1 strap at x + top_dx onto a Metal5 island (TopVia1), the bottom plate through a
-    Metal5 tab at x + bot_dx; both end on Metal4 pads at y - 3.0. Returns the pads' x."""
-    c = ly.create_cell("cmim", "SG13_dev", {"w": f"{s:g}u", "l": f"{s:g}u"})
-    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DVector(g(x), g(y)))))
-    xt, xb = x + top_dx, x + bot_dx
-    box("TM1", xt - 1.0, y - 3.9, xt + 1.0, y + 0.5)          # strap
-    box("M5", xt - 0.7, y - 3.8, xt + 0.7, y - 2.2)           # island, 1.6 um from the plate
-    box("TV1", xt - 0.21, y - 3.21, xt + 0.21, y - 2.79)
-    box("M5", xb - 1.0, y - 3.8, xb + 1.0, y)                 # tab of the bottom plate
-    for xx in (xt, xb):
-        for dx in (-0.25, 0.25):
-            box("V4", xx + dx - 0.095, y - 3.095, xx + dx + 0.095, y - 2.905)
-        box("M4", xx - 0.6, y - 3.35, xx + 0.6, y - 2.65)
-    return xt, xb
-
+start("csa1_core")
 
 # ---------------------------------------------------------------- rails and control lines
 CTRL = ["PDA", "PDAB", "R1", "R1B", "S2", "S2B", "S4", "S4B", "AMP", "AMPB",
         "P1", "P1B", "P3", "P3B", "P24", "P24B"]
 YC = {n: 1.0 + 0.8 * i for i, n in enumerate(CTRL)}           # M4, y 1.0 .. 13.0
-XL, XR = 25.0, 175.0                                           # ends of the lines
-for n, y in YC.items():
-    hw("M4", XL, XR, y)
-    label(n, "M4", XL + 0.2, y)
+XL, XR = 25.0, 175.0                                           # ends of the rails
+TAPS = {n: [] for n in CTRL}                                   # where each line rises
 
 
 def ctrl(net, x, y, lo="M1"):
     """A control line from its M4 track up an M3 vertical at x to (x, y) on metal lo."""
+    TAPS[net].append(x)
     via(x, YC[net], "M3", "M4")
     vw("M3", x, YC[net], y)
     via(x, y, lo, "M3")
 
 
+def ctrl_lines():
+    """Each control line drawn from its first to its last gate, no further (antennas), with
+    its pin at the first. The 0.13-0.3 um gates on these lines (0.065 um² the least) allow
+    13-60 um² of metal at the kit's ratio of 200, less than the M3 rise from the track to
+    the gate alone, so this leaves violations of the kit's antenna deck; a kit antenna
+    diode on each line clears them but stalls the whole circuit's transient (design notes,
+    "csa1_core layout", item 7), so none is drawn: the row antenna stands open."""
+    for n in CTRL:
+        x0 = min(TAPS[n])
+        hw("M4", x0, max(TAPS[n]), YC[n])
+        label(n, "M4", x0, YC[n])
+
+
+# VSS and VDDA: both pins on the axis. The OTA's devices tap the rails anywhere; the two
+# halves of the H-bridge are fed by their own lines that join the rails on the axis only,
+# so their paths from the pins are mirror images and their IR drops match.
 Y_VSS = 23.8                                                   # ptap rail, Metal1
 tap("p", XL, Y_VSS - 0.4, XR, Y_VSS + 0.4)
-label("VSS", "M1", XL + 0.5, Y_VSS)
+label("VSS", "M1", AX, Y_VSS)
+Y_BVSS = 15.2                                                  # the bridge's VSS line, M4
+via(AX, Y_VSS, "M1", "M3")
+vw("M3", AX, Y_BVSS, Y_VSS)
+via(AX, Y_BVSS, "M3", "M4")
 Y_SUM, Y_VDD, Y_OUT = 91.9, 93.4, 95.1                         # M4 rails under the MIMs
-hw("M4", XL, XR, Y_VDD, 1.0)
-label("VDDA", "M4", XL + 0.5, Y_VDD)
+hw("M4", 50.0, 150.0, Y_VDD, 1.0)                              # the OTA's rail, short of the halves
+label("VDDA", "M4", AX, Y_VDD)
+box("M5", AX - 0.5, Y_VDD - 0.5, AX + 0.5, Y_VDD + 0.5)        # the bridge's VDDA line (M5) joins here
+for dx in (-0.25, 0.25):
+    box("V4", AX + dx - 0.095, Y_VDD - 0.095, AX + dx + 0.095, Y_VDD + 0.095)
 
 # ---------------------------------------------------------------- MIM row
 S_SP, S_AMP, GAP = 36.46, 44.67, 3.0
@@ -346,10 +188,10 @@ vw("M3", AX - 2.4, 53.0, 65.5)                                 # VCM
 for y in (53.0, 65.5):
     via(AX - 2.4, y, "M1", "M3")
 label("VCM", "M3", AX - 2.4, 59.0)
-vw("M3", AX + 2.4, 53.55, 66.05)                               # INN1
+vw("M3", AX + 2.4, 53.55, 91.0)                                # INN1: up to its pin beside SUM1's
 for y in (53.55, 66.05):
     via(AX + 2.4, y, "M1", "M3")
-label("INN1", "M3", AX + 2.4, 59.0)
+label("INN1", "M3", AX + 2.4, 90.9)
 vw("M3", AX - 1.5, 44.0, PA_Y + 0.8)                           # FL: pair, M5, M3
 for y in (44.0, 56.5, PB_T - 3.0, PA_Y + 0.8):
     via(AX - 1.5, y, "M2", "M3")
@@ -494,7 +336,7 @@ for x, y in ((cc_t, Y_OUT), (amp_b, Y_OUT), (amp_t, Y_SUM)):
     vw("M3", x, y, YP)
     via(x, y, "M3", "M4")
 hw("M4", HX + 14.6, 2 * AX - HX - 14.6, Y_SUM)
-label("SUM1", "M4", AX, Y_SUM)
+label("SUM1", "M4", AX + 2.4, Y_SUM)                          # the loop-break pair side by side
 hw("M4", cc_t, amp_b, Y_OUT)
 label("OUT1", "M4", AX, Y_OUT)
 for x, yl in ((cc_b, 66.6), (vss_b, Y_VSS)):                  # grounded bottom plates
@@ -541,13 +383,13 @@ def half(node, ph_vdda, ph_vss, s):
     hw("M2", X(8.6), X(10.2), y_n - 0.7)                       # VDDA: NMOS rail device, ntap
     via(X(8.6), y_n - 0.7, "M2", "M3")
     via(X(8.6), y_p - 1.2, "M1", "M3")
-    vw("M3", X(8.6), y_n - 0.7, Y_VDD)
-    via(X(8.6), Y_VDD, "M3", "M4")
+    vw("M3", X(8.6), y_n - 0.7, Y_VDD)                         # to the bridge's VDDA line (M5)
+    via(X(8.6), Y_VDD, "M3", "M5")
     hw("M2", X(7.8), X(11.3), y_p - 0.5)                       # VSS: PMOS rail device, ptap, rail
     via(X(7.8), y_p - 0.5, "M2", "M3")
     via(X(7.8), HY - 0.2, "M1", "M3")
-    vw("M3", X(7.8), Y_VSS, y_p - 0.5)
-    via(X(7.8), Y_VSS, "M1", "M3")
+    vw("M3", X(7.8), Y_BVSS, y_p - 0.5)                        # to the bridge's VSS line (M4)
+    via(X(7.8), Y_BVSS, "M3", "M4")
     for y in (y_n + 3.0, y_p + 3.0):                           # SUM1: inner side, up to its rail
         hw("M2", X(13.3), X(14.6), y)
         via(X(14.6), y, "M2", "M3")
@@ -557,24 +399,9 @@ def half(node, ph_vdda, ph_vss, s):
 
 half("SENSE", "P1", "P3", 1)
 half("BAL", "P3", "P1", -1)
+hw("M5", HX + 8.6, 2 * AX - HX - 8.6, Y_VDD, 1.0)              # the bridge's VDDA line, joined on the axis
+hw("M4", HX + 7.8, 2 * AX - HX - 7.8, Y_BVSS, 0.6)             # the bridge's VSS line, joined on the axis
+ctrl_lines()
 
 # ---------------------------------------------------------------- output
-os.makedirs("build/layout", exist_ok=True)
-ly.write("build/layout/csa1_core.gds")
-
-# The datasheet's plot, docs/img/csa1_core_layout.png, is generated here by `make layout`
-# (-rd png=FILE); it carries that note in its PNG Comment chunk. Not to be edited by hand.
-if globals().get("png"):
-    import struct
-    import zlib
-    lv = pya.LayoutView()
-    lv.show_layout(ly, False)
-    lv.set_config("background-color", "#ffffff")
-    lv.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    lv.max_hier()
-    lv.zoom_fit()
-    lv.save_image(png, 1000, 760)
-    data = open(png, "rb").read()
-    txt = b"Comment\0Generated by `make layout` (layout/csa1_core.py, KLayout); do not edit"
-    chunk = struct.pack(">I", len(txt)) + b"tEXt" + txt + struct.pack(">I", zlib.crc32(b"tEXt" + txt))
-    open(png, "wb").write(data[:33] + chunk + data[33:])
+finish("csa1_core", globals().get("png"))
