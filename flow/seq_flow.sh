@@ -12,7 +12,8 @@
 #                     1.92 MHz, RST_N and PD held, every other pin at OpenSTA's global
 #                     activity of 0.1 transitions a clock period
 #   cells             instances in the final layout, fillers aside
-# Exits non-zero, saying why, when a step fails or a report or figure is missing.
+# Exits non-zero, saying why, when a step fails, a report or figure is missing, a line of the
+# routing DRC report is not read, a driver lacks its parasitics, or a timing log warns.
 # Run from the project's root; works in $SIGNOFF_DIR when signoff gives one (else
 # build/flow). The flow's WORK_HOME is the folder orfs/ in there.
 set -u
@@ -27,7 +28,8 @@ command -v openroad > /dev/null || fail "openroad not found"
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 mkdir -p "$work" || fail "can't make $work"
 orfs=$work/orfs
-rm -rf "$orfs" "$work"/sta_*.rpt "$work"/sta_*.setup "$work"/sta_*.log "$work"/sta.tcl
+rm -rf "$orfs" "$work"/sta_*.rpt "$work"/sta_*.setup "$work"/sta_*.annotation "$work"/sta_*.log \
+    "$work"/sta.tcl
 results=$orfs/results/ihp-sg13g2/sequencer/base
 reports=$orfs/reports/ihp-sg13g2/sequencer/base
 
@@ -46,8 +48,15 @@ grep -q "^\[INFO DRT-0198\] Complete detail routing" \
     fail "the detailed routing log does not say that routing completed"
 
 # DRC violations after detailed routing: one 'violation type:' entry each in the flow's
-# report (empty when clean).
-route_violations=$(grep -c "^ *violation type:" "$reports/5_route_drc.rpt")
+# report (empty when clean), each followed by its indented srcs, comment and bbox lines.
+# Any other line is not read as a count: it fails the bench.
+route_violations=$(awk '
+    /^violation type: / { n++; entry = 1; next }
+    /^[ \t]*$/ { next }
+    entry && /^[ \t]+(srcs:|comment:|bbox = )/ { next }
+    { printf "unparsed line %d: %s\n", NR, $0 > "/dev/stderr"; bad = 1 }
+    END { if (bad) exit 1; print n + 0 }' "$reports/5_route_drc.rpt") ||
+    fail "can't read $reports/5_route_drc.rpt"
 case $route_violations in ""|*[!0-9]*) fail "can't read $reports/5_route_drc.rpt" ;; esac
 
 # One timing or power session: CORNER LIBERTY, on the final database and its SPEF.
@@ -58,6 +67,20 @@ read_db $::env(STA_ODB)
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_SPEF)
+report_parasitic_annotation -report_unannotated > $rpt.annotation
+# an unannotated driver whose pin has no net (a clock-tree dummy load's output) has no wire
+# to annotate: say so on a line of its own
+set f [open $rpt.annotation]
+set lines [split [read $f] "\n"]
+close $f
+set out [open $rpt.annotation a]
+foreach l $lines {
+  set p [string trim $l]
+  if {$p eq "" || [string match "Found *" $p]} { continue }
+  set it [[ord::get_db_block] findITerm $p]
+  if {$it ne "NULL" && $it ne "" && [$it getNet] eq "NULL"} { puts $out "no net: $p" }
+}
+close $out
 check_setup -verbose > $rpt.setup
 set out [open $rpt w]
 puts $out "corner $::env(STA_CORNER): $::env(STA_LIB)"
@@ -94,6 +117,32 @@ sta_run() {  # corner liberty
         fail "check_setup at $1 is not clean"
     fi
     ! grep -q "^\[ERROR\|^Error" "$work/sta_$1.log" || fail "errors in sta_$1.log"
+    # any warning (a port of the SDC that does not exist, a SPEF net that matches nothing)
+    if grep -i "warning" "$work/sta_$1.log" "$work/sta_$1.rpt.annotation" >&2; then
+        fail "warnings in the timing session at $1"
+    fi
+    # every driver annotated by the SPEF, but for outputs that drive no net: the report's
+    # two counts present, its list as long as its count, the partial count 0
+    ann=$work/sta_$1.rpt.annotation
+    counts=$(awk '
+        /^Found [0-9]+ unannotated drivers\.$/ { un = $2; sec = 1; seen++; next }
+        /^Found [0-9]+ partially unannotated drivers\.$/ { part = $2; sec = 2; seen++; next }
+        /^no net: / { nonet[$3] = 1; next }
+        /^[ \t]+[^ \t]+$/ { p = $1; if (sec == 1) list[p] = 1; else if (sec == 2) plist[p] = 1;
+                             else bad = 1; next }
+        /^[ \t]*$/ { next }
+        { bad = 1 }
+        END {
+            if (bad || seen != 2) exit 1
+            n = 0; for (p in list) n++; m = 0; for (p in plist) m++
+            if (n != un || m != part) exit 1
+            left = 0; for (p in list) if (!(p in nonet)) left++
+            print left, part
+        }' "$ann") || { cat "$ann" >&2; fail "can't read the parasitic annotation report at $1"; }
+    left=${counts% *}
+    partial=${counts#* }
+    [ "$left" -eq 0 ] && [ "$partial" -eq 0 ] ||
+        { cat "$ann" >&2; fail "$left unannotated and $partial partly annotated drivers at $1"; }
 }
 is_number() {  # one number on one line
     case $1 in *"
