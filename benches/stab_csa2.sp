@@ -2,18 +2,19 @@
 *
 * A voltage probe in series between the ports X and INN2 (INN2 is a gate, so the
 * injection is exact): loop gain T = -V(X)/V(INN2), phase margin 180 + phase(T) at |T| = 1.
-* Held configurations, each with the next stage (dda) as the OUT2 load:
+* Held configurations, each with a bench stand-in for the next stage as the OUT2 load:
 *   reset: RST2 on (unity feedback through the TG and C_AMP2), S22 on (C_SP22 on OUT2),
 *          C_SP11 (2 pF) from X to A1, A1 held at VCM.
 *   amp:   RST2 off, C_AMP2 feedback, C_SP11 from X to A1 and C_SP12 (2 pF) from A1 to
 *          VSS (A1 joined to A2 by the AMP switch), S21 on (C_SP21 on OUT2); a 1 TH
 *          inductor OUT2-X gives X its DC level and is invisible above 1 Hz.
+* The deck instantiates csa2 alone, so it serves both the whole configuration and csa2's
+* own analog one, which lists csa2 alone.
 * Prints pm_reset_deg, pm_amp_deg and pm_deg (the lower of the two).
 
 VDDA vdda 0 {vdd}
 VCM  vcm  0 {vdd/2}
 IB2  ib2  0 5u
-IB3  ib3  0 5u
 VPDA  pda  0 0
 VPDAB pdab 0 {vddd}
 VDDDR vdddr 0 {vddd}
@@ -33,10 +34,23 @@ XCSP12 a1 0 cap_cmim w=36.5u l=36.5u
 RA1   a1 a1s 1
 VA1   a1s 0 {vdd/2}
 LDC   out2 x 1e12
-* next stage: the dda with VOUT in unity feedback and its specified load
-XDDA  vdda 0 out2 vout vout vcm ib3 pda pdab s21 s21b s22 s22b dda
-CL    vout 0 5p
-RL    vout 0 1meg
+* next stage (bench stand-in for the dda's input side): the transmission gates S21 and S22
+* at the dda's sizes, C_SP21 and C_SP22 (1 pF, bottom plate on VSS) and on each the gate of
+* one DDA input device (20/2 um ng=4) at its operating current, its source held at AC
+* ground: the whole of Cgs, more load than the degenerated pair presents (the margins
+* stay within 0.2 deg of those with the dda's schematic in its place at tt, ss_cold, ff_hot)
+XS21N out2 s21  sp21 0    sg13_lv_nmos w=0.5u l=0.5u
+XS21P out2 s21b sp21 vdda sg13_lv_pmos w=0.5u l=0.5u
+XS22N out2 s22  sp22 0    sg13_lv_nmos w=0.5u l=0.5u
+XS22P out2 s22b sp22 vdda sg13_lv_pmos w=0.5u l=0.5u
+XC21  sp21 0 cap_cmim w=25.8u l=25.8u
+XC22  sp22 0 cap_cmim w=25.8u l=25.8u
+XG21  vdda sp21 gs21 0 sg13_lv_nmos w=20u l=2u ng=4
+XG22  vdda sp22 gs22 0 sg13_lv_nmos w=20u l=2u ng=4
+IG21  gs21 0 2.3u
+IG22  gs22 0 2.3u
+CG21  gs21 0 1u
+CG22  gs22 0 1u
 
 .control
 save all

@@ -19,6 +19,9 @@
 * curvature cancels in the loop. Offset: every current error e at the load is referred
 * to the input as e*RS/2, so the load mirror (2 I0 each) is the largest term and gets the
 * largest area; the tail resistors come next (rhigh, 5 %/sqrt(area um^2) per device).
+* The six rhigh are bent into 8 stripes (b = 7) to fit one row under the pairs; l is the
+* PCell's stripe length, chosen so that the model's length (b+1)*l + b*(2*(w-0.04u)/1.85 + 0.18u)
+* is the straight one's (RS 226 um, RT 230 um): the same resistance and ratio RS/RT.
 * Bias: a PMOS diode at IB3 (5 uA from the bias block) sets the second-stage sink.
 * Currents at tt: IB3 diode 5, NMOS bias diode 1.25, pairs 4 x ~2.3, second stage ~6 uA:
 * about 17-21 uA from VDDA (the pair currents follow Vs/RT: ~14 uA at ss_cold, ~27 uA at ff_hot).
@@ -35,27 +38,27 @@ XC22  SP22 VSS cap_cmim w=25.8u l=25.8u                    ; C_SP22 1 pF, matche
 * --- pair 1 (SP22 on the diode side, SP21 on the output side)
 XM1A  NA  SP22 S1A VSS sg13_lv_nmos w=20u l=2u ng=4        ; W*L = 40 um^2: sigma Vth ~0.6 mV, below the load term; 160 um^2 doubled the gate leakage droop of C_SP2x at ff_hot
 XM1B  NB1 SP21 S1B VSS sg13_lv_nmos w=20u l=2u ng=4
-XRS1  S1A S1B VSS rhigh w=1u l=226u                        ; RS = 2 RT ~ 320 kOhm: degeneration, range ~Vs
-XRT1A S1A FT  VSS rhigh w=2u l=230u                        ; RT ~ 160 kOhm: tail from the source voltage; 460 um^2 for matching
-XRT1B S1B FT  VSS rhigh w=2u l=230u
+XRS1  S1A S1B VSS rhigh w=1u l=27.185u b=7                 ; RS = 2 RT ~ 320 kOhm: degeneration, range ~Vs; 8 stripes of l (the PCell's l), model length 226 um
+XRT1A S1A FT  VSS rhigh w=2u l=26.74u b=7                  ; RT ~ 160 kOhm: tail from the source voltage; 460 um^2 for matching; 8 stripes, model length 230 um
+XRT1B S1B FT  VSS rhigh w=2u l=26.74u b=7
 
 * --- pair 2 (FB on the diode side, VCM on the output side)
 XM2A  NA  FB  S2A VSS sg13_lv_nmos w=20u l=2u ng=4         ; matched to pair 1
 XM2B  NB1 VCM S2B VSS sg13_lv_nmos w=20u l=2u ng=4
-XRS2  S2A S2B VSS rhigh w=1u l=226u
-XRT2A S2A FT  VSS rhigh w=2u l=230u
-XRT2B S2B FT  VSS rhigh w=2u l=230u
+XRS2  S2A S2B VSS rhigh w=1u l=27.185u b=7
+XRT2A S2A FT  VSS rhigh w=2u l=26.74u b=7
+XRT2B S2B FT  VSS rhigh w=2u l=26.74u b=7
 XMFT  FT  PDAB VSS VSS sg13_lv_nmos w=4u l=0.13u           ; common foot switch: ~0.3 kOhm shared by all four tails; opens in PD
 
 * --- mirror load
-XM3   NA  NA  VDDA VDDA sg13_lv_pmos w=80u l=4u ng=16      ; load diode, 2 x I0 ~ 4 uA; its mismatch counts x I0*RS: 320 um^2, W/L=20 keeps VSG low
-XM4   NB1 NA  VDDA VDDA sg13_lv_pmos w=80u l=4u ng=16      ; load output, matched to XM3
+XM3   NA  NA  VDDA VDDA sg13_lv_pmos w=80u l=4u ng=8       ; load diode, 2 x I0 ~ 4 uA; its mismatch counts x I0*RS: 320 um^2, W/L=20 keeps VSG low
+XM4   NB1 NA  VDDA VDDA sg13_lv_pmos w=80u l=4u ng=8       ; load output, matched to XM3; 10 um fingers, drains ABBAABBA with XM3 in one 70 um row
 
 * --- second stage
-XMP0  IB3 IB3 VDDA VDDA sg13_lv_pmos w=4u l=2u             ; reference diode, 5 uA from the bias block
+XMP0  IB3 IB3 VDDA VDDA sg13_lv_pmos w=4u l=2u ng=2        ; reference diode, 5 uA from the bias block
 XMPB  NBN IB3 VDDA VDDA sg13_lv_pmos w=0.9u l=2u           ; ~1.25 uA into the NMOS diode
 XMNB  NBN NBN VSS  VSS  sg13_lv_nmos w=4u l=2u             ; NMOS reference diode
-XM6   VOUT NB1 VDDA VDDA sg13_lv_pmos w=55u l=2u ng=11     ; ~6 uA; W set so that V(NB1) = V(NA) at tt (systematic offset ~0.1 mV at tt)
+XM6   VOUT NB1 VDDA VDDA sg13_lv_pmos w=55u l=2u ng=5      ; ~6 uA; W set so that V(NB1) = V(NA) at tt (systematic offset ~0.1 mV at tt); 11 um fingers fit beside the load
 XMN7  VOUT NBN VSS VSS sg13_lv_nmos w=14.5u l=2u ng=4      ; ~6 uA sink (width set by simulation: DIBL at VDS 0.6 V); holds 1 MOhm at up to 0.9 V
 XCC   NB1 NZ  cap_cmim w=38u l=38u                         ; Miller capacitor 2.2 pF: unity gain ~0.8 MHz, below gm6/C_L with 5 pF
 XRZ   NZ  VOUT VSS rhigh w=0.5u l=14u                      ; nulling resistor ~38 kOhm: LHP zero near gm6/C_L; 22 kOhm left 63 deg at ff_hot
@@ -65,11 +68,4 @@ XMPD0 IB3 PDAB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u       ; PD: PMOS bias gate 
 XMND0 NBN PDA  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u       ; PD: NMOS bias gate to VSS
 XMPD1 NB1 PDAB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u       ; PD: output-stage gate to VDDA
 
-* --- estimated wire loads
-XCW1  SP21 VSS cparasitic c=10f
-XCW2  SP22 VSS cparasitic c=10f
-XCW3  NA   VSS cparasitic c=10f
-XCW4  NB1  VSS cparasitic c=10f
-XCW5  VOUT VSS cparasitic c=20f
-XCW6  FB   VSS cparasitic c=10f
 .ends dda
