@@ -11,16 +11,19 @@
 * with no extra bias branch. An output sinks within -1.2 % / +2.3 % of IBIAS with its pin
 * anywhere from 0.3 V to VDDA at tt, ss_cold and ff_hot; a single L = 8 um device moved
 * +17 % over that range.
-* VCM: two matched rhigh of 470 kohm (w 1 um, 346 squares each) with 10 pF cap_cmim:
-* tau = 235 kohm x 10 pF = 2.4 us at tt; at ss_cold (rhigh wcs +25 % and +11 % cold,
-* MIM +10 %) 2 x 500 kohm gave 4.03 us against the 4 us budget, so 470 kohm (3.8 us).
-* VCM is a 235 kohm source: it may feed gates and switched capacitors, no DC load.
+* VCM: two matched rhigh of 400 kohm (w 1 um, 281 squares each) with 10 pF cap_cmim:
+* tau = 200 kohm x 10 pF = 2.0 us at tt; at ss_cold (rhigh wcs and cold: 555 kohm each,
+* MIM +10 %) 3.1 us, 3.2 us with the 0.5 pF of gates on VCM. Start-up from a discharged
+* VCM leaves 570 mV x exp(-30 us / tau) at 30 us after release, at most 0.25 mV: tau at most
+* 3.9 us with the load. 2 x 470 kohm (3.8 us without the load) left 0.30 mV at ss_cold,
+* so 400 kohm (0.05 mV).
+* VCM is a 200 kohm source: it may feed gates and switched capacitors, no DC load.
 * Power-down (PDA = 1, PDAB = 0): MSW opens the diode, MPU pulls IBIAS to VDDA (the bench
 * mirror then has no voltage to drive a current), MNB pulls the gate bus NB to VSS (every
 * sink and cascode off), MVT and MVB cut the divider at both ends (VCM floats on its
 * 10 pF and starts from its last value). Switches are minimum length (high threshold,
 * low leakage).
-* Active current from VDDA: 1.3 uA divider (+ 5 uA IBIAS from the bench mirror; the
+* Active current from VDDA: 1.5 uA divider (+ 5 uA IBIAS from the bench mirror; the
 * three 5 uA sinks flow through the blocks' diodes).
 
 .subckt bias VDDA VSS IBIAS VCM IB1 IB2 IB3 PDA PDAB
@@ -43,18 +46,11 @@ XMC3 IB3 NB ND3 VSS sg13_lv_nmos w=24u l=1u ng=4            ; cascode of IB3
 XM3 ND3 NB VSS VSS sg13_lv_nmos w=4u l=8u ng=1              ; sink of IB3 (dda)
 
 * --- VCM divider, cut at both ends in power-down
-XMVT VT PDA VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1        ; top cut; ~1 kohm on, 0.2 % of the leg
-XRT VT VCM VSS rhigh w=1u l=332u                            ; 470 kohm: 1360 ohm/sq x 332 um / 0.96 um (tau, see top)
-XRB VCM VB VSS rhigh w=1u l=332u                            ; matched to XRT (same size, same orientation)
+XMVT VT PDA VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1        ; top cut; ~1 kohm on, 0.25 % of the leg
+XRT VT VCM VSS rhigh w=1u l=270u                            ; 399 kohm at tt with 0.6 V across (model; 1360 ohm/sq x 270/0.96 = 383 kohm of body); tau, see top
+XRB VCM VB VSS rhigh w=1u l=270u                            ; matched to XRT (same size, same orientation)
 XMVB VB PDAB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1         ; bottom cut; ~1 kohm on, matches XMVT
-XCV VCM VSS cap_cmim w=81.65u l=81.65u                      ; 10 pF: top plate on VCM, bottom plate on VSS
-
-* --- estimated wire loads
-XCW1 VCM VSS cparasitic c=50f                                ; VCM runs to three blocks
-XCW2 NB VSS cparasitic c=20f
-XCW3 IBIAS VSS cparasitic c=20f
-XCW4 IB1 VSS cparasitic c=20f
-XCW5 IB2 VSS cparasitic c=20f
-XCW6 IB3 VSS cparasitic c=20f
+XCV1 VCM VSS cap_cmim w=40.825u l=81.65u                    ; 10 pF as two 5 pF plates (the kit's MIM is at most 5625 um2 a device)
+XCV2 VCM VSS cap_cmim w=40.825u l=81.65u                    ; top plates on VCM, bottom plates on VSS
 
 .ends bias
