@@ -13,6 +13,11 @@
 * and leaks out of SUM1 (L = 0.3 um: 3.6 nA/um at ff_hot; minimum length: 0.6 nA/um), so the gates are
 * short and small. Worst R_on (at ~VCM, ss_cold) ~48 kohm um: widths give each bit tau <= 160 ns, which
 * settles in a 6.25 us phase (0.01 % in 1.5 us).
+* Drawn (layout/balbank.py): the extraction adds each bit's wiring, and a TRIM unit carries ~2.5x the
+* wiring per fF of a RANGE unit (plate edge, strap and trunk over 100 fF, not 800 fF): bits 0-4 hold
+* ~130 fF more than RANGE0. Each RANGE unit gets it back as wiring, a Metal4 plate under its bottom
+* plate, so the RANGE carries hold at both MIM corners (bench bank_steps); the unit sizes stay as here.
+* The complements are the kit's sg13g2_inv_1 cells, placed as drawn (LVS matches them).
 *
 .subckt balbank VDDA VDDD VSS BAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RANGE0 RANGE1
 
@@ -158,6 +163,4 @@ XCRANGE1_05 CRANGE1 VSS cap_cmim w=23.04u l=23.04u
 XCRANGE1_06 CRANGE1 VSS cap_cmim w=23.04u l=23.04u
 XCRANGE1_07 CRANGE1 VSS cap_cmim w=23.04u l=23.04u
 
-*** estimated wire load (removed when drawn)
-XCW1 BAL VSS cparasitic c=50f                            ; BAL runs along the whole array
 .ends balbank
