@@ -2,12 +2,12 @@
 
     python3 -m improx.figures --label "TEXT" [--run build/signoff] [--write]
 
-Reads the run's values (improx/spec/values.csv and csa1_core/spec/values.csv), the lines
-that bench model and bench seq_flow printed (improx/spec/model/CORNER/command.log,
-improx/spec/seq_flow/tt/command.log), the checks of csa1_core (csa1_core/report.json) and
-the limits of the configurations, and prints one markdown table: each row's figure at
-tt / ss_cold / ff_hot with its limit and its view (schematic, extracted core, model,
-layout, RTL, flow). --write puts the table between the lines '<!-- figures:begin -->' and
+Reads the run's values (improx/spec/values.csv and LEAF/spec/values.csv of each drawn
+leaf), the lines that bench model and bench seq_flow printed
+(improx/spec/model/CORNER/command.log, improx/spec/seq_flow/tt/command.log), the checks of
+each drawn leaf (LEAF/report.json) and the limits of the configurations, and prints one
+markdown table: each row's figure at tt / ss_cold / ff_hot with its limit and its view
+(extracted leaves, model, layout, RTL, flow). --write puts the table between the lines '<!-- figures:begin -->' and
 '<!-- figures:end -->' of docs/datasheet.md and README.md, with --label naming the run.
 A row or figure missing from the run ends the script non-zero: no table with a gap.
 """
@@ -22,7 +22,8 @@ import tomllib
 from .fit import RecordError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-XC = "extracted core"
+XC = "extracted leaves"          # the drawn analog leaves extracted; balbank, drivers and joins schematic
+LEAVES = ("csa1_core", "csa2", "dda", "bias")
 
 # (row, what it is, view, digits); the order of the table
 ROWS = [
@@ -43,8 +44,8 @@ ROWS = [
     ("offset_trimmed", "offset after the trim search, worst of 17, 20, 23 pF (fF)", XC, 1),
     ("ota1_saturation", "OTA1 pair and tail, least VDS − VDSAT (mV)", XC, 1),
     ("csa1_stability", "OTA1 loop phase margin (deg)", XC, 1),
-    ("csa2_stability", "CSA2 loop phase margin (deg)", "schematic", 1),
-    ("dda_stability", "DDA loop phase margin (deg)", "schematic", 1),
+    ("csa2_stability", "CSA2 loop phase margin (deg)", XC, 1),
+    ("dda_stability", "DDA loop phase margin (deg)", XC, 1),
     ("vout_hold", "VOUT peak-to-peak over a cycle, VALID high (project row, % FS)", XC, 2),
     ("model_gain", "model gain against the transistors' (%)", "model / " + XC, 3),
     ("seq_bench", "sequencer benches with the model, reset test (failures)", "RTL, model", 0),
@@ -98,7 +99,7 @@ def _printed(path, name):
 
 
 # rows of no transistor corner (the logic's bench and flow): one value
-NO_CORNER = {"seq_bench", "seq_route", "seq_slack_slow", "seq_slack_fast"}
+NO_CORNER = {"seq_bench", "seq_route", "seq_slack_slow", "seq_slack_fast", "antenna"}
 
 
 def _cell(row, vals, digits):
@@ -150,14 +151,23 @@ def table(run):
                  f"{_n(_printed(flow, 'power_uw'), 2)} | flow |")
     lines.append(f"| (seq_flow) | sequencer cells after routing | — | "
                  f"{_n(_printed(flow, 'cells'), 0)} | flow |")
-    core = os.path.join(run, "csa1_core")
-    cvals = _values(os.path.join(core, "spec", "values.csv"))
-    clim = _limits(["signoff/csa1_core.limits.toml", "signoff/csa1_core.toml"])
-    for row in sorted(cvals):
-        lo, hi, unit = clim[row]
-        lines.append(f"| csa1_core: {row} | on the drawn core alone ({unit}) | {_limit_text(lo, hi)} | "
-                     f"{_cell(row, cvals, 1)} | layout, extracted |")
-    rep = os.path.join(core, "report.json")
+    for leaf in LEAVES:
+        lines += _leaf_rows(run, leaf)
+    return "\n".join(lines)
+
+
+def _leaf_rows(run, leaf):
+    """The rows of a drawn leaf's own configuration, and its DRC and LVS checks."""
+    d = os.path.join(run, leaf)
+    vals = _values(os.path.join(d, "spec", "values.csv"))
+    lim = _limits([f"signoff/{leaf}.limits.toml", f"signoff/{leaf}.toml"])
+    out = []
+    for row in sorted(vals):
+        lo, hi, unit = lim[row]
+        view = "layout" if row == "antenna" else "layout, extracted"
+        out.append(f"| {leaf}: {row} | on the drawn leaf alone ({unit}) | {_limit_text(lo, hi)} | "
+                   f"{_cell(row, vals, 3 if row == 'bank_steps' else 2 if 'err' in row else 1)} | {view} |")
+    rep = os.path.join(d, "report.json")
     if not os.path.isfile(rep):
         raise RecordError(f"{rep} is missing")
     with open(rep, encoding="utf-8") as f:
@@ -167,8 +177,8 @@ def table(run):
             raise RecordError(f"{rep}: no check {name}")
         c = checks[name]
         text = "; ".join(i.get("text", "") for i in c.get("items", [])[:2])
-        lines.append(f"| csa1_core: {name} | {text} | pass | {c['status']} | layout |")
-    return "\n".join(lines)
+        out.append(f"| {leaf}: {name} | {text} | pass | {c['status']} | layout |")
+    return out
 
 
 def write(path, block):

@@ -193,6 +193,111 @@ MIR 20 fF, NR 2 fF, against 50 fF allowed on each internal node.
    passed LVS because extraction joins every substrate tap). Fix: the contact lands on the
    RST1/S2/S4 cluster's ptap, which is wired to the VSS rail.
 
+7. **16 gates over the kit's antenna ratio; row antenna open** (the kit's antenna deck,
+   `benches/antenna.py csa1_core`: 66 items of Ant.b over Metal3 to TopMetal2, 16 gates of
+   P1, P1B, P3, P3B, S2, S4, AMP, PDA and PDAB; PDAB at 229 on Metal1-Metal3 alone). The
+   deck sums, at each metal, the area connected at that stage over the gate area, against
+   200. The control lines ran 150 um on Metal4 whatever their last gate, and each rises
+   about 70 um on Metal3 to its gates; the gates are 0.065 to 0.3 um^2, so 13 to 60 um^2 of
+   metal is allowed, less than the Metal3 rise alone (21 um^2). Attempt 1: each line ends
+   at its last gate (46 items, 11 gates left: P1 to P24B still span both halves of the
+   bridge, 140 um), and one kit antenna diode (dantenna, 0.78 x 0.78 um, XDA* in the
+   schematic) under each line's first rise, with a ptap beside the diode rows (LU.b): DRC
+   0, LVS match, antenna 0, csa1_stability 68.0 / 72.8 / 63.2 deg (`signoff run
+   signoff/csa1_core.toml`). But the whole circuit then stalled: bench `gain` at tt did not
+   finish in 15 minutes (111 s before), and on the schematic (`signoff sim
+   signoff/improx.toml gain --corner tt --schematic`) it ran past 500 s with the diodes and
+   finished in 3 minutes without them (gain 0.19825 mV/fF, the machine shared with other
+   runs). The kit's diode model (area, perimeter and corner diodes with breakdown) on
+   sixteen lines that switch with 1 ns edges is the suspect; not traced further. The
+   diodes were taken out; the lines still end at their last gate (46 items). Row antenna
+   stands in `signoff/pending` with that figure. Next attempts: the rises of the lines on
+   Metal5 from beside each gate (Metal3 only for the last micrometres), and a diode model
+   run alone with the lines' edges to find the stall.
+8. **The bridge halves took VDDA and VSS from opposite ends** (a reading of the layout at
+   the drawn core's review: pins at the left end, the OTA's current on the rails between the
+   halves; about 260 uV apart at tt on an RC extraction, some 4 fF of offset that no row
+   sees). Fix: VDDA and VSS pins on the axis; each half has its own line, Metal5 for VDDA and
+   Metal4 for VSS, mirror images about the axis that join the OTA's rails on the axis only,
+   so the OTA's current flows in neither. Not measured on an RC extraction after the fix
+   (capacitance only is extracted here); symmetric by construction.
+9. **The SUM1-INN1 join was not extracted** (same review): INN1's pin was the pair's gate
+   vertical in the middle of the OTA, so the top level's wire to SUM1 was an ideal one.
+   Fix: INN1 drawn up on Metal3 to a pin 0.9 um below SUM1's on its rail; INN1 now carries
+   14 fF of extracted wiring (SUM1 31 fF, as before).
+
+## Drawn front end: csa2, dda and bias
+
+Each drawn with the kit's PCells and the shared primitives (`layout/prims.py`), judged in
+its own analog configuration (`signoff run signoff/NAME.toml`, extracted, capacitance
+only). Runs of their first cuts, in working folders that are not kept:
+
+- csa2 (5,506 um^2): SIGNOFF PASS; csa2_stability 88.4 / 101.5 / 73.2 deg at tt / ss_cold /
+  ff_hot (reset; amp 95.3 / 130.3 / 75.7), against 88.7 / 101.8 / 73.4 before with the
+  dda schematic as CSA2's load and 88.5 / 101.7 / 73.2 with its bench stand-in on the
+  schematic; X 10.8 fF and INN2 4.3 fF of wiring (30 fF allowed each).
+- dda (10,615 um^2, over the plan's ~8,000: the resistor row is 97 x 31 um and the MIM row
+  104 x 38.6 um): SIGNOFF PASS; dda_stability 82.9 / 91.4 / 69.7 deg (83.6 / 91.8 / 70.9
+  on the schematic); SP21 21.2 fF and SP22 20.9 fF of wiring, 3.8 fF between their top
+  plates (about 0.4 % of a sample step, and only when SP21 changes between cycles). The
+  six rhigh are in one row D RT1A RT1B RS1 | RS2 RT2B RT2A D, mirrored rather than
+  interleaved: under a linear gradient the two pairs' tail errors then cancel at the
+  output.
+- bias (11,078 um^2, over the plan's ~9,000: two MIM plates and one row of L = 8 um
+  fingers): SIGNOFF PASS; bias_start 0.0005 / 0.051 / 0.000001 mV for VCM and under
+  0.00001 % for the three currents at 30 us after release, the discharged start the
+  worse; VCM 30.4 fF of wiring (100 fF allowed).
+
+1. **bias_start missed at ss_cold with 2 x 470 kohm** (`signoff sim signoff/bias.toml
+   bias_start --corner ss_cold`, schematic): 0.296 mV against 0.25. VCM's time constant
+   there was 4.0 us with the 0.5 pF of gates on VCM, and the row asks 570 mV x
+   exp(-30 us / tau) <= 0.25 mV, tau <= 3.9 us. Fix: 2 x 400 kohm (tau 2.0 us at tt, 3.2 us
+   at ss_cold): 0.051 mV; the divider draws 1.5 uA instead of 1.3.
+2. **The 10 pF VCM capacitor as one MIM broke MIM.g** (6,667 um^2; the kit allows 5,625 um^2
+   a device). Fix: two 5 pF plates in parallel, in the schematic too.
+3. **VCM's top plate open in LVS.** The cmim PCell insets its TopMetal1 by 0.505 um at these
+   sizes, and `prims.mim`'s strap stops 0.5 um onto the plate. Fix in `layout/bias.py`: its
+   own strap, 0.7 um onto the plate. `prims.mim` keeps 0.5 um (enough for csa1_core's
+   sizes); a larger MIM drawn with it needs the same care.
+4. **Rhigh drawn 0.18 um apart in dda** (Rhi.d, Sal.e, Rhi.a, Rhi.f: one resistor's
+   salicide block over its neighbour's heads). Fix: 0.82 um apart. An added nSD box over a
+   body broke Rhi.b; the PCell's own nSD and EXTBlock shapes are repeated instead.
+5. **Rhigh length in LVS**: netgen compares a bent rhigh as (b + 1) l + b (2 w + ps), so the
+   dda schematic carries the PCell's stripe l and b (RT l = 26.74 um, RS l = 27.185 um,
+   b = 7), set so the model length stays 230 and 226 um; a wrong l failed LVS.
+6. Smaller DRC slips in the first cuts of dda (ptap pieces doubled at the ring, a dummy's
+   pSD 0.27 um from the ring, a dummy MIM's TopMetal1 stub under 1.64 um, a Metal2 notch at
+   a source drop, XMN7 overlapped by pair 2 after the resistor row grew): each mended in
+   the script before the runs quoted above.
+
+## Drawn bank: balbank
+
+`layout/balbank.py`: the TRIM array 7 x 9 units of 8.11 um in common centroid (TRIM0 at
+the centre, TRIM5's 32 units outside) in a full dummy ring; the large array 5 x 6 units of
+23.04 um in columns C_fix | RANGE | C_fix | RANGE | C_fix, mirrored about its axis, in a
+dummy ring 8.11 um deep; the bottom plates on a Metal5 sheet on VSS; one slice per bit in
+bit order with the kit's `sg13g2_inv_1` on its own VDDD well (LVS matches the placed kit
+cell). 42,717 um^2. `signoff run signoff/balbank.toml` (commit of the drawn bank,
+2026-12-23, extracted): SIGNOFF PASS; bank_steps 0.149 / 0.136 / 0.164 LSB largest step
+error and least step 0.851 / 0.864 / 0.836 LSB at tt / ss_cold / ff_hot (the TRIM4 carries
+the worst), antenna 0; BAL 193 fF of wiring (0.2 pF allowed); extraction took seconds, not
+the ~90 s expected. Not yet in the whole configuration (`signoff/pending`).
+
+1. **RANGE carries at -1.3 LSB, not monotonic at 31/32** (first cut, bank_steps on the
+   extracted bank). A TRIM unit carries about 2.5 times the extracted wiring per fF of a
+   RANGE unit (the TopMetal1 plate edge, 66 aF/um, its strap and trunk). Larger RANGE units
+   mended tt but left 0.15 LSB between the capacitor corners, since wiring does not follow
+   the MIM corner. Fix: a Metal4 plate under each RANGE unit adds the same kind of wiring
+   capacitance, so the ratio holds at every corner; the units stay 23.04 um.
+2. **TRIM4's step moved 0.34 LSB with TRIM5** (21.5 fF between the two bits). Fix: the gap
+   1.2 -> 2.2 um, and an order of trunks and buses with no TRIM4 trunk beside TRIM5's.
+3. **BAL at 280 fF of wiring.** Fix: each C_fix column one TopMetal1 chain with one trunk,
+   a 1.2 um strap, 2 um to the RANGE columns: 193 fF.
+4. **95/96 0.19 LSB off 31/32** (10 fF RANGE0-RANGE1). Fix: slots in the plates over the
+   other bit's trunk and a VSS shield between the RANGE buses.
+5. DRC: ptap contacts on the inverter cells' own taps (CntB, Cnt), off-grid TopVia1 and
+   Metal5 where units were centred; mended in the script.
+
 ## CI time
 
 The aim: `.ci/run` on a clean clone in at most 1500 s of wall time on 8 cores and 9000 s of
@@ -272,6 +377,13 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     CPU, figures unchanged). Measured, `.ci/run` on a clean clone of commit 350e3a0,
     2026-12-23: 1445 s of wall time, 7938 s of CPU; spec 1235 s, faults 205 s (the model
     fault's three corners about 105 s each); every printed figure equal to the run before.
+
+14. **The extracted csa2, dda and bias slowed every whole-circuit transient about 2.3
+    times** (`.ci/run` on a clean clone of commit 921bd7d, 8 cores, the machine shared
+    with other runs: bench inl over 15 minutes of CPU a run, against about 7 on the
+    extracted core; the run had not finished after 35 minutes). Not traced yet; the
+    extracted netlists' coupling capacitors (dda 533 fF over many small ones, the bent
+    rhigh) are the first suspects. Open: the 30-minute aim.
 
 ## Crossings (outside CI)
 
@@ -406,3 +518,16 @@ Met while building `flow/`:
    returns the group's text, so an integer slack was refused; fixed (grep -Ex) before any
    figure was kept. The flow's DRC report is empty when routing is clean, so the count is
    read only after the report exists and the routing log says routing completed.
+4. **Reports that gave a figure without being read** (a review of the bench: a routing DRC
+   report with a line the script did not count, e.g. `Short: Metal2 ...`, gave
+   route_violations = 0; a SPEF cut to 1 of its 145 nets and an SDC naming a port that does
+   not exist both gave passing slack). Fix: every line of the DRC report must be a
+   `violation type:` entry or one of its indented srcs, comment and bbox lines; each timing
+   session runs `report_parasitic_annotation -report_unannotated` and fails on any
+   unannotated or partly annotated driver but outputs with no net (the three clock-tree
+   dummy loads clkload0-2, whose outputs the flow leaves unconnected); any line with
+   "warning" in a timing log fails. Each of the three cases above was run by hand on a
+   copy of the script that reuses a finished flow (not kept as a test): "unparsed line 1"
+   and a failure; "144 unannotated" drivers and a failure; `[WARNING STA-0366] port 'NOPORT'
+   not found` and a failure. The real flow gives the same five figures as before.
+
