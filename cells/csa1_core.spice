@@ -78,6 +78,28 @@ XS4P  OUT1  S4B  A1   VDDA sg13_lv_pmos w=2u l=0.3u
 XAMN  A1    AMP  A2   VSS  sg13_lv_nmos w=1u l=0.3u      ; AMP: A1 joins A2
 XAMP  A1    AMPB A2   VDDA sg13_lv_pmos w=2u l=0.3u
 
+*** antenna protection: one gated-off NMOS per control line, its drain the n+/p-substrate junction
+* that the kit's antenna deck needs on each line (the lines rise 60-70 um on Metal3 to 0.065-0.3 um^2
+* gates). Not the kit's dantenna: its model stalls the whole circuit's transient on a switching line
+* (design notes, "csa1_core layout", item 7). Off (G = S = B = VSS); the lines are driven, so its
+* leakage and ~1 fF of junction go nowhere. 2 x 1 um fingers: each drain strip over 0.16 um^2.
+XADPDA   PDA   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADPDAB  PDAB  VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADR1    R1    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADR1B   R1B   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADS2    S2    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADS2B   S2B   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADS4    S4    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADS4B   S4B   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADAMP   AMP   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADAMPB  AMPB  VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP1    P1    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP1B   P1B   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP3    P3    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP3B   P3B   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP24   P24   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XADP24B  P24B  VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+
 *** capacitors (cap_cmim, 1.5 fF/um^2 + 0.08 fF/um of edge; squares sized to the value)
 XCAMP SUM1 OUT1 cap_cmim w=44.67u l=44.67u               ; C_AMP1 3 pF: gain VDDA/(2 C_AMP1); bottom plate on driven OUT1
 XCS11 A1   X    cap_cmim w=36.46u l=36.46u               ; C_SP11 2 pF, Ph4 sample, bottom plate on X

@@ -22,8 +22,8 @@ import tomllib
 from .fit import RecordError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-XC = "extracted leaves"          # the drawn analog leaves extracted; balbank, drivers and joins schematic
-LEAVES = ("csa1_core", "csa2", "dda", "bias")
+XC = "extracted leaves"          # the drawn analog leaves extracted; drivers and joins schematic
+LEAVES = ("csa1_core", "balbank", "csa2", "dda", "bias")
 
 # (row, what it is, view, digits); the order of the table
 ROWS = [

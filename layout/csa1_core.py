@@ -44,12 +44,10 @@ def ctrl(net, x, y, lo="M1"):
 
 
 def ctrl_lines():
-    """Each control line drawn from its first to its last gate, no further (antennas), with
-    its pin at the first. The 0.13-0.3 um gates on these lines (0.065 um² the least) allow
-    13-60 um² of metal at the kit's ratio of 200, less than the M3 rise from the track to
-    the gate alone, so this leaves violations of the kit's antenna deck; a kit antenna
-    diode on each line clears them but stalls the whole circuit's transient (design notes,
-    "csa1_core layout", item 7), so none is drawn: the row antenna stands open."""
+    """Each control line drawn from its first to its last tap, no further, with its pin at
+    the first. The 0.13-0.3 um gates on these lines (0.065 um² the least) allow 13-60 um²
+    of metal at the kit's ratio of 200, less than the M3 rise from the track to the gate
+    alone; each line's protection junction (tie_row) lifts that limit."""
     for n in CTRL:
         x0 = min(TAPS[n])
         hw("M4", x0, max(TAPS[n]), YC[n])
@@ -401,6 +399,22 @@ half("SENSE", "P1", "P3", 1)
 half("BAL", "P3", "P1", -1)
 hw("M5", HX + 8.6, 2 * AX - HX - 8.6, Y_VDD, 1.0)              # the bridge's VDDA line, joined on the axis
 hw("M4", HX + 7.8, 2 * AX - HX - 7.8, Y_BVSS, 0.6)             # the bridge's VSS line, joined on the axis
+# Antenna protection (XAD*): one 32-finger NMOS under the VSS rail, gates and sources on
+# VSS (the source strips run up to the rail and down to the gate bar), each control line's
+# drain strip between two VSS strips, dropping on Metal3 to its track. x 72-90, clear of
+# PDA's rise at 67.6 and the VSS drop on the axis.
+TIE_X, TIE_Y = 72.0, 20.5                                      # active 20.5-21.5, gate bar at 20.0
+st = ["VSS"]
+for n in CTRL:
+    st += [n, "VSS"]
+tie = Mos("nmos", TIE_X, TIE_Y, 32.0, 0.13, 32, st, ["VSS"] * 32, {"VSS": 0.5},
+          bus={n: TIE_Y + 0.5 for n in CTRL}, rail={"VSS": Y_VSS}, flip=True)
+for i, n in enumerate(CTRL):
+    x = tie.sx[2 * i + 1]
+    via(x, TIE_Y + 0.5, "M2", "M3")
+    vw("M3", x, YC[n], TIE_Y + 0.5)
+    via(x, YC[n], "M3", "M4")
+    TAPS[n].append(x)
 ctrl_lines()
 
 # ---------------------------------------------------------------- output

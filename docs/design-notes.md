@@ -193,27 +193,37 @@ MIR 20 fF, NR 2 fF, against 50 fF allowed on each internal node.
    passed LVS because extraction joins every substrate tap). Fix: the contact lands on the
    RST1/S2/S4 cluster's ptap, which is wired to the VSS rail.
 
-7. **16 gates over the kit's antenna ratio; row antenna open** (the kit's antenna deck,
+7. **16 gates over the kit's antenna ratio** (the kit's antenna deck,
    `benches/antenna.py csa1_core`: 66 items of Ant.b over Metal3 to TopMetal2, 16 gates of
    P1, P1B, P3, P3B, S2, S4, AMP, PDA and PDAB; PDAB at 229 on Metal1-Metal3 alone). The
-   deck sums, at each metal, the area connected at that stage over the gate area, against
-   200. The control lines ran 150 um on Metal4 whatever their last gate, and each rises
-   about 70 um on Metal3 to its gates; the gates are 0.065 to 0.3 um^2, so 13 to 60 um^2 of
-   metal is allowed, less than the Metal3 rise alone (21 um^2). Attempt 1: each line ends
-   at its last gate (46 items, 11 gates left: P1 to P24B still span both halves of the
-   bridge, 140 um), and one kit antenna diode (dantenna, 0.78 x 0.78 um, XDA* in the
-   schematic) under each line's first rise, with a ptap beside the diode rows (LU.b): DRC
-   0, LVS match, antenna 0, csa1_stability 68.0 / 72.8 / 63.2 deg (`signoff run
-   signoff/csa1_core.toml`). But the whole circuit then stalled: bench `gain` at tt did not
-   finish in 15 minutes (111 s before), and on the schematic (`signoff sim
-   signoff/improx.toml gain --corner tt --schematic`) it ran past 500 s with the diodes and
-   finished in 3 minutes without them (gain 0.19825 mV/fF, the machine shared with other
-   runs). The kit's diode model (area, perimeter and corner diodes with breakdown) on
-   sixteen lines that switch with 1 ns edges is the suspect; not traced further. The
-   diodes were taken out; the lines still end at their last gate (46 items). Row antenna
-   stands in `signoff/pending` with that figure. Next attempts: the rises of the lines on
-   Metal5 from beside each gate (Metal3 only for the last micrometres), and a diode model
-   run alone with the lines' edges to find the stall.
+   deck sums the metal connected to a gate, layer by layer, over the gate area, against
+   200 where the net holds no diffusion and 20,000 where it does. The control lines ran
+   150 um on Metal4 whatever their last gate, and each rises about 70 um on Metal3 to its
+   gates; the gates are 0.065 to 0.3 um^2, so 13 to 60 um^2 of metal is allowed, less than
+   the Metal3 rise alone (21 um^2).
+   - Attempt 1: each line ends at its last gate (46 items, 11 gates left: P1 to P24B still
+     span both halves of the bridge, 140 um), and one kit antenna diode (dantenna, 0.78 x
+     0.78 um) under each line's first rise: DRC 0, LVS match, antenna 0, but the whole
+     circuit's transient stalled (bench `gain` at tt past 15 minutes, 111 s before). The
+     diodes were taken out again.
+   - Attempt 2, the stall traced (`signoff sim signoff/improx.toml gain --corner tt
+     --schematic` on copies of the schematic, three at once): without diodes 83 s; a
+     dantenna on all sixteen lines, on PDA and PDAB alone, on P1 and P1B alone, or on P1
+     alone: each past 400 s and stopped; a dantenna on VCM (a quiet node): 75 s; a kit
+     dpantenna (p+ in NWell on VDDA) on P1, or on all sixteen lines: 73 s and 78 s; a gated-off
+     NMOS drain on all sixteen lines: 82 s; gain 0.19823-0.19824 mV/fF in every run that
+     ended. So the dantenna model stalls on a switching line only: its area and perimeter
+     diodes carry a 0.7 us transit time and megohm series resistances, and a line's small
+     undershoot on each edge forward-biases them (the kit's dpantenna has 1 ps). The kit's
+     own tracker reports transient trouble with its antenna diodes on I/O cells (IHP Open
+     PDK issue 921). Cause of the remaining 46 items: no diffusion on the lines inside the
+     leaf.
+   - Fix: one gated-off NMOS per line (XAD*, 2 x 1 um fingers at 0.13 um, G = S = B = VSS),
+     its drain strip the n+/p-substrate junction the deck asks for, all sixteen in one
+     32-finger device under the VSS rail (x 72-90, y 20-21.5), each drain dropping on Metal3
+     to its track; no well to bias, unlike the dpantenna (VDDA is 70 um away). `signoff run
+     signoff/csa1_core.toml`: DRC 0, LVS match, antenna 0, csa1_stability 68.0 / 72.8 / 63.2
+     deg at tt / ss_cold / ff_hot.
 8. **The bridge halves took VDDA and VSS from opposite ends** (a reading of the layout at
    the drawn core's review: pins at the left end, the OTA's current on the rails between the
    halves; about 260 uV apart at tt on an RC extraction, some 4 fF of offset that no row
