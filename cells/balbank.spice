@@ -1,4 +1,4 @@
-* balbank: balancing capacitor bank on BAL, C_bal = 13.6 pF + n x 0.1 pF, n = 32*RANGE + TRIM (0..159)
+* balbank: balancing capacitor bank on BAL, C_bal = 13.6 pF + n x 0.1 pF at BAL, n = 32*RANGE + TRIM (0..159)
 *
 * BAL            bank node, to the H-bridge in csa1_core (BAL-VSS on Ph1, BAL-VDDA on Ph3, BAL-SUM1 on Ph2/Ph4)
 * TRIM5..TRIM0   binary 3.2 .. 0.1 pF     RANGE1, RANGE0   6.4, 3.2 pF     static logic levels on VDDD
@@ -21,7 +21,9 @@
 *
 .subckt balbank VDDA VDDD VSS BAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RANGE0 RANGE1
 
-*** C_fix 13.6 pF = 17 x 800 fF, always on BAL
+*** C_fix, always on BAL: 13.0 pF drawn = 16 x 800 fF + 2 x 100 fF. The drawn bank's own wiring adds ~0.55 pF
+* at BAL with RANGE1 on (BAL's straps and trunks, the RANGE units' plates; whole circuit on the extracted bank:
+* offset at n = 64 -554 fF with 17 x 800 fF), so C_bal at BAL stays 13.6 pF + n x 0.1 pF and n = 64 balances 20 pF.
 XCF00 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF01 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF02 BAL VSS cap_cmim w=23.04u l=23.04u
@@ -38,7 +40,8 @@ XCF12 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF13 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF14 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF15 BAL VSS cap_cmim w=23.04u l=23.04u
-XCF16 BAL VSS cap_cmim w=23.04u l=23.04u
+XCF16 BAL VSS cap_cmim w=8.11u l=8.11u                   ; 100 fF units: two ring places of the TRIM array
+XCF17 BAL VSS cap_cmim w=8.11u l=8.11u
 
 *** TRIM0: 0.1 pF = 1 x 100 fF; TG 0.3u/0.3u: tau ~16 ns at ss_cold
 XITRIM0 TRIM0B TRIM0 VDDD VSS sg13g2_inv_1               ; complement for the PMOS gate and the pull-down

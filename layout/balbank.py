@@ -6,11 +6,11 @@
 # Floor plan (um; 237 x 181):
 #   x 0-92,    y 19-144  TRIM array: 7 x 9 units of 8.11 um (100 fF) in common centroid about
 #                        the centre unit (TRIM0), TRIM5's 32 units outside; a ring of dummy
-#                        units
+#                        units, two places of its bottom row C_fix's 100 fF units
 #   x 92-237,  y 0-181   large array: 5 x 6 units of 23.04 um (800 fF) in columns C_fix |
 #                        RANGE | C_fix | RANGE | C_fix, RANGE0 in the middle rows, RANGE1 above
 #                        and below: mirror-symmetric about the vertical axis; a ring of dummies
-#                        8.11 um deep (the same gap and facing edge as a unit), one spare unit
+#                        8.11 um deep (the same gap and facing edge as a unit), two spare units
 #   x 0-91,    y 0-16    switch row under the TRIM array, one 11.2 um slice per bit in bit
 #                        order TRIM0..TRIM5, RANGE0, RANGE1: inverter (VDDD), pull-down and
 #                        NMOS half of the TG (ptap rail), PMOS half in the VDDA NWell strip
@@ -113,11 +113,21 @@ def tslots(bits):
     return {b: 1.1 + i * (U_T - 2.2) / (n - 1) for i, b in enumerate(bits)}
 
 
+# Two places of the ring's bottom row, mirror images about the axis, hold C_fix's 100 fF
+# units (cells/balbank.spice): the bank's own wiring on BAL is taken out of C_fix there
+CF_T = (2, 6)
+cf_isl = []
 t_isl = {}                                                      # (col, bit) -> islands
 for i in range(9):
     for j in range(11):
         x, y = XS0 + i * PX_T, YS0 + j * PY_T
         if i in (0, 8) or j in (0, 10):
+            if j == 0 and i in CF_T:                            # C_fix's 100 fF units
+                cf_isl.append(unit(x, y, U_T, U_T, U_T / 2, "BAL"))
+                xs = g(x + U_T / 2)                             # the hole opens the sheet's edge
+                _holes.insert(pya.Box(round((xs - 0.61) * 1000), round((YS0 - 2.1) * 1000),
+                                      round((xs + 0.61) * 1000), round((y - 0.6) * 1000)))
+                continue
             unit(x, y, U_T, U_T, U_T / 2, None)
             continue
         c, b = i - 1, int(TMAP[9 - j][i - 1])
@@ -132,9 +142,9 @@ sheet(XS0 - 0.6, YS0 - 1.95, XS1 + 0.6, YS1 + 0.6)
 _holes = pya.Region()
 
 # ---------------------------------------------------------------- large array
-# rows from the top; B = C_fix (BAL), 0/1 = RANGE0/RANGE1, D = spare dummy unit
+# rows from the top; B = C_fix (BAL), 0/1 = RANGE0/RANGE1, D = spare dummy units
 LMAP = ["B1D1B",
-        "B1B1B",
+        "B1D1B",
         "B0B0B",
         "B0B0B",
         "B1B1B",
@@ -307,6 +317,9 @@ xs_ = [isl[0][0] for (c, ch), isl in l_isl.items() if ch != "B"] + [x_c["RANGE0"
 hw("M4", min(xs_) + 1.0, max(xs_), Y_SH)                        # shield between the RANGE buses
 for x in range(int(XL0) + 2, int(max(xs_)), 20):
     via(x, Y_SH, "M4", "M5")
+for xs, yi in cf_isl:                                            # C_fix's ring units
+    vw("M3", xs, Y_BAL, yi)
+    via(xs, Y_BAL, "M3", "M4")
 hw("M4", min(x_bal[:1]), X_BALJ, Y_BAL, 1.2)                    # BAL strap
 vw("M3", X_BALJ, Y_BALL, Y_BAL)
 via(X_BALJ, Y_BAL, "M3", "M4")

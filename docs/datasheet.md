@@ -18,7 +18,9 @@ Detection in Handheld Mobile Devices", Section II-B).
 
 Each figure here gives its view: **schematic** (every leaf a transistor-level netlist with
 estimated wire loads), **extracted core** (csa1_core drawn and extracted, capacitance
-only, the other leaves schematic) or **model** (the real-number model, `rtl/improx_model.sv`, with its parameters fitted at
+only, the other leaves schematic), **extracted leaves** (csa1_core, balbank, csa2, dda and
+bias drawn and extracted, capacitance only; the drivers and the top level's joins
+schematic) or **model** (the real-number model, `rtl/improx_model.sv`, with its parameters fitted at
 each corner from block runs of the same netlists). It also names the run that made it.
 
 ## Block diagram
@@ -277,8 +279,8 @@ ideal logic; the drivers are transistors).
 ## Figures
 
 Every row of the specification and the project's own rows, from one run; views: **extracted
-leaves** (csa1_core, csa2, dda and bias drawn and extracted, capacitance only; balbank, the
-drivers and the top level's joins schematic), **model**, **flow** (the routed sequencer),
+leaves** (csa1_core, balbank, csa2, dda and bias drawn and extracted, capacitance only;
+the drivers and the top level's joins schematic), **model**, **flow** (the routed sequencer),
 **layout** (a drawn leaf alone, `signoff/NAME.toml`). Rows marked (model), (seq_flow) are
 figures printed beside the rows, with no limit of their own. The earlier table on the
 extracted core alone follows it, as its run made it.
@@ -368,7 +370,7 @@ from `make model-long` and are in `docs/model-long.md`.
 | `img/trim_search.png` | the trim search's codes, cycle by cycle, at each corner (bench `whole`) | extracted core | the same run |
 | `img/wakeup_tt.png` | VOUT after power-down release, both starts (bench `wakeup`, tt) | extracted core | the same run |
 | `img/timing_cycle.png`, `img/timing_pd.png` | the sequencer's timing | RTL in Icarus | `python3 -m improx.timing` |
-| `img/csa1_core_layout.png` | the drawn core | layout | `make layout` |
+| `img/csa1_core_layout.png`, `img/balbank_layout.png`, `img/csa2_layout.png`, `img/dda_layout.png`, `img/bias_layout.png` | the drawn leaves | layout | `make layout` |
 
 ![Transfer and residual, bench inl at tt](img/transfer_tt.png)
 
@@ -377,3 +379,11 @@ from `make model-long` and are in `docs/model-long.md`.
 ![Trim search at each corner, bench whole](img/trim_search.png)
 
 ![csa1_core as drawn](img/csa1_core_layout.png)
+
+![balbank as drawn](img/balbank_layout.png)
+
+![csa2 as drawn](img/csa2_layout.png)
+
+![dda as drawn](img/dda_layout.png)
+
+![bias as drawn](img/bias_layout.png)

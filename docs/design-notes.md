@@ -291,7 +291,8 @@ cell). 42,717 um^2. `signoff run signoff/balbank.toml` (commit of the drawn bank
 2026-12-23, extracted): SIGNOFF PASS; bank_steps 0.149 / 0.136 / 0.164 LSB largest step
 error and least step 0.851 / 0.864 / 0.836 LSB at tt / ss_cold / ff_hot (the TRIM4 carries
 the worst), antenna 0; BAL 193 fF of wiring (0.2 pF allowed); extraction took seconds, not
-the ~90 s expected. Not yet in the whole configuration (`signoff/pending`).
+the ~90 s expected. In the whole configuration since the core's antenna mend (its layout
+key in `signoff/improx.toml`).
 
 1. **RANGE carries at -1.3 LSB, not monotonic at 31/32** (first cut, bank_steps on the
    extracted bank). A TRIM unit carries about 2.5 times the extracted wiring per fF of a
@@ -307,6 +308,18 @@ the ~90 s expected. Not yet in the whole configuration (`signoff/pending`).
    other bit's trunk and a VSS shield between the RANGE buses.
 5. DRC: ptap contacts on the inverter cells' own taps (CntB, Cnt), off-grid TopVia1 and
    Metal5 where units were centred; mended in the script.
+6. **offset_pretrim -579.6 ... -528.7 fF at tt on the extracted bank** (`.ci/run` on a
+   clean clone of commit e0d0924, the first whole run with the bank's layout key; -109.0 ...
+   -7.3 fF on its schematic before). The drawn bank's own wiring at BAL (193 fF on BAL, the
+   RANGE plates, each bit's straps and trunks) made C_bal(64) about 0.55 pF more than the
+   20.0 pF of its schematic, so the nominal code no longer balanced the typical electrode:
+   the trim search found codes 59 / 42 / 79 at 20 pF at tt / ss_cold / ff_hot (64 / 46 / 86
+   before). Fix: C_fix 17 x 800 fF -> 16 x 800 fF + 2 x 100 fF (13.0 pF drawn): the large
+   array's centre column gives a second spare dummy, and two places of the TRIM array's
+   bottom ring row, mirror images about its axis, hold the 100 fF units, wired down to
+   BAL's strap. `signoff run signoff/balbank.toml`: SIGNOFF PASS, C_bal(0) 13.20 pF and
+   105.3 fF a step at tt by charge, so C_bal(64) 19.94 pF; bank_steps unchanged (0.148 /
+   0.135 / 0.163 LSB).
 
 ## CI time
 
@@ -391,9 +404,23 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
 14. **The extracted csa2, dda and bias slowed every whole-circuit transient about 2.3
     times** (`.ci/run` on a clean clone of commit 921bd7d, 8 cores, the machine shared
     with other runs: bench inl over 15 minutes of CPU a run, against about 7 on the
-    extracted core; the run had not finished after 35 minutes). Not traced yet; the
-    extracted netlists' coupling capacitors (dda 533 fF over many small ones, the bent
-    rhigh) are the first suspects. Open: the 30-minute aim.
+    extracted core; the run had not finished after 35 minutes). That run still held the
+    kit antenna diodes of the core ("csa1_core layout", item 7), which stall a transient.
+15. **Measured without them, every leaf extracted** (`.ci/run` on a clean clone of commit
+    e0d0924, 2026-12-23, 8 cores): about 2420 s of wall time to its end, where it failed
+    on offset_pretrim ("Drawn bank: balbank", item 6), so the script stopped before it
+    printed its CPU time; `signoff/improx.toml` spec 2036 s, faults 354 s.
+    Each whole-circuit run took about 1.7 times its time on the extracted core alone
+    (`whole` about 450 s, `inl` 760 s, `wakeup` 725 s a run), and the fourth `inl` run
+    (the row inl_ff_low_supply) started last and ran alone for its last ten minutes.
+    Where the time goes, bench `whole` at tt, six runs at once, each with one leaf back on
+    its schematic (`signoff sim` of copies of `signoff/improx.toml`, user CPU): every leaf
+    extracted 378 s; csa1_core schematic 292 s, balbank 326 s, bias 343 s, dda 338 s, csa2
+    360 s. So the extracted leaves cost 86, 52, 35, 40 and 18 s, no one leaf the cause;
+    the extra time points come with every leaf's coupling capacitance. The floating nets
+    in the extracted dda, bias and csa2 (Rfloat, 1e15 ohm) are the bodies of the rhigh
+    resistors (49 fF to VSS in the DDA's degeneration): not a slip of the drawing. Open:
+    the 30-minute and 10,800 s aims, not met on the extracted leaves.
 
 ## Crossings (outside CI)
 
