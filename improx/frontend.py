@@ -138,6 +138,10 @@ class FrontEnd:
         self.s.cmd("delete all")
         self.s.cmd(f"stop when time > {t:.9g}")
         if not self.started:
+            # ngspice lowers trtol from its default 7 to 1 for the whole circuit when it holds
+            # an XSPICE 'A' device (here d_cosim); xtrtol keeps the analog default (design
+            # notes, "CI time", item 16: 28 % less CPU, held values within 11 uV)
+            self.s.cmd("set xtrtol=7")
             self.s.cmd(f"tran {self.tmax:.3g} 5m 0 {self.tmax:.3g}")
             self.started = True
         else:

@@ -419,8 +419,18 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     360 s. So the extracted leaves cost 86, 52, 35, 40 and 18 s, no one leaf the cause;
     the extra time points come with every leaf's coupling capacitance. The floating nets
     in the extracted dda, bias and csa2 (Rfloat, 1e15 ohm) are the bodies of the rhigh
-    resistors (49 fF to VSS in the DDA's degeneration): not a slip of the drawing. Open:
-    the 30-minute and 10,800 s aims, not met on the extracted leaves.
+    resistors (49 fF to VSS in the DDA's degeneration): not a slip of the drawing.
+16. **ngspice ran every whole-circuit transient at trtol = 1** (its log: "Reducing trtol to
+    1 for xspice 'A' devices"): with any XSPICE device in the circuit, here the sequencer's
+    d_cosim, ngspice lowers the truncation-error tolerance of the whole analog circuit from
+    its default 7 to 1, so every `.options trtol` of item 3 was overridden and had no
+    effect. The control variable `xtrtol` keeps the analog default ("Override trtol to 7").
+    Bench `whole` at tt, every leaf extracted, two runs at once beside a running CI: trtol
+    1 382 s of user CPU, xtrtol = 7 276 s (28 % less); held v0 0.606759 / 0.606770 V, v1
+    0.803908 / 0.803902 V, span 197.150 / 197.132 mV (0.09 fF apart), ripple 0.4128 /
+    0.4131 % FS. Kept: `set xtrtol=7` before each whole-circuit transient
+    (`improx/frontend.py`); every row's figure of the next clean-clone run is compared with
+    the run before in the README.
 
 ## Crossings (outside CI)
 
