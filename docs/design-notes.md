@@ -429,8 +429,17 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     1 382 s of user CPU, xtrtol = 7 276 s (28 % less); held v0 0.606759 / 0.606770 V, v1
     0.803908 / 0.803902 V, span 197.150 / 197.132 mV (0.09 fF apart), ripple 0.4128 /
     0.4131 % FS. Kept: `set xtrtol=7` before each whole-circuit transient
-    (`improx/frontend.py`); every row's figure of the next clean-clone run is compared with
-    the run before in the README.
+    (`improx/frontend.py`).
+17. **Measured, both ways, on clean clones** (`.ci/run`, 2026-12-23, 8 cores, every leaf
+    extracted, all six configurations SIGNOFF PASS): commit efcf59b (trtol 1) 2315 s of
+    wall time, 12,766 s of CPU, spec 2038 s, faults 261 s; commit f1370eb (xtrtol = 7)
+    1562 s, 8605 s of CPU, spec 1310 s, faults 235 s. Every figure of the two runs, row by
+    row and corner by corner, agrees within 0.02 mV of span, 0.07 fF of offset (trimmed and
+    pre-trim), 0.005 % FS of INL (inl_ff_low_supply 0.0427 / 0.0474), 0.006 % FS of ripple,
+    0.003 us of wake-up and 0.001 % of model gain; the drawn leaves' own rows are equal.
+    Seconds of each bench summed over its runs (f1370eb): trim 2180, inl 1724, wakeup 1223,
+    offset 898, whole 766, model 506, gain 123, power 113, pd 108. Within the 30-minute and
+    10,800 s aims.
 
 ## Crossings (outside CI)
 
