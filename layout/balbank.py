@@ -114,7 +114,8 @@ def tslots(bits):
 
 
 # Two places of the ring's bottom row, mirror images about the axis, hold C_fix's 100 fF
-# units (cells/balbank.spice): the bank's own wiring on BAL is taken out of C_fix there
+# units (cells/balbank.spice); C_fix is drawn 0.6 pF short of 13.6 pF, which the bank's own
+# wiring at BAL makes up
 CF_T = (2, 6)
 cf_isl = []
 t_isl = {}                                                      # (col, bit) -> islands

@@ -47,7 +47,7 @@ def ctrl_lines():
     """Each control line drawn from its first to its last tap, no further, with its pin at
     the first. The 0.13-0.3 um gates on these lines (0.065 um² the least) allow 13-60 um²
     of metal at the kit's ratio of 200, less than the M3 rise from the track to the gate
-    alone; each line's protection junction (tie_row) lifts that limit."""
+    alone; each line's protection junction (the XAD* row below) lifts that limit."""
     for n in CTRL:
         x0 = min(TAPS[n])
         hw("M4", x0, max(TAPS[n]), YC[n])

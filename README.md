@@ -223,10 +223,10 @@ and 12,766 s of CPU; every figure of the two runs agrees within 0.02 mV of span,
 of offset, 0.005 % FS of INL and 0.006 % FS of ripple (design notes, "CI time", item 16). The same work varies
 by up to about a fifth in time from run to run on this machine (design notes, "CI time",
 item 10). `signoff run signoff/improx.toml` took 1310 s for its rows and 235 s for its
-three planted faults; the five leaves' configurations ran beside it, each in about a
-minute. The benches that take longest, seconds of wall time summed over their runs (each
+three planted faults; the five leaves' configurations ran beside it (their checks
+sum to about 2 minutes for balbank, about a minute for each of the others). The benches that take longest, seconds of wall time summed over their runs (each
 run one process on one core, from the run folders' file times): `trim` 2180 (nine runs,
-three electrode values at three corners; each a trim search of four to six readings after
+three electrode values at three corners; each a trim search of three to five readings after
 the first held sample, then two cycles), `inl` 1724 (four runs of the search and 11
 electrode steps; the fourth, the row inl_ff_low_supply, starts last and runs alone for
 its last minutes), `wakeup` 1223 (three runs: a search, a 20 µs sleep and a release from

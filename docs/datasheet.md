@@ -176,7 +176,7 @@ and only then uses their size.
    notes, "Whole circuit", item 8). So a host that keeps the trimmed output as its zero
    reads it in a fresh cycle at the final code, as benches `whole`, `inl` and `trim` do.
 
-In the nine runs of bench `trim` in the run of "Figures", the search took 4 to 6 readings
+In the nine runs of bench `trim` in the run of "Figures", the search took 3 to 5 readings
 after the first sample. The residual offset
 after trim is the row `offset_trimmed` ("Figures"). The trim's quantisation is ±0.05 pF
 at typical MIM (LSB/2; 55 fF at MIM +10 %).

@@ -212,9 +212,10 @@ MIR 20 fF, NR 2 fF, against 50 fF allowed on each internal node.
      alone: each past 400 s and stopped; a dantenna on VCM (a quiet node): 75 s; a kit
      dpantenna (p+ in NWell on VDDA) on P1, or on all sixteen lines: 73 s and 78 s; a gated-off
      NMOS drain on all sixteen lines: 82 s; gain 0.19823-0.19824 mV/fF in every run that
-     ended. So the dantenna model stalls on a switching line only: its area and perimeter
-     diodes carry a 0.7 us transit time and megohm series resistances, and a line's small
-     undershoot on each edge forward-biases them (the kit's dpantenna has 1 ps). The kit's
+     ended. So the dantenna model stalls on a switching line only. What inside the model
+     does it was not traced: its area and perimeter diodes carry a 0.7 us transit time and
+     megohm series resistances (the dpantenna's 1 ps), which a line's undershoot on its
+     edges would bring into play; the lines' undershoot was not measured. The kit's
      own tracker reports transient trouble with its antenna diodes on I/O cells (IHP Open
      PDK issue 921). Cause of the remaining 46 items: no diffusion on the lines inside the
      leaf.
@@ -310,11 +311,12 @@ key in `signoff/improx.toml`).
    Metal5 where units were centred; mended in the script.
 6. **offset_pretrim -579.6 ... -528.7 fF at tt on the extracted bank** (`.ci/run` on a
    clean clone of commit e0d0924, the first whole run with the bank's layout key; -109.0 ...
-   -7.3 fF on its schematic before). The drawn bank's own wiring at BAL (193 fF on BAL, the
+   -7.3 fF in the extracted-core run, on the bank's schematic with its estimated 50 fF on
+   BAL). The drawn bank's own wiring at BAL (193 fF on BAL, the
    RANGE plates, each bit's straps and trunks) made C_bal(64) about 0.55 pF more than the
    20.0 pF of its schematic, so the nominal code no longer balanced the typical electrode:
-   the trim search found codes 59 / 42 / 79 at 20 pF at tt / ss_cold / ff_hot (64 / 46 / 86
-   before). Fix: C_fix 17 x 800 fF -> 16 x 800 fF + 2 x 100 fF (13.0 pF drawn): the large
+   the trim search found codes 59 / 42 / 79 at 20 pF at tt / ss_cold / ff_hot, where the
+   schematic bank balances 20 pF at 64 / 46 / 86. Fix: C_fix 17 x 800 fF -> 16 x 800 fF + 2 x 100 fF (13.0 pF drawn): the large
    array's centre column gives a second spare dummy, and two places of the TRIM array's
    bottom ring row, mirror images about its axis, hold the 100 fF units, wired down to
    BAL's strap. `signoff run signoff/balbank.toml`: SIGNOFF PASS, C_bal(0) 13.20 pF and
