@@ -1,27 +1,5 @@
-"""Bench model: the real-number model of the front end from block runs at this corner,
-beside the transistors' gain on the whole circuit (architecture, "The real-number model";
-design review S10).
-
-1. Block runs, each a plain deck of one leaf behind the corner's header and the listed
-   cells' netlist (improx/blocks.py): benches/model_csa1.sp (OUT1 against charge over its
-   swing), model_amp.sp (the AMP transfer), model_dda.sp (the DDA over its input range
-   with S21/S22 injection), model_vcm.sp (VCM and its rise), model_bank.sp (the bank
-   against code) and benches/noise.sp (the .noise densities of the held phases).
-2. Fits (improx/model.py) into the model's parameter file model_params.txt.
-3. The model (rtl/improx_model.sv, driven by rtl/sequencer.sv in tb/model_run.sv), built
-   from source and run in Icarus: two held samples at +0 and +1 pF (its gain), the sweep
-   0 to 1 pF in 1 fF steps (INL of all 1001 points and of the 11-point subset), and a
-   one-second record of 30,000 held samples with noise (rms of the 500 Hz averages).
-4. The transistors: the whole circuit (improx/frontend.py, sequencer through d_cosim),
-   released from power-down at the code set for the corner (not searched: the gain does not
-   need the balance, only the linear range), one held sample at +0 pF after the first, one
-   at +1 pF. This transient runs in its own ngspice process beside steps 1 to 3.
-
-Prints gain_err_pct (model against transistors, row model_gain), gain_model_mv_per_ff,
-gain_tr_mv_per_ff, inl_pct_fs (model, 1001 points), inl11_pct_fs (model, 11 points),
-noise_ff_1s (model, 1 s record), noise_ff_est (the .noise estimate of the same densities,
-as bench noise computes it), code, and the fitted parameters' main terms.
-"""
+"""Bench model: the real-number model from block runs at this corner, beside the whole
+circuit's gain (row model_gain; the records' rows model_noise and model_inl)."""
 import os
 import subprocess
 import sys
@@ -30,26 +8,27 @@ from concurrent.futures import ThreadPoolExecutor
 
 from improx import model as mdl
 from improx.blocks import run_deck
-from improx.fit import RecordError
+from improx.fit import N_TEST, RecordError, production_sweep, test_step_design
 from improx.frontend import C_STEP, N_STEPS, FrontEnd
 from improx.noise import T_D, estimate
 from improx.spice import SpiceError, environment
 
-CX0 = 20e-12
-N_NOISE = 30000
-SEED = 1
+CX0 = 20e-12              # the model's electrode: the middle of 17-23 pF
+N_NOISE = 30000           # one second of held samples at 30 kHz
+SEED = 1                  # fixed: a rerun gives the same record
+T_S = 64 / 1.92e6         # one CDS cycle: 64 ticks at 1.92 MHz
 RTL = ["rtl/sequencer.sv", "rtl/improx_model.sv", "tb/model_run.sv"]
 
-BANK_CODES = [0, 32, 64, 96, 128, 159]
+BANK_CODES = [0, 32, 64, 96, 128, 159]   # each RANGE step, the top TRIM bit, the top code
 CSA1, AMP, DDA = mdl.CSA1_DECK, mdl.AMP_DECK, mdl.DDA_DECK
 
 
 def block_params(env):
-    """Every block run and fit; returns (params, ou components, noise estimate)."""
+    """Every block run and fit; returns (params, ou components, noise estimate, extras)."""
     d = env["dir"]
     run_deck(env, "model_csa1", "benches/model_csa1.sp", "model_csa1 done")
     t, (out1, inj, vcm) = mdl.read_wave(os.path.join(d, "csa1_tran.dat"), 3)
-    p, _ = mdl.fit_csa1(t, out1, inj, vcm, **CSA1)
+    p, _ = mdl.fit_csa1(t, out1, inj, vcm, **CSA1)     # with OUT1's clip levels
 
     run_deck(env, "model_amp", "benches/model_amp.sp", "model_amp done")
     t, (out1, out2, vcm) = mdl.read_wave(os.path.join(d, "amp_tran.dat"), 3)
@@ -69,17 +48,23 @@ def block_params(env):
     caps = [mdl.read_printed(text, f"cbank_{n}") for n in BANK_CODES]
     p.update(mdl.fit_bank(BANK_CODES, caps))
 
+    # the test bank's own deck (bench testbank_caps of its analog configuration), unchanged;
+    # a stale file must not stand in for this run's
+    tb_file = os.path.join(d, "testbank_caps.txt")
+    if os.path.exists(tb_file):
+        os.remove(tb_file)
+    run_deck(env, "model_testbank", "benches/testbank_caps.sp", "testbank_codes = 8")
+    q, extra = mdl.fit_testbank(mdl.read_testbank_caps(tb_file))
+    p.update(q)
+
+    # noise: not a block run; the .noise densities of the whole core's held phases
     run_deck(env, "model_noise", "benches/noise.sp", "noise_runs = 5")
     est = estimate(d, env["vdd"], env.get("cap") or "typ", float(env["temp"]))
-    comps = mdl.fit_ou(est["f"], est["out1_density"], t_d=T_D)
-    p.update({"sig_amp": est["var_amp"] ** 0.5, "sig_rst": est["var_rst"] ** 0.5,
-              "sig_hold": est["var_hold"] ** 0.5})
+    q, comps = mdl.noise_params(est, T_D)
+    p.update(q)
 
-    # OUT1's swing: the folded cascode's output stays in saturation within VCM -+ 0.25 V
-    # at 1.14 V (csa1_core); beyond the levels of the block run the model clips
-    p.update({"vdda": env["vdd"], "temp_c": float(env["temp"]), "seed": SEED,
-              "out1_lo": p["vcm"] - 0.3, "out1_hi": p["vcm"] + 0.3})
-    return p, comps, est
+    p.update({"vdda": env["vdd"], "temp_c": float(env["temp"]), "seed": SEED})
+    return p, comps, est, extra
 
 
 def run_model(env, vvp, params, code, mode, out, extra=()):
@@ -123,17 +108,24 @@ def transistor_samples(code):
 
 
 def report(env, d, code, whole):
-    params, comps, est = block_params(env)
+    params, comps, est, tb = block_params(env)
     pfile = os.path.join(d, "model_params.txt")
     mdl.write_params(pfile, params, comps, [
         f"IMPROX model parameters, generated by bench model (benches/model.py) at "
-        f"{env['corner']}, {env['vdd']} V, {env['temp']} C from its block runs"])
+        f"{env['corner']}, {env['vdd']} V, {env['temp']} C from its block runs;",
+        "the noise terms (sig_*, fl_*) from the .noise densities of the whole core's held "
+        "phases (benches/noise.sp), not from a block run"])
 
     print(f"code = {code}")
     for k in ("a1", "a2", "a3", "b0", "b1", "b2", "c0", "c1", "c2", "tau1", "tau2", "tau3",
-              "tau_vcm", "vcm", "cbal0", "cbal_lsb", "sig_amp", "sig_rst", "sig_hold"):
+              "tau_vcm", "vcm", "cbal0", "cbal_lsb", "out1_lo", "out1_hi", "sig_amp", "sig_rst",
+              "sig_hold"):
         print(f"param_{k} = {params[k]:.6g}")
     print(f"param_n_fl = {len(comps)}")
+    print(f"ct0_ff = {params['ct_0'] * 1e15:.3f}")
+    print(f"ct7_ff = {(params['ct_7'] - params['ct_0']) * 1e15:.3f}")
+    print(f"ct_unit_ff = {tb['ct_unit'] * 1e15:.3f}")
+    print(f"ct_line_err_ff = {tb['ct_line_err'] * 1e15:.3f}")
     print(f"gain_static_mv_per_ff = {mdl.model_gain(params) * 1e-12:.5f}")
     sys.stdout.flush()
 
@@ -153,12 +145,24 @@ def report(env, d, code, whole):
     if sw.shape[0] != 1001:
         raise RecordError(f"sweep: {sw.shape[0]} held samples, 1001 wanted")
     inl_all, inl_11, _ = mdl.sweep_inl(sw[:, 1], sw[:, 2])
+    # the TEST sweep as bench trim makes it (one cycle a code), with the model's 1 pF step
+    ts = mdl.read_model_out(run_model(env, vvp, pfile, code, "test",
+                                      os.path.join(d, "model_test.txt")), 2)
+    if ts.shape[0] != N_TEST or list(ts[:, 0]) != list(range(N_TEST)):
+        raise RecordError(f"test: {ts.shape[0]} held samples, codes 0..{N_TEST - 1} wanted")
+    t_step, t_err, t_inl = production_sweep(ts[:, 1], env["vdd"], pts[1, 1] - pts[0, 1],
+                                            test_step_design(env.get("cap") or "typ"))
     nz = mdl.read_model_out(run_model(env, vvp, pfile, code, "noise",
                                       os.path.join(d, "model_noise.txt"),
                                       [f"+n={N_NOISE}"]), 1)
     if nz.shape[0] != N_NOISE:
         raise RecordError(f"noise: {nz.shape[0]} held samples, {N_NOISE} wanted")
     noise_1s = mdl.record_noise(nz[:, 0], g_model)
+    # what the record must give from the parameter file alone: the record restates its
+    # inputs (design notes, "Real-number model"); printed beside it, judged by no row
+    c_bal = params["cbal0"] + code * params["cbal_lsb"]
+    noise_pred = mdl.record_noise_predicted(params, comps, CX0 + params["ct_0"], c_bal,
+                                            g_model, T_D, T_S)
 
     v0, v1 = whole.result()
     g_tr = (v1 - v0) / (N_STEPS * C_STEP)
@@ -174,7 +178,11 @@ def report(env, d, code, whole):
     print(f"inl_pct_fs = {inl_all:.4f}")
     print(f"inl11_pct_fs = {inl_11:.4f}")
     print(f"noise_ff_est = {est['noise_ff_est']:.4f}")
+    print(f"noise_ff_pred = {noise_pred * 1e15:.4f}")
     print(f"noise_ff_1s = {noise_1s * 1e15:.4f}")
+    print(f"test_step_model = {t_step:.5f}")
+    print(f"test_step_err_pct_model = {t_err:.3f}")
+    print(f"test_inl_pct_fs_model = {t_inl:.4f}")
     print(f"gain_err_pct = {100.0 * (g_model - g_tr) / g_tr:.3f}")
     return 0
 

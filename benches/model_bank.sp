@@ -1,14 +1,7 @@
-* model block run: the balancing bank's capacitance against its code
-* (a block run of bench model; the model's cbal0 and cbal_lsb come from it)
-*
-* balbank alone, BAL held at VCM (VDDA/2, where the bridge shares it in Ph2 and Ph4) by a
-* source with an AC part; the capacitance is Im(I)/(2 pi f) at 10 kHz, far below every bit's
-* switch corner (tau <= 160 ns). Codes 0, 32, 64, 96, 128 and 159 (n = 32 RANGE + TRIM).
-* Prints cbank_N = C (F) for each code N.
-
+* model_bank: the balancing bank's capacitance against its code
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
-vb    bal  0 dc {vdd/2} ac 1
+vb    bal  0 dc {vdd/2} ac 1     ; BAL at VCM, where the bridge shares it in Ph2 and Ph4
 vt0   t0 0 0
 vt1   t1 0 0
 vt2   t2 0 0
@@ -24,6 +17,7 @@ set num_threads=1
 op
 let vhl = v(vddd)
 set vh = "$&vhl"
+* C = Im(I)/(2 pi f) at 10 kHz, far below every bit's switch corner (tau <= 160 ns)
 * code 0
 ac lin 1 10k 10k
 let cbank_0 = -imag(i(vb))/(2*pi*10e3)

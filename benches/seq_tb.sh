@@ -1,13 +1,7 @@
 #!/bin/sh
-# Command bench of the logic: builds and runs, with Icarus from source,
-#   tb/sequencer_tb.sv  the sequencer alone (reset test, tick positions, break-before-make,
-#                       VALID, power-down cases)
-#   tb/improx_tb.sv     the sequencer driving the real-number model (rtl/improx_model.sv)
-#                       at design values (tests/cases/model_params_tt.txt): VALID timing,
-#                       held output for known electrode changes, power-down mid-cycle
-# and prints each bench's lines, then one "failures = N", the sum of the two benches' own
-# counts. Exits non-zero when either bench can't build or run, or printed no count.
-# Run from the project's root; works in $SIGNOFF_DIR when signoff gives one.
+# Command bench seq_tb: the sequencer alone (tb/sequencer_tb.sv) and driving the model at
+# design values (tb/improx_tb.sv), built from source in Icarus; prints "failures = N".
+# A bench that can't build or run, or prints no count, ends this non-zero (never a 0).
 set -u
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/seq}

@@ -34,7 +34,14 @@ def run_deck(env, name, deck_path, done_mark, timeout=1800):
     done_mark: the text of the deck's last echo; its absence means the run did not end
     where the deck ends. Returns the log text."""
     root = env["root"]
+    if not done_mark:
+        raise SpiceError(f"{name}: no end mark given for {deck_path}")
     body = expand(read_text(os.path.join(root, deck_path)), root)
+    # the deck's first line is its title (a plain deck's title need not start with '*'); here
+    # the header comes first, so it becomes a comment; $ROOT as signoff gives it to a deck
+    lines = body.split("\n", 1)
+    body = "* " + lines[0] + ("\n" + lines[1] if len(lines) > 1 else "")
+    body = body.replace("$ROOT", root)
     deck = "\n".join([f"* {name}: block run of bench model",
                       read_text(env["header"]), read_text(env["netlist"]), body, ""])
     path = os.path.join(env["dir"], f"{name}.sp")

@@ -7,17 +7,28 @@ the period and fits the static transfer of that block (the architecture, "The re
 model"; design review S10):
 
   csa1  OUT1 - OUT1(q = 0) = a1 q + a2 q^2 + a3 q^3      q: charge into SUM1 (pC)
+        out1_lo, out1_hi: OUT1 at +-Q_CLIP, far past the swing, where it stops
   amp   OUT2 - OUT2(reset) = b0 + b1 d + b2 d^2 + b3 d^3  d = V4 - V2 (V)
   dda   VOUT - VCM        = c0 + c1 u + c2 u^2 + c3 u^3  u = V(C_SP21) - V(C_SP22) (V)
+  bank  C_bal = cbal0 + n cbal_lsb                        AC runs of balbank
+  test  C_T(k), k = 0..7, each code as the test bank's run gives it (ct_0 .. ct_7)
 
 and a settling time constant from the largest step (the time into a 1 % band / ln 100).
-The OTA1 noise at OUT1 is fitted as a sum of Ornstein-Uhlenbeck processes (Lorentzian
-densities, one a decade) to the .noise density of the sampling phases; the CSA2, reset and
-hold parts are white per sample (their integrated densities).
+
+The noise terms are not block runs: they come from the `.noise` densities of the whole core
+(benches/noise.sp, improx_core with its top-level joins, each held phase static), the same
+densities that bench noise integrates. OTA1's part at OUT1 is a sum of Ornstein-Uhlenbeck
+processes (one a decade) scaled to the density's CDS-weighted variance; the CSA2, reset and
+hold parts are white per sample (their integrated densities); the bridge's kT/C is
+2 kT (C_X + C_T + C_bal) of charge at each Ph2 and Ph4. So the one-second record's rms
+follows from the parameter file alone (record_noise_predicted): the record shows the
+model's sampling and averaging of those terms, not an estimate independent of the `.noise`
+one, and a term that doubles moves the record's figure by what that function says.
 
 Every fit refuses what it cannot read: a record too short, not finite, levels out of their
-order, a transfer of the wrong sign or not monotonic, a noise fit that misses the density's
-CDS-weighted variance by more than 30 % (within that, the fit is scaled to it).
+order, a transfer of the wrong sign or not monotonic, an OUT1 that does not stop at the
+clip levels, a noise fit that misses the density's CDS-weighted variance by more than 30 %
+(within that, the fit is scaled to it), a test bank record that is not eight capacitances.
 """
 import math
 import re
@@ -33,7 +44,7 @@ CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's MIM corners (cap_
 # the instants of the block decks' periods (s) and their levels, as the decks state them
 # (benches/model_csa1.sp, model_amp.sp, model_dda.sp); the fits read the records there
 CSA1_DECK = dict(c_inj=1e-12, t_period=8e-6, n_levels=13, t_base=2.4e-6, t_read=7.4e-6,
-                 t_step=2.5e-6)
+                 t_step=2.5e-6, q_clip=2.5)
 AMP_DECK = dict(t_period=14e-6, n_levels=9, t_v2=2.45e-6, t_v4=4.95e-6, t_rst=5.45e-6,
                 t_read=10.95e-6, t_step=6.0e-6)
 DDA_DECK = dict(t_period=6e-6, n_levels=9, t_v22=2.45e-6, t_v21=4.5e-6, t_read=5.6e-6,
@@ -114,15 +125,18 @@ def settling_tau(t, v, t_step, t_end, band=0.01):
 
 
 # --------------------------------------------------------------------------- blocks
-def fit_csa1(t, out1, inj, vcm, c_inj, t_period, n_levels, t_base, t_read, t_step):
-    """benches/model_csa1.sp: OUT1 against the charge into SUM1. c_inj in F, times in s.
-    Returns o1_rst (V: OUT1 less VCM at the reading with q = 0, so the drift that leakage
-    gives SUM1 over the integration is in it; it is common to Ph2 and Ph4), a1..a3
-    (V/pC^n), tau1 (s), and the levels."""
-    t0 = _levels(t, t_period, n_levels)
-    base = _at(t, out1, t0 + t_base)
-    final = _at(t, out1, t0 + t_read)
-    q = _at(t, inj, t0 + t_read) * c_inj * 1e12            # pC
+def fit_csa1(t, out1, inj, vcm, c_inj, t_period, n_levels, t_base, t_read, t_step, q_clip):
+    """benches/model_csa1.sp: OUT1 against the charge into SUM1. c_inj in F, times in s,
+    q_clip in pC. Returns o1_rst (V: OUT1 less VCM at the reading with q = 0, so the drift
+    that leakage gives SUM1 over the integration is in it; it is common to Ph2 and Ph4),
+    a1..a3 (V/pC^n), tau1 (s), out1_lo and out1_hi (V: OUT1 at +q_clip and -q_clip, the two
+    periods after the n_levels), and the levels.
+    The clip levels must show OUT1 stopped: less than 0.9 of the linear step a1 q_clip, and
+    beyond every fitted level (else the record does not reach the swing's ends)."""
+    t0 = _levels(t, t_period, n_levels + 2)
+    base = _at(t, out1, t0[:n_levels] + t_base)
+    final = _at(t, out1, t0[:n_levels] + t_read)
+    q = _at(t, inj, t0[:n_levels] + t_read) * c_inj * 1e12     # pC
     dv = final - base
     _monotonic(dv, -1, "csa1")                              # more charge in, lower OUT1
     a0, a1, a2, a3 = _poly_fit(q, dv, 3, True, "csa1")
@@ -130,9 +144,23 @@ def fit_csa1(t, out1, inj, vcm, c_inj, t_period, n_levels, t_base, t_read, t_ste
         raise RecordError(f"csa1: gain {a1:.4g} V/pC is not negative")
     k = int(np.argmax(np.abs(q)))
     tau = settling_tau(t, out1, t0[k] + t_step, t0[k] + t_read)
-    vcm0 = float(np.mean(_at(t, vcm, t0 + t_base)))
+    vcm0 = float(np.mean(_at(t, vcm, t0[:n_levels] + t_base)))
+    # the two clip periods: +q_clip, then -q_clip
+    qc = _at(t, inj, t0[n_levels:] + t_read) * c_inj * 1e12
+    if not (abs(qc[0] - q_clip) < 0.01 * q_clip and abs(qc[1] + q_clip) < 0.01 * q_clip):
+        raise RecordError(f"csa1: clip charges {qc[0]:.3g}, {qc[1]:.3g} pC, want +-{q_clip} pC")
+    lo, hi = _at(t, out1, t0[n_levels:] + t_read)
+    ref = float(np.mean(base)) + a0
+    for lvl, name in ((lo, "out1_lo"), (hi, "out1_hi")):
+        if not abs(lvl - ref) < 0.9 * abs(a1) * q_clip:
+            raise RecordError(f"csa1: {name} {lvl:.4f} V follows the charge: OUT1 does not "
+                              f"stop within the record")
+    if not (lo < np.min(final) and hi > np.max(final)):
+        raise RecordError(f"csa1: OUT1 stops at {lo:.4f} / {hi:.4f} V, inside the fitted levels "
+                          f"{np.min(final):.4f} .. {np.max(final):.4f} V")
     return {"o1_rst": float(np.mean(base)) + a0 - vcm0, "a1": a1, "a2": a2, "a3": a3,
-            "tau1": tau}, {"q_pc": q, "dv": dv, "drift": a0}
+            "tau1": tau, "out1_lo": float(lo), "out1_hi": float(hi)}, \
+        {"q_pc": q, "dv": dv, "drift": a0}
 
 
 def fit_amp(t, out1, out2, vcm, t_period, n_levels, t_v2, t_v4, t_rst, t_read, t_step):
@@ -208,6 +236,52 @@ def fit_bank(codes, caps):
     return {"cbal0": float(c0), "cbal_lsb": float(lsb)}
 
 
+N_TEST = 8              # test bank codes k = TEST[2:0]
+CT_MAX = 5e-12          # no test bank code holds 5 pF: a larger value is in the wrong unit
+
+
+def read_testbank_caps(path):
+    """testbank_caps.txt of benches/testbank_caps.sp: one line 'k C_T(k)' (F) a code,
+    k = 0..7 in order. Returns the eight capacitances."""
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as err:
+        raise RecordError(f"cannot read {path}: {err}") from err
+    codes, caps = [], []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            codes.append(int(parts[0]))
+            caps.append(float(parts[1]))
+        except ValueError as err:
+            raise RecordError(f"{path}: not a line 'k C_T': {line!r}") from err
+    if codes != list(range(N_TEST)):
+        raise RecordError(f"{path}: codes {codes}, want 0..{N_TEST - 1} in order")
+    return caps
+
+
+def fit_testbank(caps):
+    """The test bank's C_T(k), k = 0..7 (F), from its block run, into ct_0 .. ct_7: each
+    code as measured, so a bank whose bits slip (a bit order swapped, a bit dead) is
+    modelled as it is, not smoothed into a line. Also returns the least-squares line
+    (ct_line0 + k ct_unit) and the largest distance from it (ct_line_err), for the print.
+    Refuses a record that is not eight finite capacitances in 0 .. 5 pF."""
+    c = np.asarray(caps, dtype=float)
+    if c.shape != (N_TEST,) or not np.all(np.isfinite(c)):
+        raise RecordError(f"test bank: {N_TEST} finite capacitances wanted")
+    if np.any(c < 0) or np.any(c > CT_MAX):
+        raise RecordError("test bank: a capacitance outside 0 .. 5 pF (F wanted)")
+    k = np.arange(N_TEST)
+    unit, line0 = np.polyfit(k, c, 1)
+    params = {f"ct_{i}": float(v) for i, v in enumerate(c)}
+    return params, {"ct_unit": float(unit), "ct_line0": float(line0),
+                    "ct_line_err": float(np.max(np.abs(c - (line0 + unit * k))))}
+
+
 # --------------------------------------------------------------------------- noise
 def ou_density(f, sig, tau):
     """One-sided density (V^2/Hz) of an Ornstein-Uhlenbeck process of rms sig and time
@@ -262,10 +336,55 @@ def ou_cds_variance(comps, t_d):
     return float(sum(2 * sig ** 2 * (1 - math.exp(-t_d / tau)) for tau, sig in comps))
 
 
+def ou_mean_cds_variance(comps, t_d, t_s, n):
+    """Exact variance of the mean of n held differences d_i = x(t_i + t_d) - x(t_i),
+    t_i = i t_s, for the OU sum (autocovariance sig^2 e^(-|t|/tau)): the flicker parts'
+    correlation from sample to sample, which the 1/n of white terms leaves out."""
+    lag = np.arange(-(n - 1), n) * t_s
+    w = (n - np.abs(np.arange(-(n - 1), n))) / n ** 2
+    total = 0.0
+    for tau, sig in comps:
+        r = lambda x: sig ** 2 * np.exp(-np.abs(x) / tau)    # noqa: E731
+        cov = 2 * r(lag) - r(lag + t_d) - r(lag - t_d)
+        total += float(np.sum(w * cov))
+    return total
+
+
+def noise_params(est, t_d):
+    """The model's noise terms from the .noise estimate (improx.noise.estimate of the whole
+    core's held phases): sig_amp, sig_rst, sig_hold (V, white per held sample, the
+    integrated densities) and OTA1's OU components at OUT1 scaled to its CDS variance."""
+    comps = fit_ou(est["f"], est["out1_density"], t_d=t_d)
+    sig = {}
+    for k in ("amp", "rst", "hold"):
+        v = est[f"var_{k}"]
+        if not (np.isfinite(v) and v >= 0):
+            raise RecordError(f"noise: var_{k} is {v}")
+        sig[f"sig_{k}"] = math.sqrt(v)
+    return sig, comps
+
+
+def record_noise_predicted(params, comps, c_sense, c_bal, gain, t_d, t_s, n_avg=30):
+    """The rms (F) that the model's noise record of n_avg-sample means must give, from its
+    parameters alone: per held sample, c1^2 (b1^2 var(V4 - V2) + sig_amp^2 + sig_rst^2)
+    + sig_hold^2, where V4 - V2 holds the OU difference and two kT/C draws of charge
+    2 kT (c_sense + c_bal) through a1; the white parts / n_avg, the OU part with its
+    correlation; divided by the gain (V/F). Linear about the balance (a2, a3 left out)."""
+    k_t = K_B * (params["temp_c"] + 273.15)
+    var_ktc = 2 * (params["a1"] * 1e12) ** 2 * 2 * k_t * (c_sense + c_bal)     # V^2 at OUT1
+    white = params["c1"] ** 2 * (params["b1"] ** 2 * var_ktc + params["sig_amp"] ** 2
+                                 + params["sig_rst"] ** 2) + params["sig_hold"] ** 2
+    ou = (params["c1"] * params["b1"]) ** 2 * ou_mean_cds_variance(comps, t_d, t_s, n_avg)
+    if not gain > 0:
+        raise RecordError("noise prediction: the gain must be positive")
+    return math.sqrt(white / n_avg + ou) / gain
+
+
 # --------------------------------------------------------------------------- params
 PARAM_ORDER = ["vdda", "temp_c", "cbal0", "cbal_lsb", "vcm", "tau_vcm", "o1_rst", "a1", "a2",
                "a3", "out1_lo", "out1_hi", "tau1", "o2_rst", "b0", "b1", "b2", "b3", "tau2",
-               "c0", "c1", "c2", "c3", "tau3", "sig_amp", "sig_rst", "sig_hold", "seed"]
+               "c0", "c1", "c2", "c3", "tau3", "sig_amp", "sig_rst", "sig_hold", "seed",
+               "ct_0", "ct_1", "ct_2", "ct_3", "ct_4", "ct_5", "ct_6", "ct_7"]
 
 
 def write_params(path, params, comps, header):

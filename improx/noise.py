@@ -80,7 +80,12 @@ K_B = 1.380649e-23
 
 def check_op(d, name, nodes):
     """OUT1 (node 0) or OUT2 (node 2) of the operating point of one phase near VCM."""
-    op = np.loadtxt(os.path.join(d, f"op_{name}.dat"), ndmin=2)
+    try:
+        op = np.loadtxt(os.path.join(d, f"op_{name}.dat"), ndmin=2)
+    except (OSError, ValueError) as err:
+        raise RecordError(f"{name}: cannot read its operating point: {err}") from err
+    if op.shape[1] < 6 or not np.all(np.isfinite(op[0, 1::2])):
+        raise RecordError(f"{name}: the operating point file holds no OUT1, VCM, OUT2")
     # wrdata of an operating point: pairs of (index, value) columns
     vals = op[0, 1::2]
     vcm = vals[1]

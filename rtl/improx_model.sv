@@ -1,40 +1,4 @@
-// IMPROX front end: real-number model (Icarus 13, iverilog -g2012; not for synthesis).
-//
-// The architecture's per-cycle equations ("Signal path", "The real-number model") with each
-// block's static transfer in place of its linear gain, driven by the sequencer's outputs.
-// The model acts at the edges of its inputs: at each one it first advances every state
-// from the last edge exactly (first-order settling toward a target that changes only at
-// edges, while VCM rises in closed form), then applies the edges in the order of the
-// signal path below. vout is brought up to date at every input edge (read it at an edge,
-// as the held sample two ticks after S21 opens is: that tick starts with R2 rising).
-//
-//   PDA = 1          OUT1 = OUT2 = VOUT = VCM = 0, q = 0, every sample cleared
-//   VCM              vcm * (1 - exp(-t/tau_vcm)), t since PDA fell
-//   bridge           P1: C_X to VDDA, C_bal to VSS (polarity +); P3: the reverse (-)
-//   charge, P24 up   R1 open: dq = pol * (VDDA/2) * (C_X - C_bal) [+ sqrt(2kT(C_X+C_bal))*N]
-//                    R1 closed: nothing (into the reset); the polarity is cleared either way
-//   C_bal            cbal0 + n * cbal_lsb, n = 32 * RANGE + TRIM
-//   OUT1             R1 high: q = 0, target VCM + o1_rst
-//                    else target clip(VCM + o1_rst + a1*q + a2*q^2 + a3*q^3), q in pC; tau1
-//   S2 / S4 open     V2 / V4 = OUT1 + x(t), x = sum of the OTA1 noise components x_K
-//   OUT2             R2 high: target VCM + o2_rst
-//                    AMP up with R2 low: target VCM + o2_rst + b0 + b1*d + b2*d^2 + b3*d^3,
-//                    d = V4 - V2; tau2. AMP up with R2 high: its charge goes into the reset.
-//                    R2 low, AMP low: OUT2 keeps its level
-//   S22 / S21 open   V22 = OUT2 + sig_rst*N;  V21 = OUT2 + sig_amp*N
-//   VOUT             target VCM + c0 + c1*u + c2*u^2 + c3*u^3, u = V21 - V22 (+ sig_hold*N
-//                    drawn at each S21 opening); tau3. A sampler that is closed reads OUT2
-//                    (OUT1 for S2, S4): VOUT follows OUT2 while S21 is high
-//   x_K              Ornstein-Uhlenbeck: x <- x*e + sig*sqrt(1 - e^2)*N, e = exp(-dt/tau)
-//
-// A closed break-before-make pair of the bridge (P1 or P3 with P24, or P1 with P3) ties a
-// rail to SUM1 or to the other rail: OTA1 cannot hold its virtual ground, so OUT1 is
-// pinned to out1_lo until RST1 next closes after the fault, and the held output is far
-// off. Noise draws are Gaussian reals: Box-Muller on a seeded xorshift64* generator.
-//
-// Parameters: a text file, one "name value" a line, "#" starts a comment; the file is
-// PARAMS if set, else the plusarg +params=FILE. A missing file, a missing, unknown or
-// repeated name, a value that does not parse whole or is out of range ends the run.
+// IMPROX front end: real-number model of its per-cycle equations (Icarus -g2012; not for synthesis).
 
 `timescale 1ns / 1ps
 
@@ -55,6 +19,7 @@ module improx_model #(
     input  real        cx,     // electrode capacitance (F)
     input  logic [5:0] TRIM,   // bank code, n = 32*RANGE + TRIM
     input  logic [1:0] RANGE,
+    input  logic [2:0] TEST,   // test bank code k: C_T(k) on SENSE beside cx
     input  logic       NOISE,  // 1 = draw the noise terms
     output real        vout    // held output (V)
 );
@@ -68,9 +33,10 @@ module improx_model #(
   int n_fl;
   longint seed;
   real fl_tau[1:NFL_MAX], fl_sig[1:NFL_MAX];
+  real ct[0:7];  // C_T(k) on SENSE for each code, as the test bank's block run gives them (F)
 
   // The named parameters in file order; fl_tau_K and fl_sig_K follow them.
-  localparam int NNAMED = 29;
+  localparam int NNAMED = 37;
   localparam int NPAR = NNAMED + 2 * NFL_MAX;
   function automatic string pname(input int i);
     case (i)
@@ -82,6 +48,8 @@ module improx_model #(
       20: return "c1";       21: return "c2";       22: return "c3";       23: return "tau3";
       24: return "n_fl";     25: return "sig_amp";  26: return "sig_rst";  27: return "sig_hold";
       28: return "seed";
+      29: return "ct_0";     30: return "ct_1";     31: return "ct_2";     32: return "ct_3";
+      33: return "ct_4";     34: return "ct_5";     35: return "ct_6";     36: return "ct_7";
       default:
         if (i < NNAMED + NFL_MAX) return $sformatf("fl_tau_%0d", i - NNAMED + 1);
         else return $sformatf("fl_sig_%0d", i - NNAMED - NFL_MAX + 1);
@@ -101,6 +69,8 @@ module improx_model #(
     return x == real'($rtoi(x));
   endfunction
 
+  // PARAMS, else +params=FILE: one "name value" a line, "#" a comment; a missing, unknown or
+  // repeated name, or a value that does not parse whole or is out of range, ends the run.
   task automatic load_params();
     int fd, line_no, n, idx;
     string line, name, value, extra;
@@ -152,6 +122,12 @@ module improx_model #(
     if (!is_integral(pv[28]) || pv[28] < 0 || pv[28] > 9.0e15)
       $fatal(1, "improx_model: %s: seed must be an integer 0..9e15", params_file);
     seed = $rtoi(pv[28]);
+    // per code, not offset + bits: a bank whose bits slip is taken as its block run shows it
+    for (int k = 0; k < 8; k++) begin
+      ct[k] = pv[29 + k];
+      if (ct[k] < 0.0 || ct[k] > 5.0e-12)
+        $fatal(1, "improx_model: %s: ct_%0d = %g F is outside 0 .. 5 pF", params_file, k, ct[k]);
+    end
     for (int k = 1; k <= NFL_MAX; k++) begin
       int it = NNAMED + k - 1, is = NNAMED + NFL_MAX + k - 1;
       if (k <= n_fl && !(seen[it] && seen[is]))
@@ -313,8 +289,9 @@ module improx_model #(
   endtask
 
   // ------------------------------------------------------------------ one input edge
+  // Every state advances exactly from the last edge, then the edges act in signal-path order.
   task automatic edge_step();
-    real t, vc, dq, cb, v2n, v4n, v21n, v22n;
+    real t, vc, dq, cb, cs, v2n, v4n, v21n, v22n;
     bit noise_on;
     t = $realtime * 1.0e-9;
     advance(t);
@@ -323,16 +300,19 @@ module improx_model #(
       power_off();
     end else begin
       // (reduction XOR: Icarus 13's $isunknown misreads concatenations)
-      if ((^{P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, TRIM, RANGE, NOISE}) === 1'bx
+      if ((^{P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, TRIM, RANGE, TEST, NOISE}) === 1'bx
           || cx != cx)
-        $fatal(1, "improx_model: unknown input at %0.1f ns with PDA low: %b %b %b %b cx %g",
-               $realtime, {P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22}, TRIM, RANGE, NOISE, cx);
+        $fatal(1, "improx_model: unknown input at %0.1f ns with PDA low: %b %b %b %b %b cx %g",
+               $realtime, {P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22}, TRIM, RANGE, TEST, NOISE,
+               cx);
       on = 1'b1;  // from PDA's fall VCM rises from 0 (advance)
       noise_on = NOISE;
       vc = vcm_v;
       cb = c_bal();
+      cs = cx + ct[TEST];  // SENSE: the electrode and the test bank beside it
 
-      // bridge: rail phases set the polarity; a closed pair rails OUT1
+      // bridge: rail phases set the polarity; a closed pair ties a rail to SUM1 or to the other
+      // rail, which OTA1 cannot hold: OUT1 sits at out1_lo until RST1 next closes
       if (R1 && !p_R1) railed = 1'b0;
       if ((P1 && P24) || (P3 && P24) || (P1 && P3)) begin
         if (!railed && n_bbm == 0)
@@ -348,8 +328,8 @@ module improx_model #(
       if (R1) q = 0.0;
       if (P24 && !p_P24) begin
         if (!R1) begin
-          dq = pol * (vdda / 2.0) * (cx - cb);
-          if (noise_on) dq += $sqrt(2.0 * K_B * (temp_c + 273.15) * (cx + cb)) * gauss();
+          dq = pol * (vdda / 2.0) * (cs - cb);
+          if (noise_on) dq += $sqrt(2.0 * K_B * (temp_c + 273.15) * (cs + cb)) * gauss();
           q += dq * 1.0e12;
         end
         pol = 0;
@@ -420,7 +400,7 @@ module improx_model #(
 
   // Every input edge; #0 lets all the edges of one time step arrive first.
   always @(P1 or P3 or P24 or S2 or S4 or AMP or R1 or R2 or S21 or S22 or PDA or cx or TRIM
-           or RANGE or NOISE)
+           or RANGE or TEST or NOISE)
     if (ready) begin
       #0;
       edge_step();

@@ -1,24 +1,4 @@
-// Self-checking bench of the sequencer driving the real-number model (Icarus, -g2012).
-//
-// The model runs at design values with noise off (+params=FILE, the design-value file
-// tests/cases/model_params_tt.txt; the bench first checks that the model holds exactly
-// the values below). Checks, each counted into "failures = N":
-//   - reset by PD alone (RST_N and CLK unknown) clears every output; from then on, with
-//     every input known, no X or Z on any sequencer output and vout a number (every 5 ns);
-//   - after each release PDA falls at the second CLK edge and VALID rises at the 191st
-//     (tick 62 of the second cycle: 2 synchroniser edges, 64 warm-up ticks, two AMPs),
-//     with exactly two AMPs since the release;
-//   - at code 64 (C_bal = 20 pF) the held output for cx - C_bal = 0, +0.5, +1, -0.3 pF,
-//     the first and the second held sample after each change, equals the model's own
-//     equation VCM + A*(cx - C_bal), A = VDDA/2 * |a1| * 2 * b1 * c1 (0.2 mV/fF), within
-//     the settling tolerance derived below;
-//   - power-down during Ph2, during AMP and during S21, with CLK running and with CLK
-//     stopped (cx moved to a new value meanwhile): VALID and vout at their off levels
-//     (0, 0 V) at once and all through power-down, and after the release the first held
-//     value read with VALID high is right for the new cx;
-//   - the model never saw a bridge pair closed together.
-// It prints "failures = N" (the figure) and ends with $finish; $fatal ends it only where
-// the bench itself cannot go on.
+// IMPROX: self-checking bench of the sequencer driving the real-number model (Icarus -g2012).
 
 `timescale 1ns / 1ps
 
@@ -31,18 +11,20 @@ module improx_tb;
   localparam real D_VDDA = 1.2, D_VCM = 0.6, D_A1 = -1.0 / 3.0, D_B1 = 0.5, D_C1 = 1.0;
   localparam real D_TAU = 0.3e-6, D_TAU_VCM = 3.0e-6, D_CBAL0 = 13.6e-12, D_CBAL_LSB = 0.1e-12;
   localparam real D_LO = 0.1, D_HI = 1.1;
+  localparam real D_CT_UNIT = 125.0e-15;  // test bank: C_T(k) = k x 125 fF at design values
 
   logic CLK, RST_N, PD;
   logic P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID;
   real cx;
   logic [5:0] TRIM;
   logic [1:0] RANGE;
+  logic [2:0] TEST;
   logic NOISE;
   real vout;
 
   sequencer seq (.*);
   improx_model m (.P1, .P3, .P24, .S2, .S4, .AMP, .R1, .R2, .S21, .S22, .PDA, .cx, .TRIM,
-                  .RANGE, .NOISE, .vout);
+                  .RANGE, .TEST, .NOISE, .vout);
 
   wire [11:0] outs = {P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID};
 
@@ -78,6 +60,8 @@ module improx_tb;
   always @(negedge clr_tb) rel_id++;
   always @(negedge AMP) if (!clr_tb) amp_falls++;
 
+  // After each release PDA falls at the second CLK edge and VALID rises at the 191st (tick 62
+  // of the second cycle: 2 synchroniser edges, 64 warm-up ticks, two AMPs).
   always @(negedge PDA) begin
     #0.001;
     if (checking && e != 2) fail($sformatf("PDA fell at CLK edge %0d after release, want 2", e));
@@ -146,7 +130,7 @@ module improx_tb;
     return m.cbal0 + CODE * m.cbal_lsb;
   endfunction
 
-  // The model's own equation: VCM + A*(cx - C_bal), cx - C_bal in pF.
+  // The model's own equation: VCM + A*(cx + C_T - C_bal), cx + C_T - C_bal in pF.
   function automatic real want_vout(input real dc_pf);
     return m.vcm + m.vdda / 2.0 * (-m.a1) * 2.0 * m.b1 * m.c1 * dc_pf;
   endfunction
@@ -186,10 +170,10 @@ module improx_tb;
     want = want_vout(dc_pf);
     tol = tolerance(dc_pf, pre, ($realtime - t_pda) * 1.0e-9);
     err = v - want;
-    $display("%s: cx - C_bal %+0.3f pF, vout %0.7f V, want %0.7f V, error %+0.2e V, tol %0.2e V",
+    $display("%s: cx + C_T - C_bal %+0.3f pF, vout %0.7f V, want %0.7f V, error %+0.2e V, tol %0.2e V",
              what, dc_pf, v, want, err, tol);
     if (mag(err) > tol)
-      fail($sformatf("%s: held output %0.7f V for cx - C_bal = %0.3f pF, want %0.7f V +- %0.2e",
+      fail($sformatf("%s: held output %0.7f V for cx + C_T - C_bal = %0.3f pF, want %0.7f V +- %0.2e",
                      what, v, dc_pf, want, tol));
   endtask
 
@@ -231,7 +215,9 @@ module improx_tb;
   localparam int NDC = 4;
   real dcs[NDC] = '{0.0, 0.5, 1.0, -0.3};  // cx - C_bal (pF)
 
-  // Power-down cases: where in the cycle, CLK running or stopped.
+  // Power-down cases: where in the cycle, CLK running or stopped. VALID and vout at their off
+  // levels (0, 0 V) at once and all through power-down; cx moves meanwhile, and the first held
+  // value with VALID high after the release must be right for the new cx.
   task automatic pd_case(input string where, input bit clk_stop, input real dc_new);
     string what;
     real v, pre;
@@ -277,6 +263,7 @@ module improx_tb;
     cx = 20.0e-12;
     TRIM = 6'(CODE % 32);
     RANGE = 2'(CODE / 32);
+    TEST = 3'd0;
     NOISE = 1'b0;
 
     // Reset by PD alone, RST_N and CLK unknown.
@@ -313,6 +300,7 @@ module improx_tb;
     check_param("c0", m.c0, 0.0);
     check_param("c2", m.c2, 0.0);
     check_param("c3", m.c3, 0.0);
+    for (int k = 0; k < 8; k++) check_param($sformatf("ct_%0d", k), m.ct[k], k * D_CT_UNIT);
 
     // Release from power-down with CLK running.
     cx = c_bal() + dcs[0] * 1.0e-12;
@@ -329,6 +317,20 @@ module improx_tb;
       check_held("step, first sample", dcs[i], v, pre);
       next_held(v, pre, valid);
       check_held("step, second sample", dcs[i], v, pre);
+    end
+
+    // TEST sweep: settled at cx = C_bal, TEST = 0; then TEST = 1..7 and back to 0, each code
+    // set just after a held sample (before the next Ph1, as a host changes TEST) and checked
+    // at the next one against VCM + A*(cx + C_T(k) - C_bal).
+    @(posedge P1) cx = c_bal();
+    next_held(v, pre, valid);
+    next_held(v, pre, valid);
+    if (!valid) fail("VALID low before the TEST sweep");
+    check_held("TEST 0", (m.ct[0]) * 1.0e12, v, pre);
+    for (int k = 1; k <= 8; k++) begin
+      TEST = 3'(k % 8);
+      next_held(v, pre, valid);
+      check_held($sformatf("TEST %0d", k % 8), (m.ct[k % 8]) * 1.0e12, v, pre);
     end
 
     // Power-down at three points of a cycle, CLK running and stopped.

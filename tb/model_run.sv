@@ -1,18 +1,4 @@
-// IMPROX real-number model runner (Icarus, iverilog -g2012): the sequencer driving the
-// model, for the long records the transistor benches cannot make.
-//
-//   +params=FILE  model parameters (see rtl/improx_model.sv)     +out=FILE  the record
-//   +code=N       bank code 0..159 (RANGE = min(N/32, 3), TRIM = N - 32*RANGE)
-//   +cx0=F        electrode capacitance (F), default 20e-12
-//   +mode=sweep   noise off; after VALID, cx = cx0 + k*1 fF for k = 0..1000, one CDS cycle
-//                 each, cx set as the cycle's P1 closes; a line "k cx vout" a held sample
-//   +mode=noise   noise on, cx = cx0; +n=N held samples (default 30000) from the first one
-//                 after VALID; one vout a line
-//   +mode=points  noise off; +cx_list=C1,C2,...: each value for two cycles, the second
-//                 cycle's held sample read; a line "cx vout" a value
-// Each held sample is read two ticks after S21 opens, as the transistor benches read it.
-// The run prints "model_run done N" (N lines written) and ends with $finish; any error
-// ends it with $fatal.
+// IMPROX model runner: the sequencer driving the real-number model for long records (Icarus -g2012).
 
 `timescale 1ns / 1ps
 
@@ -27,12 +13,13 @@ module model_run;
   real cx;
   logic [5:0] TRIM;
   logic [1:0] RANGE;
+  logic [2:0] TEST;
   logic NOISE;
   real vout;
 
   sequencer seq (.*);
   improx_model m (.P1, .P3, .P24, .S2, .S4, .AMP, .R1, .R2, .S21, .S22, .PDA, .cx, .TRIM,
-                  .RANGE, .NOISE, .vout);
+                  .RANGE, .TEST, .NOISE, .vout);
 
   initial CLK = 1'b0;
   always #(TCLK / 2) CLK = ~CLK;
@@ -63,13 +50,14 @@ module model_run;
   endtask
 
   string mode, out_file, s, cx_list;
-  int code, n_samples, fd, n_lines;
+  int code, n_samples, fd, n_lines, test0;
   real cx0, v, cxs[$];
 
   initial begin
     // ------------------------------------------------------------ arguments
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_run: give +mode=sweep|noise|points");
-    if (mode != "sweep" && mode != "noise" && mode != "points")
+    if (!$value$plusargs("mode=%s", mode))
+      $fatal(1, "model_run: give +mode=sweep|noise|points|test");
+    if (mode != "sweep" && mode != "noise" && mode != "points" && mode != "test")
       $fatal(1, "model_run: unknown mode %s", mode);
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "model_run: give +out=FILE");
     if (!$value$plusargs("code=%s", s)) $fatal(1, "model_run: give +code=N");
@@ -77,6 +65,11 @@ module model_run;
       $fatal(1, "model_run: code must be an integer 0..159: %s", s);
     cx0 = 20.0e-12;
     if ($value$plusargs("cx0=%s", s)) cx0 = to_real("cx0", s);
+    test0 = 0;
+    if ($value$plusargs("test=%s", s)) begin
+      if ($sscanf(s, "%d%s", test0, cx_list) != 1 || test0 < 0 || test0 > 7)
+        $fatal(1, "model_run: test must be an integer 0..7: %s", s);
+    end
     n_samples = 30000;
     if ($value$plusargs("n=%s", s)) begin
       if ($sscanf(s, "%d%s", n_samples, cx_list) != 1 || n_samples < 1)
@@ -98,6 +91,7 @@ module model_run;
     // ------------------------------------------------------------ release from power-down
     RANGE = 2'(code / 32 > 3 ? 3 : code / 32);
     TRIM = 6'(code - 32 * RANGE);
+    TEST = 3'(test0);
     NOISE = (mode == "noise");
     cx = cx0;
     PD = 1'b1;
@@ -115,20 +109,34 @@ module model_run;
 
     // ------------------------------------------------------------ records
     n_lines = 0;
-    if (mode == "sweep") begin
+    if (mode == "sweep") begin  // "k cx vout" a cycle, cx = cx0 + k 1 fF, set as P1 closes
       for (int k = 0; k < SWEEP_STEPS; k++) begin
         @(posedge P1) cx = cx0 + k * SWEEP_STEP;
         held(v);
         $fdisplay(fd, "%0d %.9e %.9e", k, cx, v);
         n_lines++;
       end
-    end else if (mode == "noise") begin
+    end else if (mode == "noise") begin  // one vout a line, noise on
       for (int k = 0; k < n_samples; k++) begin
         held(v);
         $fdisplay(fd, "%.9e", v);
         n_lines++;
       end
-    end else begin
+    end else if (mode == "test") begin  // "k vout" for TEST = k = 0..7, one cycle a code
+      // as bench trim does: settled at TEST = 0, then each code set just after a held sample
+      // (before the next Ph1, as a host changes TEST) and read at the next one
+      TEST = 3'd0;
+      held(v);
+      held(v);
+      for (int k = 0; k < 8; k++) begin
+        if (k > 0) begin
+          TEST = 3'(k);
+          held(v);
+        end
+        $fdisplay(fd, "%0d %.9e", k, v);
+        n_lines++;
+      end
+    end else begin  // points: "cx vout", each value two cycles, the second read
       foreach (cxs[i]) begin
         @(posedge P1) cx = cxs[i];
         held(v);
