@@ -1,10 +1,4 @@
 * IMPROX noise: .noise on each held phase of the front end (switches held), an estimate
-* Each configuration is the static circuit of one sampling or holding phase. A held phase
-* has no DC path at SUM1 or X, so 1 TH inductors OUT1-SUM1 and OUT2-X give one that is
-* noiseless and invisible above 1 Hz; the post (benches/noise_post.py) checks that OUT1
-* and OUT2 sit near VCM at each operating point before it uses the densities, integrates
-* from 1 Hz, applies the CDS difference and the 30-sample average, and refers the result
-* to the input with the gain A.
 .include cells/improx.spice
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -24,6 +18,10 @@ VT4 trim4 0 0
 VT5 trim5 0 0
 VR0 range0 0 0
 VR1 range1 0 {vddd}
+* the test bank off (TEST = 0), as in use
+VTS0 test0 0 0
+VTS1 test1 0 0
+VTS2 test2 0 0
 * static logic levels of the phase being analysed (set in .control)
 VP1 p1i 0 0
 VP3 p3i 0 0
@@ -38,8 +36,9 @@ VS22 s22i 0 0
 VPDA pdai 0 0
 VVAL validi 0 0
 XC vdda vddd 0 sense vout ibias trim0 trim1 trim2 trim3 trim4 trim5 range0 range1
-+ p1i p3i p24i s2i s4i ampi r1i r2i s21i s22i pdai validi valid sum1 out1 x out2 vcm
++ test0 test1 test2 p1i p3i p24i s2i s4i ampi r1i r2i s21i s22i pdai validi valid sum1 out1 x out2 vcm
 + improx_core
+* a held phase has no DC path at SUM1 or X: 1 TH gives one, noiseless and invisible above 1 Hz
 LDC1 out1 sum1 1T
 LDC2 out2 x 1T
 CL vout 0 5p
@@ -58,6 +57,7 @@ destroy all
 alter vp24 dc = $vhs
 alter vs2 dc = $vhs
 alter vr2i dc = $vhs
+* each phase's operating point, for the post's check that OUT1 and OUT2 sit near VCM
 op
 wrdata op_ph2.dat v(out1) v(vcm) v(out2)
 noise v(out1) vin dec 20 1 1g

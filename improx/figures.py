@@ -23,7 +23,7 @@ from .fit import RecordError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 XC = "extracted leaves"          # the drawn analog leaves extracted; drivers and joins schematic
-LEAVES = ("csa1_core", "balbank", "csa2", "dda", "bias")
+LEAVES = ("csa1_core", "balbank", "testbank", "csa2", "dda", "bias")
 
 # (row, what it is, view, digits); the order of the table
 ROWS = [
@@ -47,6 +47,9 @@ ROWS = [
     ("csa2_stability", "CSA2 loop phase margin (deg)", XC, 1),
     ("dda_stability", "DDA loop phase margin (deg)", XC, 1),
     ("vout_hold", "VOUT peak-to-peak over a cycle, VALID high (project row, % FS)", XC, 2),
+    ("test_step", "TEST 0 → 7 step over VDDA against design, at 20 pF after trim (project row, %)", XC, 2),
+    ("test_inl", "INL of the eight TEST codes, at 20 pF after trim (project row, % FS)", XC, 3),
+    ("test_inl_typical", "INL of the eight TEST codes at the nominal code, tt (project row, % FS)", XC, 3),
     ("model_gain", "model gain against the transistors' (%)", "model / " + XC, 3),
     ("seq_bench", "sequencer benches with the model, reset test (failures)", "RTL, model", 0),
     ("seq_route", "DRC violations after detailed routing (violations)", "flow", 0),

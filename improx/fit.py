@@ -121,3 +121,48 @@ def ripple(v, full_scale):
     if not full_scale > 0:
         raise RecordError("ripple: full scale must be positive")
     return float(100.0 * np.ptp(v) / full_scale)
+
+
+# --- production test sweep (architecture, "Production test mode: the test-capacitor bank")
+C_TEST = 125e-15          # one test unit (cells/testbank.spice)
+N_TEST = 8                # codes k = TEST[2:0] = 0 .. 7
+C_AMP1, C_SP, C_AMP2 = 3e-12, 2e-12, 2e-12       # cells/csa1_core.spice, csa2.spice
+# C_T(7) as drawn: 7 units of 125 fF (9.075 um cap_cmim: 124.99 fF at typical MIM) plus the
+# enabled bits' wiring and TG junctions, which swing with SENSE and add to C_T: 951.8 fF by
+# charge at tt (bench testbank_caps on the extracted bank alone, C_T(7) - C_T(0)), so 76.8 fF
+# of it is wiring, which does not follow the MIM corner (1038.0 and 865.5 fF at MIM +10 % and
+# -10 %, against 1039.3 and 864.3 fF from the two parts)
+C_T_UNIT = 124.99e-15
+C_T7_WIRING = 951.8e-15 - 7 * C_T_UNIT
+MIM_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}   # the kit's MIM corners (cap_carea)
+
+
+def test_step_design(cap="typ"):
+    """Design value of the held-output step for TEST 0 -> 7 over VDDA at the MIM corner cap:
+    dVOUT / VDDA = C_T(7) / (2 C_AMP1) x C_SP / C_AMP2, every capacitor MIM but C_T(7)'s
+    wiring (0.1586 at typical MIM, 0.1575 at +10 %, 0.1601 at -10 %)."""
+    if cap not in MIM_SCALE:
+        raise RecordError(f"unknown MIM corner {cap!r}")
+    m = MIM_SCALE[cap]
+    return (7 * C_T_UNIT * m + C_T7_WIRING) / (2 * C_AMP1 * m) * (C_SP * m) / (C_AMP2 * m)
+
+
+TEST_STEP_DESIGN = test_step_design("typ")
+
+
+def production_sweep(vout, vdd, full_scale, design=TEST_STEP_DESIGN):
+    """Figures of the TEST sweep: vout, the held outputs at k = 0 .. 7 in code order (V);
+    vdd, VDDA (V); full_scale, the same run's held change for a 1 pF electrode step (V).
+
+    Returns (step, step_err_pct, inl_pct_fs): the change for k = 0 -> 7 over VDDA (signed),
+    its error against design in % (signed), and the INL of the eight codes against their
+    least-squares line in % of the 1 pF full scale. A record with a falling slope, a
+    missing code or a value that is not finite is refused."""
+    v = np.asarray(vout, dtype=float) if vout is not None else np.asarray([])
+    if v.ndim != 1 or v.size != N_TEST:
+        raise RecordError(f"test sweep: {N_TEST} held outputs wanted, got {v.size}")
+    if not (np.isfinite(vdd) and vdd > 0 and np.isfinite(full_scale) and full_scale > 0):
+        raise RecordError("test sweep: VDDA and the full scale must be positive")
+    inl, _ = inl_fit(np.arange(N_TEST) * C_TEST, v, full_scale=full_scale)
+    step = float((v[-1] - v[0]) / vdd)
+    return step, 100.0 * (step / design - 1.0), inl

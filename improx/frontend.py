@@ -4,7 +4,8 @@ each held sample (command benches whole, inl, wakeup, trim).
 Bench (specification, "The check"): the sensor is cx plus ten switched 100 fF steps
 behind 1 kohm; VDDA and VDDD from the corner's supplies; IBIAS from a kit PMOS mirror on
 its own bench supply at VDDA (its output current is counted at VDDA); CLK 1.92 MHz,
-RST_N, PD, TRIM and RANGE through 1 kohm into 1 pF pin loads; VOUT loaded by 5 pF || 1 Mohm.
+RST_N, PD, TRIM, RANGE and TEST through 1 kohm into 1 pF pin loads (TEST low unless a
+bench sets a test code); VOUT loaded by 5 pF || 1 Mohm.
 Each held sample is read two ticks after S21 opens, and the run checks that S21 did open
 in that cycle, so no stale sample is ever read.
 """
@@ -22,6 +23,7 @@ T_CYCLE = 64 * T_TICK
 T_RELEASE = 5e-6          # power-down held from t = 0, released here
 N_STEPS = 10              # electrode steps of 100 fF: 0 .. 1 pF
 C_STEP = 0.1e-12
+N_TEST = 8                # production test codes k = TEST[2:0]: C_T = k x 125 fF
 
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -60,12 +62,12 @@ def bench_netlist(vdd, vddd, cx):
         f"VRST rsts 0 {vddd}", "RRST rsts rst_n 1k", "CRST rst_n 0 1p",
         f"VPD pds 0 {vddd}", "RPD pds pd 1k", "CPD pd 0 1p",
     ]
-    for name in [f"trim{i}" for i in range(6)] + ["range0", "range1"]:
+    for name in [f"trim{i}" for i in range(6)] + ["range0", "range1"] + [f"test{i}" for i in range(3)]:
         lines += [f"V{name} {name}s 0 0", f"R{name} {name}s {name} 1k", f"C{name} {name} 0 1p"]
     lines += [
         "* the IP",
         "XDUT vdda vddd 0 sense vout ibias clk rst_n pd trim0 trim1 trim2 trim3 trim4 trim5",
-        "+ range0 range1 valid improx",
+        "+ range0 range1 test0 test1 test2 valid improx",
         "* bench: VOUT load",
         "CL vout 0 5p", "RL vout 0 1meg",
         ".save v(vout) v(xdut.s21i) v(xdut.validi) v(valid) i(vdda) i(vddd) i(vibm)",
@@ -118,6 +120,13 @@ class FrontEnd:
             self.s.cmd(f"alter vtrim{i} dc = {self.vddd if trim >> i & 1 else 0}")
         for i in range(2):
             self.s.cmd(f"alter vrange{i} dc = {self.vddd if rng >> i & 1 else 0}")
+
+    def set_test(self, k):
+        """Production test code k = TEST[2:0] (0 .. 7): C_T = k x 125 fF on SENSE."""
+        if not (isinstance(k, int) and 0 <= k < N_TEST):
+            raise ValueError(k)
+        for i in range(3):
+            self.s.cmd(f"alter vtest{i} dc = {self.vddd if k >> i & 1 else 0}")
 
     def set_step(self, k):
         """Electrode change of k * 100 fF (k = 0 .. 10)."""
@@ -191,11 +200,12 @@ class FrontEnd:
         the code found set and returns (n, v_n, log): v_n is the held VOUT of the search's
         own cycle at code n, log the (code, VOUT - VDDA/2) of each reading. v_n is read
         in the first cycle after a code jump (or is the first sample after release, 0.4 mV
-        from settled at tt), and a held sample still carries about 0.15 %
-        of the change since the cycle before (after the 1 pF step the next cycle reads
-        0.28 mV higher at tt; cause not yet traced), so it lies up to ~0.25 mV from the
-        settled value: good for a full scale, not for a +0 pF point, which benches read in
-        a fresh cycle at code n (design notes, "Whole circuit")."""
+        from settled at tt), and a held sample carries 0.41 / 0.54 / 0.54 % of the change
+        since the cycle before at tt / ss_cold / ff_hot (C_SP22 floating while S21 writes
+        C_SP21: their 3.4 fF of drawn coupling and pair 1's gate, and at ss_cold the DDA
+        still settling; design notes, "Whole circuit"), so v_n lies up to ~0.5 mV from the
+        settled value after a jump of seven codes: good for a full scale, not for a +0 pF
+        point, which benches read in a fresh cycle at code n."""
         vref = self.vdd / 2
         v_first = self.start()          # the first held sample, at the nominal code
         n, off, log = search(lambda c: (self.set_code(c), self.held() - vref)[1],

@@ -114,3 +114,65 @@ def test_ripple_both_orders():
     assert ripple([0.79, 0.80, 0.80], 0.2) == pytest.approx(5.0)
     with pytest.raises(RecordError):
         ripple([0.8], 0.2)
+
+
+# --- the production test sweep
+from improx.fit import C_TEST, TEST_STEP_DESIGN, production_sweep  # noqa: E402
+
+
+def codes_record(unit=C_TEST, order=range(8), gain=A, vdd=1.2):
+    # the chain's gain A is VDDA C_SP / (2 C_AMP1 C_AMP2); a unit of C_TEST on SENSE
+    # moves the held output by A C_TEST
+    return np.array([VREF + gain * unit * k for k in order])
+
+
+def test_sweep_known_answer():
+    # A x 875 fF / 1.2 V = 0.145833, the design ratio for 875 fF
+    step, err, inl = production_sweep(codes_record(), 1.2, A * 1e-12, design=0.875 / 6)
+    assert step == pytest.approx(0.2e-3 / 1e-15 * 875e-15 / 1.2, rel=1e-9)
+    assert err == pytest.approx(0.0, abs=1e-9)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sweep_catches_doubled_unit():
+    _, err, _ = production_sweep(codes_record(unit=2 * C_TEST), 1.2, A * 1e-12, design=0.875 / 6)
+    assert err == pytest.approx(100.0, rel=1e-9)
+
+
+def test_sweep_catches_reversed_bits():
+    rev = [int(f"{k:03b}"[::-1], 2) for k in range(8)]
+    _, err, inl = production_sweep(codes_record(order=rev), 1.2, A * 1e-12, design=0.875 / 6)
+    assert err == pytest.approx(0.0, abs=1e-9)        # code 7 is 7 units either way
+    assert inl > 10.0                                 # far over the 1 % FS row
+
+
+def test_sweep_refuses_falling_record():
+    with pytest.raises(RecordError):
+        production_sweep(codes_record()[::-1], 1.2, A * 1e-12)
+
+
+@pytest.mark.parametrize("bad", [None, [0.6] * 7, [0.6] * 7 + [np.nan]])
+def test_sweep_refuses_garbled_record(bad):
+    with pytest.raises((RecordError, TypeError, ValueError)):
+        production_sweep(bad, 1.2, A * 1e-12)
+
+
+def test_sweep_refuses_bad_full_scale():
+    with pytest.raises(RecordError):
+        production_sweep(codes_record(), 1.2, -A * 1e-12)
+
+
+def test_sweep_design_value():
+    # 875 fF plus drawn wiring over 6 pF: at least the bare ratio 0.1458
+    assert TEST_STEP_DESIGN >= 0.875 / 6 - 1e-12
+
+
+def test_step_design_known_answer():
+    from improx.fit import test_step_design
+    # 7 x 124.99 fF + 76.87 fF = 951.8 fF over 6 pF at typical MIM
+    assert test_step_design("typ") == pytest.approx(951.8 / 6000, rel=1e-9)
+    # MIM +10 %: (874.93 x 1.1 + 76.87) / (6000 x 1.1); the wiring does not scale
+    assert test_step_design("wcs") == pytest.approx((874.93 * 1.1 + 76.87) / 6600, rel=1e-9)
+    assert test_step_design("wcs") < test_step_design("typ") < test_step_design("bcs")
+    with pytest.raises(RecordError):
+        test_step_design("nokit")
