@@ -6,12 +6,13 @@
 #   make layout  draw every leaf under layout/: build/layout/NAME.gds and docs/img/NAME_layout.png
 #   make budget  regenerate docs/error-budget.md (RUN=build/signoff/improx/spec adds the figures of that run)
 #   make crossings  the block benches and whole at the supply, temperature and passive crossings
-#                beyond the CI corners, outside CI; writes docs/crossings.md (~12 minutes, 3 runs at once)
+#                beyond the CI corners, outside CI; writes docs/crossings.md (~10 minutes, 3 runs at once)
 #   make model-long  the model's ten-second noise records and its sweeps at 17, 20 and 23 pF at
 #                each corner, from the parameters of the last signoff run (RUN=... its folder),
 #                outside CI; writes docs/model-long.md (~8 minutes, 3 runs at once)
 #   make vstep   the held output's sensitivity to a VDDA step on Ph3 (and on Ph1), whole circuit,
-#                at tt, ss_cold and ff_hot, outside CI (~3 minutes, 3 runs at once)
+#                at tt, ss_cold and ff_hot, outside CI (~3 minutes, 3 runs at once); writes
+#                docs/vstep.md and the datasheet's vstep table
 #   make timing  the sequencer's timing diagrams from the RTL in Icarus (docs/img/timing_*.png)
 #   make flow    the sequencer through the stock OpenROAD flow (bench seq_flow, ~1 minute)
 
@@ -76,10 +77,16 @@ crossings: rtl layout
 model-long: rtl
 	$(PYTHON) -m improx.model_long $(if $(RUN),--run $(RUN)) $(if $(LABEL),--label "$(LABEL)")
 
+# three runs at once, each into its own folder; any failed run stops the target before the
+# record (docs/vstep.md and the datasheet's vstep table) is written
 vstep: deps rtl layout
-	@mkdir -p build; for c in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim signoff/improx.toml vstep --corner $$c -j1 --out build/vstep/$$c \
-	    > build/vstep-$$c.log 2>&1 & done; wait; cat build/vstep-*.log
+	@mkdir -p build; rm -rf build/vstep; for c in tt ss_cold ff_hot; do \
+	  ( $(SIGNOFF) sim signoff/improx.toml vstep --corner $$c -j1 --out build/vstep/$$c \
+	    > build/vstep-$$c.log 2>&1; echo $$? > build/vstep-$$c.rc ) & done; wait; rc=0; \
+	for c in tt ss_cold ff_hot; do cat build/vstep-$$c.log; \
+	  r=$$(cat build/vstep-$$c.rc 2>/dev/null || echo 1); [ "$$r" = 0 ] || rc=1; done; \
+	[ $$rc = 0 ] || { echo "vstep: a run failed; no record written"; exit 1; }
+	$(PYTHON) -m improx.vstep_record --runs build/vstep --out docs/vstep.md
 
 timing:
 	$(PYTHON) -m improx.timing

@@ -1,46 +1,4 @@
-"""Bench vstep: the held output's sensitivity to a VDDA difference between Ph1 and Ph3.
-
-Why it matters (the architecture, "Budgets"): .noise sees no supply ripple, yet the bridge
-charges its capacitors from VDDA itself. In Ph1 the electrode charges to VDDA while the
-bank empties to VSS; in Ph3 the bank charges to VDDA while the electrode empties; Ph2 and
-Ph4 share each into C_AMP1 at VCM. With the Ph3 rail at VDDA + dV and all else unchanged,
-charge at SUM1 gives (C_tot = C_X + C_bal)
-
-    Ph2:  V2 = VCM (1 + C_tot/C_AMP1) - C_X VDDA / C_AMP1
-    Ph4:  V4 = VCM (1 + C_tot/C_AMP1) - C_bal (VDDA + dV) / C_AMP1
-
-so V4 - V2 = [VDDA (C_X - C_bal) - C_bal dV] / C_AMP1. A step on Ph3 alone changes the
-charge by C_bal dV, the bank's (the electrode sits on VSS in Ph3), which at balance is
-C_X dV: 20 fC a millivolt. The signal term is VDDA times the imbalance, so the step reads
-as an electrode change of -C_bal dV / VDDA: -16.7 fF/mV at 1.2 V and C_bal = 20 pF, with
-a negative sign. A step on Ph1 alone moves the electrode's charge by C_X dV and reads with
-the other sign. VCM follows VDDA/2 through its 235 kohm, 10 pF divider (tau 2.4 us at
-tt), which adds two smaller terms: VCM has not wholly come back when S2 or S4 opens after
-the step, and VCM is the level that S22 samples as OUT2's reset level in ticks 1 to 11,
-inside the Ph1 window. So the Ph1 and Ph3 figures are not equal and opposite, and a step
-that spans both windows does not cancel either; only a VDDA that is the same through a
-whole cycle cancels at balance, as the transfer is ratiometric.
-
-Bench: the whole circuit with the sequencer acting (improx/frontend.py), at the nominal
-code (n = 64) or, off the typical MIM corner, the code that balances 20 pF at that
-corner's MIM scale (cap_wcs 46, cap_bcs 86), without a trim search. Release as bench
-gain does; the first held sample is dropped; then one cycle each:
-  v0_v    +0 pF, VDDA constant
-  vup_v   +0 pF, VDDA raised by DV_V from a quarter into tick 26 to a quarter into tick 39
-          (the gap ticks on either side of Ph3, ticks 27 to 38, where no rail switch
-          conducts)
-  vdn_v   the same with VDDA lowered by DV_V
-  vph1_v  +0 pF, VDDA raised by DV_V from tick 64 of the cycle before to tick 13 (around
-          Ph1, ticks 1 to 12)
-  v1_v    +1 pF (the ten 100 fF steps), VDDA constant: the gain of this run
-Each step window is checked against the sequencer's own P3 (or P1) edges in that cycle,
-and the mean of v(vdda) over the phase against the intended level.
-
-Prints gain_mv_per_ff; sens_up_ff_per_mv, sens_dn_ff_per_mv (the held-output change from
-v0 divided by the gain, fF per mV of step, signed) and sens_ff_per_mv (the slope through
-both Ph3 steps); sens_ph1_ff_per_mv for the Ph1 step; and the raw held values. Any
-simulation error ends the run non-zero.
-"""
+"""Bench vstep: the held output's sensitivity to a VDDA step around Ph3 or Ph1 (datasheet, "VDDA-step sensitivity")."""
 import os
 import re
 import sys
@@ -96,7 +54,8 @@ def _meas(fe, name, text):
 
 
 # the step windows: (tick of the rise, tick of the return, the phase's sequencer output);
-# tick 0 is tick 64 of the cycle before
+# tick 0 is tick 64 of the cycle before. Each step spans the gap ticks on either side of its
+# rail phase (Ph3 27-38, Ph1 1-12), where no rail switch conducts
 WINDOWS = {"ph3": (26, 39, "p3i"), "ph1": (0, 13, "p1i")}
 
 
@@ -117,6 +76,8 @@ def stepped_cycle(fe, dv, phase="ph3"):
     half = fe.vddd / 2
     rise = _meas(fe, "phr", f"when v(xdut.{node})={half} rise=LAST")
     fall = _meas(fe, "phf", f"when v(xdut.{node})={half} fall=LAST")
+    # the window is checked against the sequencer's own edges, and VDDA over the phase
+    # against the intended level
     if not t_up < rise < fall < t_dn:
         raise SpiceError(f"{phase} {rise:.6g} .. {fall:.6g} s is not inside the step "
                          f"{t_up:.6g} .. {t_dn:.6g} s")
@@ -128,6 +89,8 @@ def stepped_cycle(fe, dv, phase="ph3"):
 
 def main():
     header = read_text(os.environ["SIGNOFF_HEADER"]) if os.environ.get("SIGNOFF_HEADER") else ""
+    # the nominal code at tt, or the one that balances 20 pF at the corner's MIM scale; no
+    # trim search
     n = corner_code(header)
     fe = FrontEnd("vstep", cx=CX)
     try:
@@ -138,13 +101,13 @@ def main():
         vdn = stepped_cycle(fe, -DV_V)
         vph1 = stepped_cycle(fe, +DV_V, "ph1")
         fe.set_step(N_STEPS)
-        v1 = fe.held()
+        v1 = fe.held()                     # +1 pF: the gain of this run
     finally:
         fe.close()
     gain = span(v0, v1) / (N_STEPS * C_STEP)          # V/F, signed
     s_up = sensitivity(v0, vup, gain, +DV_V)
     s_dn = sensitivity(v0, vdn, gain, -DV_V)
-    s_both = sensitivity(vdn, vup, gain, 2 * DV_V)
+    s_both = sensitivity(vdn, vup, gain, 2 * DV_V)     # the slope through both Ph3 steps
     s_ph1 = sensitivity(v0, vph1, gain, +DV_V)
     print(f"code = {n}")
     print(f"dv_mv = {DV_V * 1e3:.3f}")

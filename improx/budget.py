@@ -1,6 +1,8 @@
 """IMPROX error budget: allocations first, then the first estimate from the design
 values, then the figure each simulation measured (with its run), written to
-docs/error-budget.md.
+docs/error-budget.md. The measured column holds only simulated figures; a figure that a
+bench computes from a formula is labelled computed, and a figure over its allocation is
+said to be over it.
 
     python3 -m improx.budget [--run build/signoff/improx/spec] [--out docs/error-budget.md]
 
@@ -26,16 +28,18 @@ DESIGN = dict(vdda=1.2, c_amp1=3e-12, c_sp=2e-12, c_amp2=2e-12, c_sp2=1e-12, c_x
               f_s=30e3, t_d=26 / 1.92e6, k_flicker=(100e-9) ** 2 * 1e3, f_u=1e6,
               out_csa2_dda=200e-6)
 
-# allocations in fF rms (500 Hz band) and the figures that measure them (bench.figure)
+# allocations in fF rms (500 Hz band) and the figure beside each: (kind, bench.figure) with
+# kind "measured" (a simulation), "inside" (not separable: held in another line's figure)
+# or "computed" (the bench prints it from a formula, no simulation).
 # .noise cannot separate every line: the held difference of the Ph2 and Ph4 samples
 # (noise.ota1_ff) holds OTA1's white and flicker noise after CDS, VCM, the bridge's
-# Ph2/Ph4 switches and C_SP11/12; lines measured inside it say so.
+# Ph2/Ph4 switches and C_SP11/12.
 NOISE = [
-    ("OTA1 white noise (noise gain ~15, sampled twice)", 0.5, "noise.ota1_ff"),
-    ("VCM divider (kT/C of 10 pF through C_X + C_bal)", 0.4, "inside noise.ota1_ff"),
-    ("kT/C of bridge, C_SP11/12 and C_SP21/22", 0.3, "noise.ktc_bridge_ff"),
-    ("CSA2 (with RST2 kT/C) and DDA white noise", 0.5, "noise.csa2_dda_ff"),
-    ("OTA1 flicker after CDS, bias", 0.3, "inside noise.ota1_ff"),
+    ("OTA1 white noise (noise gain ~15, sampled twice)", 0.5, ("measured", "noise.ota1_ff")),
+    ("VCM divider (kT/C of 10 pF through C_X + C_bal)", 0.4, ("inside", "noise.ota1_ff")),
+    ("kT/C of bridge, C_SP11/12 and C_SP21/22", 0.3, ("computed", "noise.ktc_bridge_ff")),
+    ("CSA2 (with RST2 kT/C) and DDA white noise", 0.5, ("measured", "noise.csa2_dda_ff")),
+    ("OTA1 flicker after CDS, bias", 0.3, ("inside", "noise.ota1_ff")),
 ]
 
 
@@ -108,7 +112,26 @@ def measured(run_dir):
     return out, os.path.relpath(run_dir)
 
 
-def render(run_dir=None, label=None, view="extracted core"):
+def over(vals, alloc, magnitude=True):
+    """The figures of vals [(corner, value)] over alloc, said plainly ("" if none)."""
+    bad = [(c, v) for c, v in vals if (abs(v) if magnitude else v) > alloc]
+    if not bad:
+        return ""
+    return "; **over its allocation of %g** at %s" % (
+        alloc, ", ".join(f"{c} ({v:.3g})" for c, v in bad))
+
+
+def mean_3sigma(vals):
+    """Mean - 3 sigma and mean + 3 sigma (sample sigma) of [(sample, value)]; two or more needed."""
+    x = [v for _, v in vals]
+    if len(x) < 2:
+        raise ValueError("mean and sigma need two samples or more")
+    m = sum(x) / len(x)
+    sd = math.sqrt(sum((v - m) ** 2 for v in x) / (len(x) - 1))
+    return m - 3 * sd, m + 3 * sd
+
+
+def render(run_dir=None, label=None, view="extracted leaves"):
     figs, run = measured(run_dir)
     run = label or run
     est = noise_estimates()
@@ -120,43 +143,66 @@ def render(run_dir=None, label=None, view="extracted core"):
              + (f" ({run}, {view})." if run else " (none yet: no run was given)."), "",
              f"Gain A = VDDA/C_AMP1 * C_SP/(2 C_AMP2) = {a:.3f} mV/fF at the typical corner.", "",
              "## Noise, input-referred, 500 Hz band (average of 30 held samples)", "",
-             "| contributor | allocation (fF rms) | estimate (fF rms) | measured (.noise estimate) |",
+             "| contributor | allocation (fF rms) | estimate (fF rms) | measured (.noise estimate) or as labelled |",
              "|---|---|---|---|"]
 
-    def meas(key):
-        if key.startswith("inside "):
-            return f"measured {key} (not separable by .noise)"
+    def meas(key, alloc=None):
         vals = figs.get(key)
         if not vals:
             return "not measured yet"
-        return ", ".join(f"{v:.3g} ({c})" if c else f"{v:.3g}" for c, v in vals)
-    for (name, alloc, key), e in zip(NOISE, est):
-        lines.append(f"| {name} | {alloc} | {e:.3f} | {meas(key)} |")
+        text = ", ".join(f"{v:.3g} ({c})" if c else f"{v:.3g}" for c, v in vals)
+        return text + (over(vals, alloc) if alloc is not None else "")
+
+    def cell(kind, key, alloc):
+        if kind == "inside":
+            return f"not measured alone: inside {key} (not separable by .noise)"
+        if kind == "computed":
+            vals = figs.get(key)
+            if not vals:
+                return "computed, no run yet"
+            return ("computed, not simulated: " + ", ".join(f"{v:.3g} ({c})" for c, v in vals)
+                    + f" ({key}, from 4 kT (C_X + C_bal); C_SP11/12 inside noise.ota1_ff, "
+                    + "C_SP21/22 inside noise.csa2_dda_ff)" + over(vals, alloc))
+        return meas(key, alloc)
+    for (name, alloc, (kind, key)), e in zip(NOISE, est):
+        lines.append(f"| {name} | {alloc} | {e:.3f} | {cell(kind, key, alloc)} |")
     rss_a = math.sqrt(sum(x[1] ** 2 for x in NOISE))
     rss_e = math.sqrt(sum(x ** 2 for x in est))
-    lines += [f"| total (RSS) | {rss_a:.2f} (stretch 1, limit 2) | {rss_e:.3f} | {meas('noise.noise_ff_est')} |", "",
+    lines += [f"| total (RSS) | {rss_a:.2f} (stretch 1, limit 2) | {rss_e:.3f} | "
+              f"{meas('noise.noise_ff_est', rss_a)} (with the bridge's kT/C computed) |", "",
               "noise.ota1_ff is the held difference of the Ph2 and Ph4 samples: OTA1's white and",
               "flicker noise after CDS, VCM, the bridge's Ph2/Ph4 switches and C_SP11/12 together.",
-              "noise.ktc_bridge_ff is the kT/C that the rail switches leave on C_X and C_bal, from its",
-              "formula (a static .noise cannot see it); C_SP21/22 are inside noise.csa2_dda_ff.", "",
+              "noise.ktc_bridge_ff is the kT/C that the rail switches leave on C_X and C_bal, which",
+              "a static .noise cannot see: the bench prints it from its formula, so it is computed,",
+              "not measured. C_SP21/22 are inside noise.csa2_dda_ff.", "",
               "## Offset against the offset rows", "",
               "| contributor | allocation (fF) | measured |", "|---|---|---|"]
     for name, alloc, key in OFFSET:
         lines.append(f"| {name} | {alloc} | in {key}, not separated |")
-    lines += [f"| sum (limit 150 fF at 3 sigma before trim) | {sum(x[1] for x in OFFSET):.1f} | {meas('offset.offset_ff')} |",
-              f"| after trim: LSB/2 = 55 fF at cap wcs (limit 80 fF) | 55 | {meas('trim.offset_ff')} |", "",
+    off_alloc = sum(x[1] for x in OFFSET)
+    pre = figs.get("offset.offset_ff")
+    if pre and len(pre) >= 2:
+        lo, hi = mean_3sigma(pre)
+        pre_text = (f"mean ± 3 sigma {lo:.1f} … {hi:.1f} of {len(pre)} samples"
+                    + over([("mean ± 3 sigma", lo), ("mean ± 3 sigma", hi)], off_alloc)
+                    + "; samples: " + meas("offset.offset_ff"))
+    else:
+        pre_text = meas("offset.offset_ff")
+    lines += [f"| sum (limit 150 fF at 3 sigma before trim) | {off_alloc:.1f} | {pre_text} |",
+              f"| after trim: LSB/2 = 55 fF at cap wcs (limit 80 fF) | 55 | {meas('trim.offset_ff', 55)} |", "",
               "## Power at the typical corner", "",
               "| block | allocation (uW) |", "|---|---|"]
     for name, p in POWER:
         lines.append(f"| {name} | {p} |")
-    lines += [f"| total (limit 250 uW) | {sum(p for _, p in POWER)} ; measured {meas('power.p_active_uw')} |", "",
+    p_alloc = sum(p for _, p in POWER)
+    lines += [f"| total (limit 250 uW) | {p_alloc} ; measured {meas('power.p_active_uw', p_alloc)} |", "",
               "Power-down at ff_hot, VDDA pin: 620 nA allocated (OTA1 200, OTA2 100, DDA 100, bias 100,",
-              f"switches and bank 100, IBIAS pin 20); measured {meas('pd.i_pd_na')} nA.", "",
+              f"switches and bank 100, IBIAS pin 20); measured {meas('pd.i_pd_na', 620)} nA.", "",
               "## Settling and wake-up", "",
               "| item | budget | measured |", "|---|---|---|",
               "| CSA1 in Ph2: tau = C_L,eff / (beta gm1) = 5 pF / (0.065 * 300 uS) | 0.26 us (<= 0.6 us) | see ota1 and stab_csa1 |",
               "| H-bridge Ph1: R_on <= 25 kohm against 20 pF | 0.5 us, 12 tau in 6.25 us | in whole |",
-              f"| wake-up: bias and VCM 30 us, first held sample ~65 us, VALID ~98 us | <= 150 us | {meas('wakeup.t_wake_us')} |",
+              f"| wake-up: bias and VCM 30 us, first held sample ~65 us, VALID ~98 us | <= 150 us | {meas('wakeup.t_wake_us', 150)} |",
               ""]
     return "\n".join(lines)
 
@@ -165,9 +211,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", help="a signoff run's spec folder (build/signoff/improx/spec) whose printed figures fill the measured column")
     ap.add_argument("--label", help="how the docs name that run (default: its folder)")
-    ap.add_argument("--view", default="extracted core",
-                    help="what that run simulated: schematic, or extracted core (csa1_core drawn and "
-                         "extracted, the other leaves schematic)")
+    ap.add_argument("--view", default="extracted leaves",
+                    help="what that run simulated: extracted leaves (csa1_core, balbank, csa2, dda and "
+                         "bias drawn and extracted), extracted core, or schematic")
     ap.add_argument("--out", default="docs/error-budget.md")
     args = ap.parse_args(argv)
     text = render(args.run, args.label, args.view)
