@@ -1,20 +1,8 @@
 bank_steps: C_bal(n) of the balancing bank by charge, every code n = 0..159
-* The bank alone (its extracted netlist in the analog configuration), fed from {vdd} (VDDA)
-* and {vddd} (VDDD); the code's TRIM and RANGE pins are static levels on VDDD, as the
-* sequencer's registers hold them. For each code, RANGE = min(n/32, 3), TRIM = n - 32 RANGE
-* (improx/trim.py), BAL is driven from a real source (100 ohm) from VSS to VDDA: the CDS
-* difference of the front end takes the bank's charge between the Ph1 (VSS) and Ph3 (VDDA)
-* levels, so this charge over the swing is the C_bal that the front end sees, with every
-* switch's junction and channel and every wire of the drawn bank in it.
-* The source's current is integrated on an ideal 1 pF bench capacitor (Q = 1 pF x V(q)) by
-* the simulator's own integration formula, so Q is exact up to the Newton tolerances at any
-* time step. Q is read just before the step, 2 us after it (settled to ~1e-5: the slowest
-* bit's tau is ~160 ns at ss_cold) and 3.5 us after it; the last two give the leakage of the
-* switches that are off (minimum length, VGS = 0, VDS = VDDA), which the post removes.
-* Writes bank_steps.txt in the run folder; benches/bank_steps_post.py prints the figures.
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
+* TRIM and RANGE: static levels on VDDD, as the sequencer's registers hold them
 VT0 trim0 0 0
 VT1 trim1 0 0
 VT2 trim2 0 0
@@ -23,10 +11,14 @@ VT4 trim4 0 0
 VT5 trim5 0 0
 VR0 range0 0 0
 VR1 range1 0 0
-* BAL: VSS until 0.2 us, then a 10 ns ramp to VDDA, through 100 ohm and the charge meter VM
+* BAL: VSS until 0.2 us, then a 10 ns ramp to VDDA, through 100 ohm and the charge meter VM. The
+* CDS difference takes the bank's charge between the Ph1 (VSS) and Ph3 (VDDA) levels, so this
+* charge over the swing is the C_bal that the front end sees, switches and wiring included
 VB src 0 pwl(0 0 0.2u 0 0.21u {vdd})
 RS src m 100
 VM m bal 0
+* the charge on an ideal 1 pF bench capacitor (Q = 1 pF x V(q)), integrated by the simulator's own
+* formula: exact up to the Newton tolerances at any time step
 FQ 0 q VM 1
 CQ q 0 1p
 RQ q 0 1e15
@@ -46,6 +38,7 @@ let vbal = vector(160)
 let code = vector(160)
 let n = 0
 while n < 160
+* RANGE = min(n/32, 3), TRIM = n - 32 RANGE, as the trim search codes it
   let rg = floor(n / 32)
   if rg > 3
     let rg = 3
@@ -69,6 +62,8 @@ while n < 160
   alter vr1 dc = $&lv
   save v(q) v(bal)
   tran 5n 3.75u
+* Q just before the step, 2 us after it (the slowest bit's tau is ~160 ns at ss_cold) and 3.5 us
+* after it: the last two give the leakage of the switches that are off, which the post removes
   meas tran mpre find v(q) at=0.19u
   meas tran m2 find v(q) at=2.21u
   meas tran m35 find v(q) at=3.71u
@@ -87,6 +82,7 @@ end
 set numdgt=12
 set width=400
 set height=100000
+* for the post (benches/bank_steps_post.py), which prints the figures
 print code qpre q2 q35 vbal > bank_steps.txt
 echo "bank_codes = 160"
 .endc

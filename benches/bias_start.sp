@@ -1,36 +1,20 @@
 Start-up of bias from power-down: VCM and the three bias currents 30 us after PDA falls
-* bias alone, with bench stand-ins for its loads (the deck instantiates no other leaf):
-* - IBIAS from a kit PMOS mirror (4/2 um pair, 5 uA reference) on its own bench supply at
-*   VDDA, as in the whole-circuit benches;
-* - IB1, IB2, IB3 into kit PMOS diodes of the blocks' sizes (csa1_core XMB0 20/1 um ng=4,
-*   csa2 and dda XMP0 4/2 um) with the blocks' power-down pull-ups (0.5/0.13 um at PDAB),
-*   each through a 0 V source that reads its current;
-* - VCM loaded by 0.5 pF: the gates of the three pairs on VCM (cgg 0.43 pF summed at tt,
-*   rounded up), which also couple the pairs' switched nodes onto VCM.
-* PDA/PDAB: 0.5 ns edges from VDDD. Their DC values are the active state, so `op` gives the
-* settled values; the transient starts from their value at t = 0, the power-down state.
-* One transient, two starts, the worse taken:
-*   A  discharged: power-down from t = 0 with VCM at 0 V (.ic), PDA falls at 5 us, read at 35 us;
-*   B  held: active again until 150 us, power-down 150-170 us (VCM floats at its last value),
-*      PDA falls at 170 us, read at 200 us.
-* "Final" is the active operating point; the transient must reach it before the second sleep
-* (145 us) and at its end (300 us) within 2 uV on VCM and 0.01 % on each current, or the
-* figures are printed as 999 (a run that did not settle cannot pass).
-* Figures: vcm_err_mv (mV, magnitude) and ib_err_pct (%, magnitude), the worse of A and B;
-* each start's values are printed too.
 
+* bias alone with bench stand-ins for its loads: the deck instantiates no other leaf
 .param vhalf={vdd/2}
 vdda  vdda 0 {vdd}
-* bench current: kit PMOS mirror on its own bench supply
+* bench current: kit PMOS mirror on its own bench supply at VDDA, as in the whole-circuit benches
 vbs   vbs  0 {vdd}
 iref  pgate 0 5u
 xmb1  pgate pgate vbs vbs sg13_lv_pmos w=4u l=2u
 xmb2  ibm   pgate vbs vbs sg13_lv_pmos w=4u l=2u
 vibm  ibm ibias 0
-* power-down: DC = active (op); transient: PD, release at 5 us, PD 150-170 us, release at 170 us
+* power-down, 0.5 ns edges: DC = active, so op gives the settled values; the transient starts in
+* power-down, releases at 5 us (start A), sleeps 150-170 us with VCM floating and releases at 170 us (start B)
 vpda  pda  0 dc 0 pwl(0 {vddd} 5u {vddd} 5.0005u 0 150u 0 150.0005u {vddd} 170u {vddd} 170.0005u 0)
 vpdab pdab 0 dc {vddd} pwl(0 0 5u 0 5.0005u {vddd} 150u {vddd} 150.0005u 0 170u 0 170.0005u {vddd})
-* loads of IB1 (csa1_core), IB2 (csa2), IB3 (dda): the blocks' diodes and pull-ups
+* loads of IB1 (csa1_core), IB2 (csa2), IB3 (dda): kit PMOS diodes of the blocks' sizes and their
+* power-down pull-ups, each through a 0 V source that reads its current
 xd1   d1 d1 vdda vdda sg13_lv_pmos w=20u l=1u ng=4
 xu1   d1 pdab vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 vm1   d1 ib1 0
@@ -40,7 +24,7 @@ vm2   d2 ib2 0
 xd3   d3 d3 vdda vdda sg13_lv_pmos w=4u l=2u
 xu3   d3 pdab vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 vm3   d3 ib3 0
-* VCM's load in use
+* VCM's load in use: the gates of the three pairs (cgg 0.43 pF summed at tt, rounded up)
 cvl   vcm 0 0.5p
 
 xdut vdda 0 ibias vcm ib1 ib2 ib3 pda pdab bias
@@ -102,7 +86,8 @@ let settle_vcm_uv = 1e6*max(abs(vs1 - vf), abs(vs2 - vf))
 let settle_ib_pct = vecmax(es)
 let vcm_err_mv = max(vcm_err_a_mv, vcm_err_b_mv)
 let ib_err_pct = max(ib_err_a_pct, ib_err_b_pct)
-* the settled reference holds only if the transient reached it
+* the settled reference holds only if the transient reached it (2 uV, 0.01 %): a run that did not
+* settle prints 999 and cannot pass
 if settle_vcm_uv > 2 | settle_ib_pct > 0.01
   echo "bias_start: the transient did not reach the operating point: figures void"
   let vcm_err_mv = 999
@@ -114,6 +99,7 @@ let ib2_final_ua = 1e6*op1.i2f
 let ib3_final_ua = 1e6*op1.i3f
 print vcm_final_v ib1_final_ua ib2_final_ua ib3_final_ua
 print vcm_err_a_mv vcm_err_b_mv ib_err_a_pct ib_err_b_pct settle_vcm_uv settle_ib_pct
+* figures: magnitudes, the worse of starts A and B
 print vcm_err_mv ib_err_pct
 .endc
 .end

@@ -1,9 +1,4 @@
-"""Bench inl: trim search at cx = 20 pF, then the bench sensor steps through 11 points
-0 .. 1 pF in the same transient, one CDS cycle each; least-squares line.
-
-Prints inl_pct_fs (largest distance from the line in % of the fitted full scale) and
-gain_mv_per_ff.
-"""
+"""Bench inl: trim search at 20 pF, then 11 electrode steps 0 .. 1 pF in one transient; INL."""
 import sys
 
 import numpy as np
@@ -24,7 +19,7 @@ def main():
         fe.close()
     dc = np.arange(N_STEPS + 1) * C_STEP
     gain, _ = gain_fit(dc, v)
-    inl, resid = inl_fit(dc, v)
+    inl, resid = inl_fit(dc, v)     # largest distance from the least-squares line, % of its full scale
     print("held: " + " ".join(f"{x:.6f}" for x in v))
     print(f"code = {n}")
     print(f"gain_mv_per_ff = {gain * 1e-12:.5f}")

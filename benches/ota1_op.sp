@@ -1,17 +1,6 @@
 OTA1 operating point, saturation margin and common-mode range (csa1_core in reset, unity feedback)
-* OTA1 in unity feedback: RST1 on (SUM1 = OUT1), SUM1 joined to INN1 through vprobe (0 V, AC 1).
-* sat_margin_mv : least VDS - VDSAT (PSP103 operating-point variables vds, vdss) over the input pair
-*                 M1, M2 and the tail M0, + input at VDDA/2. Read from bench replicas of the three
-*                 devices at the voltages of the nets TAIL, FL, FR, VBN, VCM and INN1, which keep
-*                 their names in the extracted core, where the devices themselves are renumbered
-* a0_db         : open-loop gain at 1 Hz, + input at VDDA/2 (loop gain with beta = 1)
-* a0_swing_db   : least open-loop gain with OUT1 held at VDDA/2 -+ 0.25 V (vprobe's DC level shifts OUT1
-*                 while both inputs stay at VDDA/2)
-* cm_low_mv, cm_high_mv : + input levels where the open-loop gain falls 3 dB from its value at VDDA/2,
-*                 OUT1 held at VDDA/2 by vprobe's DC level, so the range is the input stage's own
-* Bench stand-ins (ideal, bench only): the 5 uA sink of bias at IB1, VCM, X held by CSA2's virtual ground,
-* control levels. Bridge in Ph1 (rails) as in reset; sensor 20 pF behind 1 kohm; bank 20 pF.
 
+* bench stand-ins (ideal, bench only): the 5 uA sink of bias at IB1, VCM, X held by CSA2's virtual ground
 .param vhalf={vdd/2}
 vdda  vdda 0 {vdd}
 vcm   vcm  0 {vhalf}
@@ -38,13 +27,15 @@ vpdab pdab 0 {vddd}
 rsen  sense sen_c 1k
 csen  sen_c 0 20p
 cbal  bal 0 20p
-* loop closed through the probe: V(INN1) = V(SUM1) + V(vprobe)
+* unity feedback (RST1 on, SUM1 = OUT1) closed through the probe: V(INN1) = V(SUM1) + V(vprobe);
+* its DC level shifts OUT1 while both inputs stay at VDDA/2
 vprobe inn1 sum1 dc 0 ac 1
 
 xdut vdda 0 sense bal vcm sum1 inn1 out1 x ib1 pda pdab p1 p1b p3 p3b p24 p24b r1 r1b s2 s2b s4 s4b amp ampb csa1_core
 
 * bench replicas (bench only) of the tail M0 and the pair M1, M2 of cells/csa1_core.spice, same
-* sizes, each terminal at the voltage of the DUT's own net through a unity VCVS (no load on the DUT)
+* sizes, each terminal at the voltage of the DUT's own net through a unity VCVS (no load on the DUT):
+* those nets keep their names in the extracted core, where the devices themselves are renumbered
 etail rtail 0 xdut.tail 0 1
 efl   rfl   0 xdut.fl   0 1
 efr   rfr   0 xdut.fr   0 1
@@ -61,6 +52,7 @@ xr2   rfr   inn1 rtail 0 sg13_lv_nmos w=40u l=1u ng=4
 set num_threads=1
 save out1 sum1 inn1 vdda
 op
+* sat_margin_mv: least VDS - VDSAT (PSP103's vds, vdss) over the pair and the tail, + input at VDDA/2
 let m0 = @n.xr0.nsg13_lv_nmos[vds] - @n.xr0.nsg13_lv_nmos[vdss]
 let m1 = @n.xr1.nsg13_lv_nmos[vds] - @n.xr1.nsg13_lv_nmos[vdss]
 let m2 = @n.xr2.nsg13_lv_nmos[vds] - @n.xr2.nsg13_lv_nmos[vdss]
@@ -79,7 +71,8 @@ setplot const
 let vdd0 = op1.vdd_op
 let vh = vdd0/2
 
-* open-loop gain at VDDA/2 and at OUT1 = VDDA/2 -+ 0.25 V
+* a0_db: open-loop gain at 1 Hz at VDDA/2 (loop gain with beta = 1); a0_swing_db: the least with
+* OUT1 held at VDDA/2 -+ 0.25 V
 let gsw = vector(3)
 let k = 0
 foreach d 0 0.25 -0.25
@@ -98,8 +91,9 @@ if gsw[2] < a0_swing_db
 end
 print a0_db a0_swing_db
 
-* + input common mode swept from 0.1 V to VDDA in 10 mV steps, OUT1 held at VDDA/2; an edge that
-* is not reached inside the supply prints as the sweep end
+* cm_low_mv, cm_high_mv: + input levels where the open-loop gain falls 3 dB from its value at
+* VDDA/2, swept from 0.1 V to VDDA in 10 mV steps with OUT1 held at VDDA/2, so the range is the
+* input stage's own; an edge that is not reached inside the supply prints as the sweep end
 let npts = floor((vdd0 - 0.1)/0.01 + 1e-6) + 1
 let vin = vector(npts)*0.01 + 0.1
 let gcm = vector(npts)

@@ -1,9 +1,4 @@
-"""Bench pd: current into the VDDA pin in power-down, from a transient (an operating
-point could silently become a transient one and leave latches undecided). PD is held
-high from t = 0 with CLK running; the average over 40 .. 60 us is taken.
-
-Prints i_pd_na (magnitude) and i_vddd_pd_na.
-"""
+"""Bench pd: current into the VDDA pin in power-down, from a transient."""
 import sys
 
 from improx.frontend import FrontEnd
@@ -15,7 +10,9 @@ def main():
     try:
         fe.set_code(N_NOMINAL)
         fe.set_step(0)
-        fe.set_pd(True)
+        fe.set_pd(True)                 # PD high from t = 0, CLK running
+        # a transient, not an operating point: a failed one silently becomes a transient
+        # one and leaves latches undecided
         fe.run_to(60e-6)
         s = fe.s
         s.cmd("meas tran ia avg i(vdda) from=40u to=60u")
@@ -24,7 +21,7 @@ def main():
     finally:
         fe.close()
     print(f"i_vddd_pd_na = {abs(idd) * 1e9:.3f}")
-    print(f"i_pd_na = {abs(ia) * 1e9:.3f}")
+    print(f"i_pd_na = {abs(ia) * 1e9:.3f}")      # magnitude: the row has only a max
     return 0
 
 

@@ -1,9 +1,4 @@
-"""Bench power: average power over two whole CDS cycles in steady operation at the
-nominal code with a 20 pF electrode: VDDA and VDDD pins, and the bench's IBIAS current
-counted at VDDA.
-
-Prints p_active_uw, with p_vdda_uw and p_vddd_uw.
-"""
+"""Bench power: active power from VDDA (IBIAS counted there) and VDDD, nominal code, 20 pF."""
 import sys
 
 from improx.frontend import T_CYCLE, FrontEnd
@@ -14,7 +9,7 @@ def main():
     try:
         fe.start()
         fe.held()
-        t0 = fe.t
+        t0 = fe.t                       # two whole cycles in steady operation
         fe.held()
         fe.held()
         t1 = fe.t

@@ -1,20 +1,13 @@
 Loop stability of CSA1 (OTA1 through RST1), loop broken between SUM1 and INN1
-* Loop gain T = -v(SUM1)/v(INN1) from a series voltage probe (0 V, AC 1) between the loop-break ports:
-* INN1 is a gate, so the injection sees a high impedance on one side only (Middlebrook, voltage loop).
-* Held configurations, RST1 on (reset: beta = 1, the worst):
-*   1 s2    : bridge on P24 (sensor 20 pF + 1 kohm and the 20 pF bank stand-in on SUM1), S2 closed (C_SP12 on OUT1)
-*   2 s4    : as s2 with S4 closed (C_SP11 to X, X held at VCM)
-*   3 rails : bridge on the rails (Ph1), SUM1 bare, S2 and S4 open: the least load, highest crossover
-* pm_deg is the least phase margin of the three (configurations 1, 2, 3 in the loop); each is printed too.
-* Bench stand-ins (ideal, bench only): 5 uA sink at IB1, VCM, X, control levels at VDDD, the bank.
 
+* bench stand-ins (ideal, bench only): the 5 uA sink of bias at IB1, VCM, X at CSA2's virtual ground
 .param vhalf={vdd/2}
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 vcm   vcm  0 {vhalf}
 ib1   ib1  0 dc 5u
 vx    x    0 {vhalf}
-* control pairs (set per configuration below)
+* control pairs (set per configuration below); RST1 on throughout: reset, beta = 1, the worst
 vp1   p1   0 0
 vp1b  p1b  0 {vddd}
 vp3   p3   0 0
@@ -38,7 +31,8 @@ csen  sen_c 0 20p
 * balbank, so it serves both the whole configuration and csa1_core's own analog one, which
 * lists csa1_core alone (design review S11: the same 63.3 deg at ff_hot as with the bank)
 cbal  bal 0 20p
-* loop broken between the ports: V(INN1) = V(SUM1) + V(vprobe)
+* loop broken between the ports: V(INN1) = V(SUM1) + V(vprobe). INN1 is a gate, so the injection
+* sees a high impedance on one side only (Middlebrook, voltage loop)
 vprobe inn1 sum1 dc 0 ac 1
 
 xdut vdda 0 sense bal vcm sum1 inn1 out1 x ib1 pda pdab p1 p1b p3 p3b p24 p24b r1 r1b s2 s2b s4 s4b amp ampb csa1_core
@@ -58,18 +52,21 @@ let pms = vector(3)
 let fus = vector(3)
 let k = 0
 foreach cfg 1 2 3
+* 1 s2: bridge on P24 (sensor and bank stand-in on SUM1), S2 closed (C_SP12 on OUT1)
   if $cfg = 1
     alter vp24 dc = $&vd
     alter vp24b dc = 0
     alter vs2 dc = $&vd
     alter vs2b dc = 0
   end
+* 2 s4: as s2 with S4 closed instead (C_SP11 to X, X held at VCM)
   if $cfg = 2
     alter vs2 dc = 0
     alter vs2b dc = $&vd
     alter vs4 dc = $&vd
     alter vs4b dc = 0
   end
+* 3 rails: bridge on the rails (Ph1), SUM1 bare, S2 and S4 open: the least load, highest crossover
   if $cfg = 3
     alter vs4 dc = 0
     alter vs4b dc = $&vd
@@ -94,6 +91,7 @@ end
 let pm_s2_deg = pms[0]
 let pm_s4_deg = pms[1]
 let pm_rails_deg = pms[2]
+* pm_deg: the least phase margin of the three configurations
 let pm_deg = pms[0]
 if pms[1] < pm_deg
   let pm_deg = pms[1]

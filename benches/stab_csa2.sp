@@ -1,17 +1,6 @@
 * stab_csa2: loop gain of the CSA2 amplifier, broken between X and INN2
-*
-* A voltage probe in series between the ports X and INN2 (INN2 is a gate, so the
-* injection is exact): loop gain T = -V(X)/V(INN2), phase margin 180 + phase(T) at |T| = 1.
-* Held configurations, each with a bench stand-in for the next stage as the OUT2 load:
-*   reset: RST2 on (unity feedback through the TG and C_AMP2), S22 on (C_SP22 on OUT2),
-*          C_SP11 (2 pF) from X to A1, A1 held at VCM.
-*   amp:   RST2 off, C_AMP2 feedback, C_SP11 from X to A1 and C_SP12 (2 pF) from A1 to
-*          VSS (A1 joined to A2 by the AMP switch), S21 on (C_SP21 on OUT2); a 1 TH
-*          inductor OUT2-X gives X its DC level and is invisible above 1 Hz.
-* The deck instantiates csa2 alone, so it serves both the whole configuration and csa2's
-* own analog one, which lists csa2 alone.
-* Prints pm_reset_deg, pm_amp_deg and pm_deg (the lower of the two).
 
+* csa2 alone with bench stand-ins, so the deck serves the whole configuration and csa2's own
 VDDA vdda 0 {vdd}
 VCM  vcm  0 {vdd/2}
 IB2  ib2  0 5u
@@ -27,12 +16,14 @@ VS22  s22  0 {vddd}
 VS22B s22b 0 0
 
 XCSA2 vdda 0 x inn2 out2 vcm ib2 pda pdab r2 r2b csa2
+* loop break: INN2 is a gate, so the series probe's injection is exact; T = -V(X)/V(INN2)
 VPRB  inn2 x dc 0 ac 1
 * C_SP11 and C_SP12 as in csa1_core; A1 held at VCM in reset (VA1 a stiff source)
 XCSP11 a1 x cap_cmim w=36.5u l=36.5u
 XCSP12 a1 0 cap_cmim w=36.5u l=36.5u
 RA1   a1 a1s 1
 VA1   a1s 0 {vdd/2}
+* gives X its DC level in the amp configuration; invisible above 1 Hz
 LDC   out2 x 1e12
 * next stage (bench stand-in for the dda's input side): the transmission gates S21 and S22
 * at the dda's sizes, C_SP21 and C_SP22 (1 pF, bottom plate on VSS) and on each the gate of
@@ -54,7 +45,7 @@ CG22  gs22 0 1u
 
 .control
 save all
-* --- reset configuration
+* --- reset configuration: RST2 on (unity feedback through the TG and C_AMP2), S22 on
 op
 ac dec 40 10 1g
 let tl = -v(x)/v(inn2)
@@ -82,6 +73,7 @@ meas ac ugf_amp when tdb=0
 meas ac ph_amp find tph at=ugf_amp
 let pm_amp_deg = 180 + ph_amp
 let pm_reset_deg = $pmr_s
+* pm_deg: the lower of the two margins
 let pm_deg = pm_reset_deg
 if pm_amp_deg < pm_reset_deg
   let pm_deg = pm_amp_deg

@@ -1,28 +1,26 @@
 * stab_dda: loop gain of the output DDA, broken between VOUT and FB
-*
-* A voltage probe in series between the ports VOUT and FB (FB is a gate, so the
-* injection is exact): T = -V(VOUT)/V(FB). VOUT carries the specified load 5 pF || 1 MOhm.
-* OUT2 is driven from a 10 kOhm source (CSA2's output side); S21 on, so C_SP21 follows
-* OUT2; S22 off, C_SP22 held at VCM (its DC level through 1 TOhm, bench only).
-* Two held points: V(SP21) - V(SP22) = 0 and 0.25 V (top of the output range).
-* Prints pm_0_deg, pm_top_deg and pm_deg (the lower).
 
 VDDA vdda 0 {vdd}
 VCM  vcm  0 {vdd/2}
 IB3  ib3  0 5u
 VPDA  pda  0 0
 VPDAB pdab 0 {vddd}
+* S21 on, so C_SP21 follows OUT2; S22 off
 VS21  s21  0 {vddd}
 VS21B s21b 0 0
 VS22  s22  0 0
 VS22B s22b 0 {vddd}
+* OUT2 from a 10 kOhm source (CSA2's output side)
 VO2   o2s  0 {vdd/2}
 RO2   o2s  out2 10k
 
 XDDA  vdda 0 out2 vout fb vcm ib3 pda pdab s21 s21b s22 s22b dda
+* loop break: FB is a gate, so the series probe's injection is exact; T = -V(VOUT)/V(FB)
 VPRB  fb vout dc 0 ac 1
+* the specified load, 5 pF || 1 MOhm
 CL    vout 0 5p
 RL    vout 0 1meg
+* C_SP22's DC level (bench only)
 RSP22 xdda.sp22 vcm 1e12
 
 .control
@@ -36,6 +34,7 @@ meas ac ugf_0 when tdb=0
 meas ac ph_0 find tph at=ugf_0
 let pm0 = 180 + ph_0
 set pm0_s = $&pm0
+* second held point: V(SP21) - V(SP22) = 0.25 V, the top of the output range
 let vtop = v(vcm) + 0.25
 alter VO2 dc=$&vtop
 op
@@ -47,6 +46,7 @@ meas ac ugf_top when tdb=0
 meas ac ph_top find tph at=ugf_top
 let pm_top_deg = 180 + ph_top
 let pm_0_deg = $pm0_s
+* pm_deg: the lower of the two margins
 let pm_deg = pm_0_deg
 if pm_top_deg < pm_0_deg
   let pm_deg = pm_top_deg

@@ -1,31 +1,4 @@
-// IMPROX sequencer: phase generator, power-down and wake-up, valid flag.
-//
-// CLK = 1.92 MHz: 64 ticks of 521 ns per 30 kHz CDS cycle, ticks numbered 1..64.
-// A signal "a-b" is high during ticks a..b of every cycle:
-//
-//   P1  1-12   Ph1: electrode to VDDA, bank to VSS (rail switches)
-//   P24 14-25  Ph2: bridge to SUM1           S2  14-24 (falls one tick before Ph2 ends)
-//   P3  27-38  Ph3: electrode to VSS, bank to VDDA
-//   P24 40-51  Ph4: bridge to SUM1           S4  40-50 (X still held by RST2)
-//   R1  high except 13-26 and 39-52 (CSA1 integrates around each bridge phase)
-//   R2  high except 52-62 (CSA2 amplifies)  AMP 53-61   S21 58-60 (OUT2 settled)
-//   S22 1-11   (OUT2 reset level)
-//
-// Every break-before-make pair is at least one whole tick apart.
-//
-// Power-down and reset: PD = 1 or RST_N = 0 clears all state at once, without CLK:
-// the two release flops clear, so PDA = 1 and every state flop is held in reset
-// (tick counter, warm-up, valid, every switch open). R1 and R2 are high in power-down
-// and reset: both integrating capacitors stay shorted, so their summing nodes cannot
-// drift on junction leakage during a long power-down, they wake up empty, and the
-// warm-up that follows wants R1 and R2 high anyway (no edge at release).
-// The release passes a two-flop synchroniser on CLK; PDA falls at the synchronised
-// release, then 64 warm-up ticks (R1, R2 high, bridge and samplers open), then cycles.
-// VALID rises at the tick after the second AMP ends (tick 62 of the second cycle) and
-// falls at once with PD or RST_N.
-//
-// Every output is a flop output (PDA the inverted output of the release flop), so
-// none can glitch.
+// IMPROX sequencer: CDS phases, power-down, wake-up and VALID (datasheet, "Timing").
 
 `timescale 1ns / 1ns
 
@@ -49,11 +22,12 @@ module sequencer (
 
   localparam int unsigned TICKS = 64;
 
-  // Asynchronous clear: power-down request or reset.
+  // Asynchronous clear: PD or RST_N clears every state at once, without CLK.
   logic clr;
   assign clr = PD | ~RST_N;
 
   // Release synchroniser: both flops clear at once, release after two CLK edges.
+  // PDA is the inverted output of the release flop, so it cannot glitch.
   logic rel_meta, run;
   always_ff @(posedge CLK or posedge clr) begin
     if (clr) begin
@@ -80,7 +54,9 @@ module sequencer (
   assign cyc_nx  = cyc | (t == 6'(TICKS - 1));
   assign tick_nx = {1'b0, t_nx} + 7'd1;
 
-  // Phase decode of the next period: each output flop takes its next value.
+  // Phase decode of the next period: each output flop takes its next value, so no
+  // output can glitch. Ticks are numbered 1..64; every break-before-make pair is at
+  // least one whole tick apart.
   function automatic logic in_ticks(input logic [6:0] n, input int unsigned a,
                                     input int unsigned b);
     return (n >= 7'(a)) && (n <= 7'(b));
@@ -91,14 +67,15 @@ module sequencer (
     p1_d  = cyc_nx & in_ticks(tick_nx, 1, 12);
     p3_d  = cyc_nx & in_ticks(tick_nx, 27, 38);
     p24_d = cyc_nx & (in_ticks(tick_nx, 14, 25) | in_ticks(tick_nx, 40, 51));
-    s2_d  = cyc_nx & in_ticks(tick_nx, 14, 24);
-    s4_d  = cyc_nx & in_ticks(tick_nx, 40, 50);
+    s2_d  = cyc_nx & in_ticks(tick_nx, 14, 24);   // falls one tick before Ph2 ends
+    s4_d  = cyc_nx & in_ticks(tick_nx, 40, 50);   // X still held by RST2
     amp_d = cyc_nx & in_ticks(tick_nx, 53, 61);
     r1_d  = ~(cyc_nx & (in_ticks(tick_nx, 13, 26) | in_ticks(tick_nx, 39, 52)));
     r2_d  = ~(cyc_nx & in_ticks(tick_nx, 52, 62));
-    s21_d = cyc_nx & in_ticks(tick_nx, 58, 60);
-    s22_d = cyc_nx & in_ticks(tick_nx, 1, 11);
-    // An AMP ends as the next period is tick 62 of a cycle.
+    s21_d = cyc_nx & in_ticks(tick_nx, 58, 60);   // after OUT2 has settled
+    s22_d = cyc_nx & in_ticks(tick_nx, 1, 11);    // OUT2's reset level
+    // An AMP ends as the next period is tick 62 of a cycle; VALID rises at tick 62 of
+    // the second cycle and falls only with the clear.
     amp1_d  = amp1 | (cyc_nx & (tick_nx == 7'd62));
     valid_d = VALID | (amp1 & cyc_nx & (tick_nx == 7'd62));
   end
@@ -114,8 +91,8 @@ module sequencer (
       S2    <= 1'b0;
       S4    <= 1'b0;
       AMP   <= 1'b0;
-      R1    <= 1'b1;
-      R2    <= 1'b1;
+      R1    <= 1'b1;   // R1, R2 high in power-down: the integrating capacitors stay
+      R2    <= 1'b1;   // shorted, so the summing nodes cannot drift on leakage, and no edge at release
       S21   <= 1'b0;
       S22   <= 1'b0;
       VALID <= 1'b0;

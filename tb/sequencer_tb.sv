@@ -1,23 +1,4 @@
-// Self-checking bench of the IMPROX sequencer (Icarus, iverilog -g2012).
-//
-// It holds the sequencer against its own statement of the timing (the tick table
-// below, written apart from the RTL) and against the break-before-make rules:
-//   - reset test: from power-up with every input and state unknown, RST_N low
-//     (PD and CLK still unknown): every output known and at its reset value;
-//   - each clock period after a release: every output equals the table (PDA falls at
-//     the second CLK edge after release, 64 warm-up ticks, then 64-tick cycles);
-//   - every pair that must not conduct together is never high together (sampled
-//     every 5 ns) and is at least one whole tick apart; every nested switch (S2 in
-//     Ph2, S4 in Ph4, S21 in AMP, S22 and S4 inside RST2 high, S21 inside RST2 low)
-//     opens at least one tick before its outer one;
-//   - VALID never rises before the second AMP after a release;
-//   - no X or Z on any output after the reset test;
-//   - power-down: PD raised with VALID = 1 and CLK stopped before the next edge
-//     (outputs must clear without CLK), PD lowered 2 ms later and CLK restarted;
-//     a PD pulse shorter than a tick between edges; one across a CLK edge; an RST_N
-//     pulse: each must restart the warm-up (64 ticks, two AMPs before VALID).
-// It prints "failures = N" (the figure) and ends with $finish; $fatal ends it only where
-// the bench itself cannot go on.
+// Self-checking Icarus bench of the IMPROX sequencer against its own tick table.
 
 `timescale 1ns / 1ps
 
@@ -50,7 +31,8 @@ module sequencer_tb;
   endtask
 
   // ---------------------------------------------------------------- tick table
-  // Ticks 1..64 of a cycle during which each switch is high (spec of the timing).
+  // Ticks 1..64 of a cycle during which each switch is high: the timing table, written
+  // apart from the RTL.
   function automatic logic table_high(input int i, input int k);
     case (i)
       IP1:  return k >= 1 && k <= 12;
@@ -124,7 +106,8 @@ module sequencer_tb;
     if (checking && amp_falls < 2)
       fail($sformatf("VALID rose after %0d AMP(s) since release", amp_falls));
 
-  // Per-period check at mid-period (the falling CLK edge).
+  // Per-period check at mid-period (the falling CLK edge): every output against the
+  // table, every pair a whole tick apart, every nested switch opening a tick early.
   logic [NOUT-1:0] prev;
   logic have_prev = 1'b0;
   int periods = 0;
@@ -193,7 +176,8 @@ module sequencer_tb;
     RST_N = 1'bx;
     PD = 1'bx;
 
-    // Reset test: all state unknown, RST_N low with PD and CLK still unknown.
+    // Reset test: all state unknown, RST_N low with PD and CLK still unknown; every
+    // output must be known and at its reset value.
     #3 RST_N = 1'b0;
     #20;
     if ($isunknown(outs)) fail($sformatf("reset test: unknown output %b", outs));
@@ -209,7 +193,8 @@ module sequencer_tb;
     wait_valid_and_time(t_rel, "release from reset");
     repeat (3 * 64) @(posedge CLK);
 
-    // Power-down with VALID = 1: PD mid-period, CLK stopped before the next edge.
+    // Power-down with VALID = 1: PD mid-period, CLK stopped before the next edge (the
+    // outputs must clear without CLK). Each case below must restart the warm-up.
     @(posedge CLK);
     #(0.3 * TCLK);
     if (VALID !== 1'b1) fail("VALID low before the power-down case");
@@ -253,8 +238,8 @@ module sequencer_tb;
     $display("periods checked = %0d", periods);
     if (periods < 1500) fail("too few periods checked");
     $display("failures = %0d", failures);
-    // counted failures are the figure (benches/seq_tb.sh reads the count); $fatal is kept
-    // for what stops the bench itself
+    // the count is the figure and the bench ends on $finish; $fatal only where the bench
+    // itself cannot go on
     if (failures != 0) $display("sequencer bench: %0d failure(s)", failures);
     $finish;
   end
