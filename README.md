@@ -26,6 +26,7 @@ d_cosim with Icarus.
  OUT2 ─[S21]─ C_SP21 ─┐
  OUT2 ─[S22]─ C_SP22 ─┴─ DDA: VOUT − VCM = V(C_SP21) − V(C_SP22), VOUT ═ FB ─ VOUT (held)
  IBIAS ─ bias (cascoded mirrors, VCM = VDDA/2 from 2 × 400 kΩ rhigh and 10 pF, power-down)
+ TEST[2:0] ─ testbank: C_T = k · 125 fF (k = 0 … 7) on SENSE, beside C_X (production test; 0 in use)
  CLK, RST_N, PD ─ sequencer (rtl/sequencer.sv) ─ drivers (kit cells) ─ phase pairs; VALID
  ═ : a loop-break port pair, joined by a wire in the top cell (stability and noise decks open it)
 
@@ -42,12 +43,13 @@ VALID rises after the second AMP.
 ## Results
 
 The configurations in `signoff/`: `improx.toml` (kind models: the whole front end against
-every row of the specification and the project's own rows, its three planted faults) and
-one of kind analog for each drawn leaf: `csa1_core.toml` (its layout fault caught by LVS),
-`balbank.toml`, `csa2.toml`, `dda.toml` and `bias.toml` (DRC, LVS, extraction, the leaf's
-own row and the kit's antenna deck). What is open stands in `signoff/pending`: the test
-bank, not built yet. The first table is from one run, `.ci/run` on a clean clone (named in
-its first line). Views: **extracted leaves** (csa1_core, balbank, csa2, dda and bias drawn
+every row of the specification and the project's own rows, among them the production test
+rows, and its four planted faults) and one of kind analog for each drawn leaf:
+`csa1_core.toml` (its layout fault caught by LVS), `balbank.toml`, `testbank.toml`,
+`csa2.toml`, `dda.toml` and `bias.toml` (DRC, LVS, extraction, the leaf's own row and the
+kit's antenna deck). What is open stands in `signoff/pending`: the front end drawn as one
+macro, not built yet. The first table is from one run, `.ci/run` on a clean clone (named in
+its first line). Views: **extracted leaves** (csa1_core, balbank, testbank, csa2, dda and bias drawn
 and extracted, capacitance only; the drivers, kit cells, and the top level's joins
 schematic), **model** (the real-number model with its parameters from block runs at the
 same corner), **flow** (the sequencer routed by the stock OpenROAD flow), **layout** (a
@@ -199,11 +201,12 @@ Outside CI, `make crossings` runs the block benches, `noise`, `pd` and `whole` a
 crossings of the specified ranges beyond the three CI corners (slow and cold at 1.26 V, fast
 and hot at 1.14 V, and slow transistors with fast passives and the reverse, each at both
 ends of supply and temperature), three runs at once, and writes the generated report
-`docs/crossings.md` (12 minutes on 3 cores, 2026-12-23). Also outside CI: `make model-long`
+`docs/crossings.md` (10 minutes of wall time in its run of 2026-12-23). Also outside CI: `make model-long`
 (the model's ten-second noise records and its sweeps at 17, 20 and 23 pF at each corner,
 from the parameters of the last signoff run; writes `docs/model-long.md`), `make vstep` (the
 held output's sensitivity to a VDDA step on Ph3 and on Ph1, whole circuit, three corners;
-the datasheet's "VDDA-step sensitivity"), `make timing` (the sequencer's timing diagrams
+writes `docs/vstep.md`, the VDDA-step record, and its table in the datasheet's "VDDA-step
+sensitivity"), `make timing` (the sequencer's timing diagrams
 from the RTL in Icarus) and `make flow` (the sequencer through the stock OpenROAD flow, as
 bench `seq_flow` runs it in CI).
 
@@ -247,18 +250,18 @@ at tt), `docs/img/wakeup_tt.png` (VOUT after power-down release, bench wakeup at
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: `csa1_core`, `balbank`, `csa2`, `dda`, `bias`, `drivers` (the leaves that signoff lists), `seq_logic` (the sequencer in d_cosim), `improx` (the top: `improx_core` and `improx`) |
+| `cells/` | one block a file: `csa1_core`, `balbank`, `testbank`, `csa2`, `dda`, `bias`, `drivers` (the leaves that signoff lists), `seq_logic` (the sequencer in d_cosim), `improx` (the top: `improx_core` and `improx`) |
 | `rtl/`, `tb/` | the sequencer (`sequencer.sv`) and its d_cosim top; the real-number model of the front end (`improx_model.sv`); the self-checking Icarus benches of the sequencer alone and of the sequencer driving the model, and the model's runner for long records (`tb/model_run.sv`) |
 | `flow/` | the sequencer through the stock OpenROAD flow: `config.mk`, `sequencer.sdc`, track and routing hooks, and the command bench `seq_flow.sh` |
-| `benches/` | one bench per figure: plain ngspice decks (stability, OTA1 operating point, noise, the model's block runs `model_*.sp`) and Python command benches that drive one ngspice session of the whole circuit (whole, inl, wakeup, trim, offset, gain, power, pd, vstep), the model bench (`model.py`: block runs, fits, the model in Icarus, the whole circuit's gain); the drawn leaves' own benches (`bias_start.sp`, `bank_steps.sp`; `antenna.py`, the kit's antenna deck on a drawn leaf); `crossings.py` (`make crossings`) |
-| `layout/` | one klayout.db script per drawn leaf (`csa1_core.py`, `balbank.py`, `csa2.py`, `dda.py`, `bias.py`: kit PCells and explicit wires) and `prims.py`, their shared drawing primitives (wires, vias, taps, one MOS or MIM with its contacts) |
+| `benches/` | one bench per figure: plain ngspice decks (stability, OTA1 operating point, noise, the model's block runs `model_*.sp`) and Python command benches that drive one ngspice session of the whole circuit (whole, inl, wakeup, trim, offset, gain, power, pd, vstep), the model bench (`model.py`: block runs, fits, the model in Icarus, the whole circuit's gain); the drawn leaves' own benches (`bias_start.sp`, `bank_steps.sp`, `testbank_caps.sp`; `antenna.py`, the kit's antenna deck on a drawn leaf); `crossings.py` (`make crossings`) |
+| `layout/` | one klayout.db script per drawn leaf (`csa1_core.py`, `balbank.py`, `testbank.py`, `csa2.py`, `dda.py`, `bias.py`: kit PCells and explicit wires) and `prims.py`, their shared drawing primitives (wires, vias, taps, one MOS or MIM with its contacts) |
 | `improx/` | measurements (gain, INL, offset, wake-up and ripple fits; noise integration; trim search), the model's fits (`model.py`) and block runs (`blocks.py`), the ngspice session, the error budget, the plots, the timing diagrams, the figures table (`figures.py`), the model's long records (`model_long.py`) |
-| `signoff/` | `improx.toml` (kind models: the whole front end on the extracted leaves), one configuration of kind analog per drawn leaf (`csa1_core.toml`, `balbank.toml`, `csa2.toml`, `dda.toml`, `bias.toml`: DRC, LVS, extraction, the leaf's row and its antenna row), the locked limits copies (`NAME.limits.toml`, the test bank's too), `pending` |
-| `tests/` | pytest of every measurement and fit with known-answer signals; `faults/` planted faults (circuit: S2/S4 exchanged, AMP's driver pair; logic: a tick slip; layout: a pair finger); `cases/` the model's design-value parameters for the sequencer bench |
-| `docs/` | `datasheet.md`, `error-budget.md` (generated by `make budget`), `crossings.md` (generated by `make crossings`), `model-long.md` (generated by `make model-long`), `design-notes.md`, `review.md`, `img/` |
+| `signoff/` | `improx.toml` (kind models: the whole front end on the extracted leaves), one configuration of kind analog per drawn leaf (`csa1_core.toml`, `balbank.toml`, `testbank.toml`, `csa2.toml`, `dda.toml`, `bias.toml`: DRC, LVS, extraction, the leaf's row and its antenna row), the locked limits copies (`NAME.limits.toml`, the macro's too), `pending` |
+| `tests/` | pytest of every measurement and fit with known-answer signals; `faults/` planted faults (circuit: S2/S4 exchanged, AMP's driver pair, the TEST bits in reverse order; logic: a tick slip; layout: a pair finger); `cases/` the model's design-value parameters for the sequencer bench |
+| `docs/` | `datasheet.md`, `error-budget.md` (generated by `make budget`), `crossings.md` (generated by `make crossings`), `model-long.md` (generated by `make model-long`), `vstep.md` (generated by `make vstep`), `design-notes.md`, `review.md`, `img/` |
 
 The error budget came first: `docs/error-budget.md`, generated by `improx/budget.py`
 (allocations and design-value estimates, then the figures of the CI run beside them).
-The CSA2 and DDA line measures 0.45 fF at tt and 0.51 fF at ss_cold against its 0.5 fF
-allocation (extracted-core run above); the total, 0.58 fF, stays well inside the 2 fF row
+The CSA2 and DDA line measures 0.45 fF at tt and 0.51 fF at ss_cold, over its 0.5 fF
+allocation at ss_cold (extracted-core run above); the total, 0.58 fF, stays well inside the 2 fF row
 and the 1 fF stretch.

@@ -34,7 +34,8 @@ each corner from block runs of the same netlists). It also names the run that ma
                                                X ═ INN2 ─ CSA2 (two-stage Miller, C_AMP2 2 pF, RST2) ─ OUT2
  OUT2 ─[S21]─ C_SP21 ─┐
  OUT2 ─[S22]─ C_SP22 ─┴─ DDA: VOUT − VCM = V(C_SP21) − V(C_SP22), VOUT ═ FB ─ VOUT (held)
- IBIAS ─ bias (cascoded mirrors, VCM = VDDA/2 from 2 × 470 kΩ rhigh and 10 pF, power-down)
+ IBIAS ─ bias (cascoded mirrors, VCM = VDDA/2 from 2 × 400 kΩ rhigh and 10 pF, power-down)
+ TEST[2:0] ─ testbank: C_T = k · 125 fF (k = 0 … 7) on SENSE, beside C_X (production test; 0 in use)
  CLK, RST_N, PD ─ sequencer (rtl/sequencer.sv) ─ drivers (kit cells) ─ phase pairs; VALID
  ═ : a loop-break port pair, joined by a wire in the top cell (stability and noise decks open it)
 
@@ -51,7 +52,7 @@ VDDA/2. The measured gains are in "Figures".
 ## Pins
 
 The top cell is `improx` in `cells/improx.spice`. The port order is VDDA VDDD VSS SENSE
-VOUT IBIAS CLK RST_N PD TRIM0 … TRIM5 RANGE0 RANGE1 VALID. The IP has no pads and no ESD
+VOUT IBIAS CLK RST_N PD TRIM0 … TRIM5 RANGE0 RANGE1 TEST0 TEST1 TEST2 VALID. The IP has no pads and no ESD
 devices.
 
 | pin | direction | domain | level, range | load or source on the bench | notes |
@@ -67,6 +68,7 @@ devices.
 | PD | digital in, asynchronous, active high | VDDD | static | through 1 kΩ into 1 pF | power-down; acts without CLK ("Modes") |
 | TRIM0 … TRIM5 | digital in, static | VDDD | bank code, binary 0.1 … 3.2 pF | through 1 kΩ into 1 pF | each drives one `sg13g2_inv_1` input and one transmission-gate NMOS gate in the bank. Change the code only between a held sample and the next Ph1 ("Trim") |
 | RANGE0, RANGE1 | digital in, static | VDDD | bank code, 3.2 and 6.4 pF | through 1 kΩ into 1 pF | as TRIM; n = 32 · RANGE + TRIM |
+| TEST0, TEST1, TEST2 | digital in, static | VDDD | test code k, binary 125, 250, 500 fF on SENSE; 0 in use | through 1 kΩ into 1 pF | each drives one `sg13g2_inv_1` input and one transmission-gate NMOS gate in the test bank. Change only between a held sample and the next Ph1, as TRIM ("Production test") |
 | VALID | digital out | VDDD | 0 / VDDD from a kit `sg13g2_buf_2` | unloaded on the bench | high from tick 62 of the second cycle after a release; falls at once with PD or RST_N |
 
 ## Operating conditions
@@ -130,7 +132,8 @@ Release, at 1.92 MHz, in the Icarus run of `python3 -m improx.timing`:
 
 **Power-down (PD = 1, or RST_N = 0).** The bias is off. IBIAS is pulled to VDDA. The VCM
 divider is cut at both ends, so VCM floats on its 10 pF. The integrating capacitors are
-shorted and every bridge and sampling switch is open. VALID is low and VOUT is not held.
+shorted (their summing nodes cannot drift on leakage through a long sleep, and they wake
+up empty) and every bridge and sampling switch is open. VALID is low and VOUT is not held.
 CLK may stop. The bank code pins keep their levels and may change freely. The VDDA current
 in power-down is the row `pd_current` ("Figures"). The held capacitors keep some charge
 through a sleep, and the output needs a whole sample to recover ("Wake-up").
@@ -172,61 +175,150 @@ and only then uses their size.
 6. When the interval is down to one code, n, read n and n + 1 and keep the one with the
    smaller |VOUT − VDDA/2|.
 7. Leave the code static from then on. The first cycle after a code change still carries
-   a small part of the change since the cycle before (about 0.15 % of it; the design
-   notes, "Whole circuit", item 8). So a host that keeps the trimmed output as its zero
-   reads it in a fresh cycle at the final code, as benches `whole`, `inl` and `trim` do.
+   a part of the change since the cycle before (0.41 / 0.54 / 0.54 % of it at tt /
+   ss_cold / ff_hot on the extracted leaves; the design notes, "Whole circuit", item 9).
+   So a host that keeps the trimmed output as its zero reads it in a fresh cycle at the
+   final code, as benches `whole`, `inl` and `trim` do.
 
 In the nine runs of bench `trim` in the run of "Figures", the search took 3 to 5 readings
 after the first sample. The residual offset
 after trim is the row `offset_trimmed` ("Figures"). The trim's quantisation is ±0.05 pF
 at typical MIM (LSB/2; 55 fF at MIM +10 %).
 
+## Production test
+
+A tester has no moving electrode, and a wearable cannot move its own. The test bank
+(`cells/testbank.spice`, drawn as `layout/testbank.py`) puts a known capacitance on SENSE:
+C_T = k · 125 fF by design, k = TEST[2:0] = 0 … 7, each bit a grounded MIM capacitor behind a
+transmission gate to SENSE, with a pull-down that holds the bit's node at VSS while it is
+off. An enabled bit is in parallel with the electrode and is charged by the SENSE half of
+the bridge, so the held output moves by
+
+    ΔVOUT(k) = VDDA · C_T(k) / (2 C_AMP1) · C_SP / C_AMP2 = A · C_T(k)
+
+C_T, C_AMP1 and the C_SP pair are all MIM capacitors on the chip, so ΔVOUT(7)/VDDA is close
+to a ratio of on-chip capacitors. As drawn, C_T(7) − C_T(0) = 951.8 fF at typical MIM (bench
+`testbank_caps` on the extracted bank alone, `signoff/testbank.toml`): seven 125 fF units
+(874.9 fF of MIM) plus 76.8 fF of the enabled bits' wiring and switch junctions, which swing
+with SENSE. That part does not follow the MIM corner (1038.0 fF at MIM +10 %, 865.5 fF at
+−10 %), so the design value of ΔVOUT(7)/VDDA is taken at the MIM corner:
+
+| MIM corner | typical | +10 % (ss_cold) | −10 % (ff_hot) |
+|---|---|---|---|
+| C_T(7) − C_T(0), drawn (fF) | 951.8 | 1038.0 | 865.5 |
+| ΔVOUT(7)/VDDA, design | 0.1586 | 0.1575 | 0.1601 |
+| ΔVOUT(7) at the corner's VDDA (mV) | 190.4 | 179.5 | 201.7 |
+
+The drawn bank's eight capacitances lie within 0.03 fF of their straight line at every
+corner (row `testbank_line`, at most 10 fF): a grounded VSS mesh between its units and its
+bit wires keeps one bit's node from coupling to another's, which would count only while
+exactly one of the two is on (design notes, "Test bank"). The bank is 65.38 × 90.46 µm,
+its seven units in common centroid inside a ring of dummies.
+
+The off bank adds 11.2 fF to SENSE at typical (trimmed out with the electrode) and leaks
+SENSE to VSS through its off switches equally in Ph2 and Ph4 (SENSE at VCM, each off bit's
+node at VSS), so the CDS difference cancels the leak. Every row of "Figures" other than the
+three test rows runs with the bank present and off (TEST = 0).
+
+**The procedure** (the same order that bench `trim` runs at 20 pF):
+
+1. Load board: a capacitor of 17 … 23 pF from SENSE to VSS, in the place of the electrode
+   (a low-loss, low-voltage-coefficient dielectric; its value needs no precision, since
+   the trim balances it). Its series resistance and the SENSE wiring should stay near the
+   electrode's 1 kΩ or below, so the bridge settles as it does on the electrode.
+2. TEST = 0. Release PD with CLK running at 1.92 MHz, and run the trim search ("Trim
+   procedure") from the first held sample (tick 63 of cycle 1, about 66 µs after release).
+3. Read the held output v(0) in a fresh cycle at the code found; then set k = 1, 2, … 7, one
+   cycle each, changing TEST between a held sample and the next Ph1, as TRIM, and read
+   v(1) … v(7) at tick 63 of each cycle.
+4. Step: (v(7) − v(0)) / VDDA against its design value at the part's MIM corner (0.1586
+   at typical; a tester that does not know the corner takes 0.1586, which the corners move
+   by −0.7 / +0.9 %), within ±3 % (row `test_step`). Linearity: the
+   eight held outputs against their least-squares line; the largest residual within 1 % of
+   the 1 pF full scale (row `test_inl`). A tester that has no 1 pF step takes the full scale
+   from the test step itself, (v(7) − v(0)) · 1000 fF / 951.8 fF; the two differ by the
+   step's own error, within 3 %.
+5. Noise screen: set TEST = 0, let one cycle pass (it still carries a small part of the
+   −7 code change), then read 30 held samples. Their standard deviation over the measured
+   gain A = (v(7) − v(0)) / 951.8 fF is the per-sample input-referred noise σ_s; for the
+   white noise that CDS leaves, the 500 Hz figure is σ_s / √30. The limit of 2 fF rms in
+   500 Hz is σ_s ≤ 10.9 fF. The `.noise` estimate gives 0.53 fF in 500 Hz at tt ("Figures",
+   row `noise`), about 2.9 fF per sample, so the screen rejects a part with several times
+   its expected noise; 30 samples estimate σ_s to about ±13 % (one sigma), and the tester's
+   own noise adds. This screen was not simulated on transistors (ngspice's devices are
+   silent in a transient); the model's one-second record shows the same per-sample spread.
+6. The trim code found, with the load-board capacitor's value, also screens the bank: the
+   code must lie where C_bal(n) meets the capacitor at the part's MIM corner.
+
+Rows (project's own, every corner, from the TEST sweep inside bench `trim` at 20 pF after
+its search): `test_step` and `test_inl`; and `test_inl_typical`, the same sweep at the
+nominal code without a search on the short bench `gain` at tt, where the planted fault
+(the TEST bits wired in reverse order at the top level) is aimed. Their figures are in
+"Figures".
+
+**Test time** at 1.92 MHz (one held sample per 33.3 µs cycle): release to the first sample
+about 66 µs; the search's further readings, 4 to 6 in the benches' runs and at most 10 (eight
+halvings and the two end codes); the sweep 8 cycles; the noise screen 31 cycles. In all
+about 66 µs + 45 × 33.3 µs = 1.57 ms with six search readings, 1.70 ms at most.
+
+**In the field** a wearable can test its own chain the same way, with the electrode in
+place of the load-board capacitor and no target near it: the test step then adds to the
+electrode's own change, and together they must stay within the linear range (about 1.1 pF
+from balance at MIM +10 %), so the full sweep is for a trimmed front end with nothing near
+the electrode; a smaller code (k ≤ 3, 0.4 pF) leaves room for a target.
+
 ## VDDA-step sensitivity
 
 `.noise` sees no supply, but the bridge charges its capacitors from VDDA itself. The
 electrode takes VDDA in Ph1 and the bank takes it in Ph3, so any difference of VDDA
-between the two rail phases arrives as charge. With the Ph3 rail at VDDA + dV:
+between the two rail phases arrives as charge. With the Ph3 rail at VDDA + dV and
+C_tot = C_X + C_bal, the charge at SUM1 gives
 
+    Ph2:  V2 = VCM (1 + C_tot/C_AMP1) − C_X VDDA / C_AMP1
+    Ph4:  V4 = VCM (1 + C_tot/C_AMP1) − C_bal (VDDA + dV) / C_AMP1
     V4 − V2 = [VDDA (C_X − C_bal) − C_bal dV] / C_AMP1
 
 A step on Ph3 alone moves the bank's charge by C_bal · dV (the electrode is on VSS then),
 which is 20 fC per mV at balance. The signal is VDDA times the imbalance, so the step
 reads as an electrode change of −C_bal · dV / VDDA: −16.7 fF/mV at 1.2 V by this first
 estimate, negative. A step on Ph1 moves the electrode's charge instead, with the other
-sign. VCM follows VDDA/2 through its divider (235 kΩ, 10 pF, τ = 2.4 µs at tt), which adds
-two terms. First, VCM has not wholly come back when S2 or S4 opens after the step, which
-takes a few per cent off. Second, VCM is the level that S22 samples as OUT2's reset level
-in ticks 1 … 11, inside the Ph1 window, so the Ph1 figure is smaller. The architecture's
-"Budgets" puts this at C_X · ΔV, 1 mV → 20 fF. As a charge that is right (20 fC).
-Referred to the input it is divided by VDDA, and its sign depends on which rail phase
-moves.
+sign. VCM follows VDDA/2 through its divider, two 400 kΩ rhigh with 10 pF on VCM: 200 kΩ
+and τ = 2.0 µs at tt, 3.2 µs at ss_cold with the gates on VCM (`cells/bias.spice`). That
+adds two terms. First, VCM has not wholly come back when S2 or S4 opens after the step,
+which takes a few per cent off. Second, VCM is the level that S22 samples as OUT2's reset
+level in ticks 1 … 11, inside the Ph1 window, so the Ph1 figure is smaller. The
+architecture's "Budgets" puts this at C_X · ΔV, 1 mV → 20 fF. As a charge that is right
+(20 fC). Referred to the input it is divided by VDDA, and its sign depends on which rail
+phase moves. So the Ph1 and Ph3 figures are not equal and opposite, and a step that spans
+both windows does not cancel either; only a VDDA that is the same through a whole cycle
+cancels at balance, as the transfer is ratiometric.
 
 Bench `vstep` measures this on the whole circuit, with the sequencer acting, at the code
-for the corner (64 at tt) and 20 pF. After release, one cycle each: +0 pF; VDDA raised by
-2 mV from tick 26 to tick 39, around Ph3 (ticks 27–38); the same lowered by 2 mV; VDDA
-raised by 2 mV from tick 64 to tick 13, around Ph1; and +1 pF for the gain. Each window is
-checked against the sequencer's own P3 or P1 edges in that cycle.
+that balances 20 pF at the corner's MIM scale (64 at tt, 46 at cap wcs, 86 at cap bcs),
+without a trim search. After release (the first held sample dropped), one cycle each:
++0 pF with VDDA constant; VDDA raised by 2 mV from a quarter into tick 26 to a quarter
+into tick 39, around Ph3 (ticks 27–38), in the gap ticks where no rail switch conducts;
+the same lowered by 2 mV; VDDA raised by 2 mV from tick 64 of the cycle before to tick 13,
+around Ph1; and +1 pF for the run's own gain. Each window is checked against the
+sequencer's own P3 or P1 edges in that cycle, and VDDA over the phase against the
+intended level. Each sensitivity is the held-output change from the +0 pF cycle divided
+by the gain and by the step (fF per mV, signed).
 
-    signoff sim signoff/improx.toml vstep --corner tt -j1
+`make vstep` runs it at tt, ss_cold and ff_hot and writes the IMPROX VDDA-step record
+(its first line names the runs, the commit, the date and the view), whose table stands
+here:
 
-| figure | tt | ss_cold | ff_hot | unit |
-|---|---|---|---|---|
-| gain_mv_per_ff | 0.19807 | 0.17033 | 0.23156 | mV/fF |
-| sens_up_ff_per_mv (Ph3, +2 mV) | −15.095 | −14.025 | −15.507 | fF/mV |
-| sens_dn_ff_per_mv (Ph3, −2 mV) | −15.094 | −13.963 | −15.461 | fF/mV |
-| sens_ff_per_mv (Ph3, through both steps) | −15.094 | −13.994 | −15.484 | fF/mV |
-| sens_ph1_ff_per_mv (Ph1, +2 mV) | +12.746 | +11.905 | +13.400 | fF/mV |
+<!-- vstep:begin -->
+Not yet generated from a run of the drawn leaves: `make vstep` replaces this block with
+the record's table. The figures quoted before the leaves were drawn (extracted core, the
+other leaves schematic, the VCM divider then 2 × 470 kΩ; `signoff sim signoff/improx.toml
+vstep --corner C -j1`, 2026-12-23) were −15.1 / −14.0 / −15.5 fF/mV for the Ph3 step and +12.7 / +11.9 / +13.4 fF/mV for the
+Ph1 step at tt / ss_cold / ff_hot, with gains of 0.198 / 0.170 / 0.232 mV/fF.
+<!-- vstep:end -->
 
-View: extracted core. Runs: `signoff sim signoff/improx.toml vstep --corner C -j1`,
-2026-12-23, one for each corner, at codes 64, 46 and 86. The two Ph3 steps agree within
-0.07 fF/mV, so the response is linear at this size. The magnitude falls below
-C_bal/VDDA most at ss_cold (14.0 against 17.6 fF/mV at 1.14 V), where VCM's time constant
-is longest (3.8 µs), and least at ff_hot (15.5 against 15.9 fF/mV at 1.26 V).
-
-A scratch run of the same circuit at tt, outside the committed benches, read VCM
-0.041 · dV above its level when S4 opened after the Ph3 step, and 0.456 · dV above it
-when S22 opened during the Ph1 step. With these the charge estimate gives −15.3 fF/mV
-for Ph3 and +12.9 fF/mV for Ph1, within 2 % of the figures above.
+The two Ph3 steps agreed within 0.07 fF/mV in the run quoted before the leaves were
+drawn, so the response is linear at this size. The magnitude falls below C_bal/VDDA most
+at ss_cold, where VCM's time constant is longest, and least at ff_hot.
 
 What it means for supply noise in the 500 Hz band. The numbers below are derived from
 the tt figures; they are not simulations.
@@ -391,33 +483,104 @@ ff_hot (a row that the specification names at fewer corners shows —).
 | csa1_core: lvs | 48 devices and 26 ports match | pass | pass | layout |
 <!-- figures-core:end -->
 
+## How the figures are measured
+
+Each bench is one file under `benches/`: a plain ngspice deck, or a Python command bench
+that runs one ngspice session of the whole circuit with the sequencer acting.
+
+| bench | what it simulates | figures |
+|---|---|---|
+| `stab_csa1` | csa1_core in reset (β = 1, the worst), loop broken between SUM1 and INN1 by a series probe (INN1 is a gate); three held configurations: Ph2 with S2 closed, Ph4 with S4 closed, Ph1 on the rails with SUM1 bare (least load, highest crossover); a 20 pF stand-in for the bank | pm_deg, the least of the three margins |
+| `stab_csa2` | csa2 alone, loop broken between X and INN2; reset (RST2 and S22 on) and amp (C_AMP2 feedback, A1 on C_SP12, S21 on), with stand-ins for the DDA's input side | pm_deg, the lower of the two |
+| `stab_dda` | dda alone, loop broken between VOUT and FB; OUT2 from 10 kΩ, S21 on, 5 pF ∥ 1 MΩ on VOUT; at V(SP21) − V(SP22) = 0 and 0.25 V (top of the range) | pm_deg, the lower of the two |
+| `ota1_op` | OTA1 in unity feedback (RST1 on); PSP103's VDS − VDSAT of the pair and tail read on bench replicas at the nets' voltages; open-loop gain at 1 Hz at VDDA/2 and with OUT1 at VDDA/2 ± 0.25 V; + input swept for the −3 dB common-mode edges | sat_margin_mv, a0_db, a0_swing_db, cm_low_mv, cm_high_mv |
+| `noise` | `.noise` of the whole core in each held phase (Ph2, Ph4, AMP, CSA2 reset, hold), switches held, 1 TH inductors giving the held nodes a DC path invisible above 1 Hz; the post checks each operating point, integrates from 1 Hz, applies the CDS difference and the 30-sample average and refers the result to the input with A; the bridge's kT/C is added from its formula, 4 kT (C_X + C_bal) | noise_ff_est (an estimate), and its parts for the error budget |
+| `bias_start` | bias alone with its loads' diodes and 0.5 pF on VCM; a discharged start (VCM at 0 V, release at 5 µs) and a held one (20 µs sleep, release at 170 µs), each read 30 µs after release against the active operating point; a run that did not reach that point prints 999 | vcm_err_mv, ib_err_pct, the worse start |
+| `bank_steps` | the bank alone, every code n = 0 … 159; BAL driven from VSS to VDDA through 100 Ω, its charge integrated on an ideal 1 pF meter and read before, 2 µs and 3.5 µs after the step (the last two give the off switches' leakage, removed) | step_err_lsb, min_step_lsb |
+| `pd` | whole circuit with PD high from t = 0 and CLK running, a transient (a failed operating point silently becomes a transient one); VDDA current averaged over 40 … 60 µs | i_pd_na |
+| `power` | whole circuit at the nominal code, 20 pF, two whole cycles in steady operation; IBIAS's bench current counted at VDDA | p_active_uw |
+| `offset` | whole circuit at the nominal code, 20 pF, one mismatch sample; the second held sample after release as +0 pF, then +1 pF for the gain | offset_ff (signed) |
+| `inl` | trim search at 20 pF, then the electrode through 0 … 1 pF in 11 steps, one cycle each, the +0 pF sample in a fresh cycle; least-squares line | inl_pct_fs, gain_mv_per_ff |
+| `wakeup` | two releases: after a 20 µs sleep in which the electrode goes from +1 pF to +0 pF, and from the power-down operating point; time until VOUT stays within 1 % FS of its final value (the mean of the last 2 % of a 5-cycle record) | t_wake_us, the worse |
+| `vstep` | "VDDA-step sensitivity" | sens_ff_per_mv, sens_ph1_ff_per_mv |
+| `crossings.py` | the block benches, `noise`, `pd` and `whole` at six corners beyond the CI corners (`make crossings`); it judges nothing for the sign-off | the generated crossings report |
+
 ## The real-number model
 
-`rtl/improx_model.sv` is a real-number SystemVerilog model of the front end for a user's
-system simulation (Icarus Verilog, `iverilog -g2012`), driven by the sequencer's own
-outputs. It reads like the per-cycle equations of "Block diagram", with each block's static
-transfer in place of its linear gain: OUT1 against the charge of a phase (a cubic in the
-charge), the AMP transfer (OUT2 against the held difference V4 − V2, a cubic, its constant
-term the reset injection), the DDA over its input range (a cubic, its constant term the
-offset and the S21/S22 injection), first-order settling in every phase, VCM's rise after
-power-down, and noise: OTA1's noise at OUT1 as a sum of Ornstein-Uhlenbeck processes
-fitted to the `.noise` density of the sampling phases and read at the instants S2 and S4
-open (so the CDS weighting and the flicker's correlation come from the timing), the CSA2,
-reset and hold parts white per held sample, and the bridge's kT/C. The draws are Gaussian
-reals (Box-Muller on a seeded generator).
+`rtl/improx_model.sv` is a real-number SystemVerilog model of the front end for a user's system
+simulation (Icarus Verilog, `iverilog -g2012`; not for synthesis), driven by the sequencer's own
+outputs. It reads like the per-cycle equations of "Block diagram", with each block's static transfer
+in place of its linear gain:
 
-Bench `model` makes the parameters at each corner from block runs of the netlists signoff
-simulates (csa1_core extracted; `benches/model_csa1.sp`, `model_amp.sp`, `model_dda.sp`,
-`model_vcm.sp`, `model_bank.sp`, `noise.sp`), writes them as `model_params.txt` in its run
-folder (one `name value` a line), and compares the model's gain with the whole circuit's
-at the same code (row `model_gain`, ±3 %). A user runs the model through
-`tb/model_run.sv`:
+| stage | the model |
+|---|---|
+| power-down | PDA = 1: OUT1 = OUT2 = VOUT = VCM = 0, every sample cleared |
+| VCM | vcm · (1 − e^(−t/tau_vcm)), t since PDA fell |
+| bridge | Ph1: C_X + C_T(k) to VDDA, C_bal to VSS (polarity +); Ph3 the reverse (−) |
+| charge into SUM1 | at each Ph2/Ph4 closing with RST1 open: dq = pol · VDDA/2 · (C_X + C_T(k) − C_bal), plus the bridge's kT/C, √(2kT (C_X + C_T(k) + C_bal)) · N; with RST1 closed it goes into the reset |
+| banks | C_bal = cbal0 + n · cbal_lsb, n = 32 · RANGE + TRIM; C_T(k) = ct_k, k = TEST[2:0], one value a code |
+| OUT1 | RST1 closed: VCM + o1_rst; open: VCM + o1_rst + a1 q + a2 q² + a3 q³ (q in pC), clipped to [out1_lo, out1_hi]; settles with tau1 |
+| S2, S4 opening | V2, V4 = OUT1 + x(t), x the sum of OTA1's Ornstein-Uhlenbeck noise components (fl_tau_K, fl_sig_K) |
+| OUT2 | RST2 closed: VCM + o2_rst; AMP with RST2 open: VCM + o2_rst + b0 + b1 d + b2 d² + b3 d³, d = V4 − V2; settles with tau2; otherwise it holds |
+| S22, S21 opening | V22 = OUT2 + sig_rst · N; V21 = OUT2 + sig_amp · N |
+| VOUT | VCM + c0 + c1 u + c2 u² + c3 u³, u = V21 − V22, plus sig_hold · N drawn at each S21 opening; settles with tau3; a sampler that is closed reads its source, so VOUT follows OUT2 while S21 is closed |
+| a closed bridge pair | Ph1 or Ph3 with Ph2/Ph4, or Ph1 with Ph3: OUT1 pinned at out1_lo until RST1 next closes |
+
+Each state advances exactly from the last input edge (first-order settling toward a target that
+changes only at edges, VCM rising in closed form), so VOUT is current at every input edge, where the
+held sample is read (two ticks after S21 opens). N is a Gaussian real draw (Box-Muller on a seeded
+xorshift64*). TRIM, RANGE and TEST are static levels, changed between a held sample and the next
+Ph1. Parameters come from a text file, one `name value` a line, `#` a comment (`PARAMS` or
+`+params=FILE`); a missing, unknown or repeated name, or a value that does not parse whole or is out
+of range, ends the run.
+
+Bench `model` makes the parameters at each corner and writes them as `model_params.txt` in its run
+folder:
+
+| parameters | from |
+|---|---|
+| a1, a2, a3, o1_rst, tau1 | csa1_core alone, 13 levels of charge over ±0.75 pC (`model_csa1.sp`) |
+| out1_lo, out1_hi | the same run, OUT1 at ±2.5 pC, where it stops: 0.018 / 1.144 V at tt (0.022 / 1.088 V at ss_cold, 0.014 / 1.200 V at ff_hot). These are the ends of OTA1's output when it is overdriven, not its linear range; between ±0.75 pC and those ends the fitted cubic is extrapolated, and no figure of the model reaches there |
+| b0 … b3, o2_rst, tau2 | the AMP path: C_SP11/C_SP12, S2, S4, AMP (csa1_core) into csa2 (`model_amp.sp`) |
+| c0 … c3, tau3 | dda alone with S21/S22 (`model_dda.sp`) |
+| vcm, tau_vcm | bias alone (`model_vcm.sp`) |
+| cbal0, cbal_lsb | balbank alone, AC at 10 kHz (`model_bank.sp`) |
+| ct_0 … ct_7 | the test bank alone, by charge: its own deck (`testbank_caps.sp`); each code as measured, so a bank whose bits slip is modelled as it is |
+| sig_amp, sig_rst, sig_hold, fl_* | **not a block run**: the `.noise` densities of the whole core's held phases (`noise.sp`, improx_core with its top-level joins), the same densities that row noise integrates; the bridge's kT/C from its formula |
+
+The one-second noise record (row model_noise) restates these inputs. The OU components are scaled to
+the `.noise` CDS-weighted variance and every other term is an integrated density, so the record's
+rms follows from the parameter file alone: bench model prints it as `noise_ff_pred` next to
+`noise_ff_1s`, and at tt / ss_cold / ff_hot it predicts 0.540 / 0.620 / 0.514 fF and reads
+0.549 / 0.604 / 0.498 fF. The record shows how the model samples, differences and averages those
+terms in time. It does not give a second estimate independent of `.noise`: row noise's estimate
+(0.534 / 0.609 / 0.507 fF in the same runs) remains the noise figure.
+
+The model's gain is judged against the whole circuit's at the same code (row model_gain, ±3 %).
+The bench also prints the model's TEST sweep, made as bench trim makes it (one cycle a code), as
+`test_step_model`, `test_step_err_pct_model` and `test_inl_pct_fs_model` (view model, judged by no
+row): 0.15234 / 0.15065 / 0.15423 (−1.29 / −2.39 / −0.07 % against the design value), INL of the
+eight codes 0.399 / 0.408 / 0.397 % FS, nearly all of it the bank's own distance from its line
+(3.95 fF at every corner).
+
+A user runs the model through `tb/model_run.sv`:
 
     iverilog -g2012 -s model_run -o model_run.vvp rtl/sequencer.sv rtl/improx_model.sv tb/model_run.sv
-    vvp -n model_run.vvp +params=model_params.txt +code=64 +mode=sweep|noise|points +out=FILE [+cx0=20e-12] [+n=30000] [+cx_list=...]
+    vvp -n model_run.vvp +params=model_params.txt +code=N +mode=M +out=FILE [+cx0=20e-12] [+test=K] [+n=30000] [+cx_list=C1,C2,...]
 
-Records longer than CI holds (ten-second noise records, sweeps at 17, 20 and 23 pF) come
-from `make model-long` and are in `docs/model-long.md`.
+| mode | record |
+|---|---|
+| sweep | noise off; cx = cx0 + k · 1 fF for k = 0 … 1000, one cycle each, set as Ph1 closes; a line `k cx vout` a held sample |
+| noise | noise on, cx = cx0; `+n` held samples from the first after VALID; one `vout` a line |
+| points | noise off; each value of `+cx_list` for two cycles; a line `cx vout` (the second cycle's) |
+| test | noise off; settled at TEST = 0, then TEST = 1 … 7, each code set just after a held sample and read at the next; a line `k vout` |
+
+Each held sample is read two ticks after S21 opens, with VALID high; the runner prints `model_run
+done N` (N lines written), and any error ends it with `$fatal`. `+code` sets RANGE = min(N/32, 3),
+TRIM = N − 32 · RANGE; `+test` sets TEST for the other modes (default 0).
+
+Records longer than CI holds (ten-second noise records, sweeps at 17, 20 and 23 pF) come from
+`make model-long` and are in `docs/model-long.md`.
 
 ## Curves
 
@@ -428,7 +591,7 @@ from `make model-long` and are in `docs/model-long.md`.
 | `img/trim_search.png` | the trim search's codes, cycle by cycle, at each corner (bench `whole`) | extracted leaves | the same run |
 | `img/wakeup_tt.png` | VOUT after power-down release, both starts (bench `wakeup`, tt) | extracted leaves | the same run |
 | `img/timing_cycle.png`, `img/timing_pd.png` | the sequencer's timing | RTL in Icarus | `python3 -m improx.timing` |
-| `img/csa1_core_layout.png`, `img/balbank_layout.png`, `img/csa2_layout.png`, `img/dda_layout.png`, `img/bias_layout.png` | the drawn leaves | layout | `make layout` |
+| `img/csa1_core_layout.png`, `img/balbank_layout.png`, `img/testbank_layout.png`, `img/csa2_layout.png`, `img/dda_layout.png`, `img/bias_layout.png` | the drawn leaves | layout | `make layout` |
 
 ![Transfer and residual, bench inl at tt](img/transfer_tt.png)
 
@@ -439,6 +602,8 @@ from `make model-long` and are in `docs/model-long.md`.
 ![csa1_core as drawn](img/csa1_core_layout.png)
 
 ![balbank as drawn](img/balbank_layout.png)
+
+![testbank as drawn](img/testbank_layout.png)
 
 ![csa2 as drawn](img/csa2_layout.png)
 

@@ -138,16 +138,46 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    clone, 2026-12-23, extracted core, with the search's own cycle at the code found taken as
    the +0 pF sample to save a cycle). That cycle follows a code jump of up to seven codes,
    and a held sample still carries about 0.15 % of the change since the cycle before (after
-   the 1 pF step the next cycle reads 0.28 mV higher at tt; cause not yet traced: within
-   the held cycle VOUT stays within 0.3 mV, and S21's opening moves it by ~0.3 mV), so the
+   the 1 pF step the next cycle reads 0.28 mV higher at tt; traced in item 9), so the
    +0 pF point lay 0.09 to 0.26 mV off the line. Fix: `whole`, `inl` and `trim` read the
    +0 pF sample in a fresh cycle at the code found, as before; `wakeup` keeps the search's
    cycle for its full scale, which needs 1 %.
+9. **A held sample carries 0.41 / 0.54 / 0.54 % of the previous cycle's change** at tt /
+   ss_cold / ff_hot on the extracted leaves (bench `whole`: v2 − v1 after the 1 pF step,
+   over the span; figures of the architecture's "Timing", not rerun here; earlier read as
+   "about 0.15 %" on the extracted core with the dda schematic). Cause: C_SP22 floats while
+   S21 writes C_SP21 (ticks 58–60), and two couplings move it by a part of C_SP21's change;
+   the next cycle's S22 (ticks 1–11) writes C_SP22 afresh, so the error lasts one cycle.
+   (a) The drawn dda puts 3.43 fF between the top plates of C_SP21 and C_SP22 (`signoff
+   extract signoff/dda.toml dda`: `Cw165 sp21 sp22 3.43068e-15`), about 0.3 % of the 1 pF
+   plus its load. (b) The gate of pair 1's SP22 device (XM1A, 20/2 µm): when SP21 moves,
+   pair 1's sources follow (S1A rose 7.1 mV, 3.6 % of a 197.6 mV step at tt; NA fell
+   10.9 mV), and its gate charge moves C_SP22 by 0.10 to 0.28 %; this part is in the
+   schematic too. (c) At ss_cold the DDA is still settling at the read: τ ≈ 0.40 µs after
+   S21 opens, VOUT 0.37 mV (0.22 % of the step) short of its value a tick later.
+   Runs (DDA alone, extracted dda, OUT2 from 10 kΩ, S22 1–11, S21 58–60, 0.5 ns edges,
+   OUT2 at VCM with a 197 / 170 / 230 mV amplified level in ticks 53–62 from the fourth
+   cycle on, VOUT joined to FB with 5 pF ∥ 1 MΩ; memory = change of the held VOUT − VCM in
+   the cycle after the step, over the settled step; read two ticks after S21 opens, and
+   at tick 64 for (c)):
+
+   | dda netlist | tt | ss_cold | ff_hot | C_SP22's move while S21 writes (tt / ss_cold / ff_hot) |
+   |---|---|---|---|---|
+   | extracted, as it is | 0.46 % | 0.61 % (0.39 % at tick 64) | 0.58 % | 0.47 / 0.39 / 0.62 % |
+   | extracted without Cw165 | 0.16 % | 0.33 % (0.12 % at tick 64) | 0.26 % | 0.16 / 0.10 / 0.27 % |
+   | schematic | 0.16 % | 0.33 % (0.12 % at tick 64) | 0.26 % | 0.17 / 0.10 / 0.28 % |
+
+   The DDA alone reads 0.04 to 0.07 % above the whole circuit (its OUT2 is a 10 kΩ source,
+   not CSA2). Not mended here. What a mend must reach: a VSS shield between the two top
+   plates removes (a), 0.28 to 0.33 %; (b) alone still leaves 0.26 % at ff_hot
+   and (c) 0.22 % at ss_cold, so the architecture's "at most 0.2 % at every corner" needs
+   more than the shield: larger C_SP21/C_SP22 (2 pF halves (a) and (b)), or a DDA that is
+   faster at ss_cold, or a read later than two ticks after S21 opens.
 
 ## Open against the error budget (no row missed)
 
-- CSA2 and DDA noise, 0.45 fF at tt and 0.51 fF at ss_cold (CI run, `noise`), is at and
-  over its 0.5 fF allocation, against a first estimate of 0.18 fF: the DDA's degenerated
+- CSA2 and DDA noise, 0.45 fF at tt and 0.51 fF at ss_cold (CI run, `noise`), is over its
+  0.5 fF allocation at ss_cold (the generated budget says so in its row), against a first estimate of 0.18 fF: the DDA's degenerated
   pairs (rhigh of 160 and 320 kohm) make more noise than the estimate's 200 uV. The total,
   0.59 fF, meets the 2 fF row and the 1 fF stretch.
 - The noise measured for the held difference (0.25 to 0.27 fF) holds OTA1, VCM, switches
@@ -323,6 +353,143 @@ key in `signoff/improx.toml`).
    105.3 fF a step at tt by charge, so C_bal(64) 19.94 pF; bank_steps unchanged (0.148 /
    0.135 / 0.163 LSB).
 
+## Test bank (production test mode)
+
+The bank (`cells/testbank.spice`, `layout/testbank.py`) and its configuration
+`signoff/testbank.toml` (row `testbank_line`: the eight capacitances by charge within 10 fF of
+their line). Runs: `signoff run -j 2 signoff/testbank.toml` and `signoff sim
+signoff/testbank.toml testbank_caps --corner C`, 2026-12-24, layout, extracted.
+
+1. **Floor plan.** The seven units as a 3 × 3 in common centroid inside a ring of dummies, as
+   the balancing bank's TRIM array: TEST0 in the centre, TEST1 above and below, TEST2 on the
+   corners; the two spare places of the 3 × 3 are dummies. The switch row under the array in
+   bit order, so that the leaf is 55 µm wide and fits the 86 µm slot beside csa2 with room;
+   the row and the wiring scheme (straps, islands in the Metal5 sheet, Metal3 trunks, Metal4
+   buses) are the balancing bank's, one slice per bit.
+2. **TM1.b at the 9.075 µm unit (design failure).** The first layout, with the balancing
+   bank's 3.3 µm channel under each row, failed the kit's DRC with 20 × TM1.b (TopMetal1 space
+   1.64 µm): each unit's strap ended 1.59 µm from the TopMetal1 of the unit below. Cause: the
+   kit's cmim PCell insets its TopMetal1 by 0.275 µm at 8.11 µm but by only 0.125 µm at
+   9.075 µm, so the channel that is clean for the 100 fF unit is 0.15 µm short for the 125 fF
+   one. Fix: a 3.4 µm channel (1.69 µm of space); DRC clean.
+3. **The switch row centred under the array.** With the row at the array's left edge, TEST0's
+   slice lay 20 µm from its trunk in the middle column, and the extracted TEST0 node carried
+   9.55 fF to VSS for one unit (TEST1 12.17 fF for two). Centred, TEST0's slice sits under the
+   middle column: 8.32 fF to VSS. The line was not measured on the first placement.
+4. **What set the line error (first cut).** The first cut's line error was 3.95 fF at k = 5,
+   the same at every corner.
+   - Cause: coupling between the bit nodes, not their wiring to ground. An enabled bit's node
+     swings with SENSE, so a capacitance between two bit nodes counts only while exactly one
+     of them is on. This gives a term −2 C_ab for each pair of bits a, b that are both on.
+   - Extracted: TEST0–TEST1 1.30 fF, TEST1–TEST2 2.27 fF, TEST0–TEST2 0.26 fF. Most of it is
+     the facing TopMetal1 edges of neighbouring units, which are 2.45 µm apart. The rest is the
+     Metal4 buses side by side 1.0 µm apart under the bottom dummy row, and the trunks that
+     crossed other bits' buses.
+   - SENSE's coupling to the bit nodes (1.69, 1.32, 1.86 fF) is linear in the code, since it
+     counts while its bit is off. It comes from the bit-node risers, which ran beside and
+     crossed the SENSE risers and strap.
+5. **Dummies tied, not floating.** signoff's LVS drops a device whose terminals share one net,
+   so a floating or signal-tied dummy would pass LVS unseen. Each dummy's strap lands through
+   TopVia1 on the VSS sheet itself; the extracted netlist holds the 18 dummies as
+   `cap_cmim VSS VSS` and the 7 active units on ctest0 (1), ctest1 (2), ctest2 (4).
+6. **The bit nodes isolated (redraw).** The wiring was redrawn so that no bit node faces
+   another:
+   - a VSS TopMetal1 mesh in every gap of the array;
+   - the two middle-column trunks with a VSS Metal3 line between them;
+   - TEST2's bus above the other trunks and TEST1's jog below them, so that nothing crosses;
+   - SENSE leaving each slice downwards to a strap at the foot, while the bit node leaves
+     upwards.
+
+   Bit-node pairs extracted, layout:
+
+   | pair | first cut (fF) | redraw (fF) |
+   |---|---|---|
+   | TEST0–TEST1 | 1.30 | 0.0014 |
+   | TEST1–TEST2 | 2.27 | none |
+   | TEST0–TEST2 | 0.26 | none |
+   | SENSE–bit nodes | 1.69, 1.32, 1.86 | 0.47, 0.51, 0.56 |
+
+   - Line error at tt: 3.95 fF → 0.58 fF (k = 5), with C_T(k) now the exact sum of its bits'
+     steps (to 0.003 fF).
+   - Cost: the gaps needed for TopMetal1 rules. A shield 1.64 µm wide (TM1.a) sits 1.64 µm
+     (TM1.b) from plates that the PCell insets only 0.125 µm, and in the channel it also sits
+     1.64 µm below the straps. This takes 4.7 µm between columns and 6.65 µm between rows,
+     against 2.2 and 3.4 µm before.
+   - The bank grew from 55.38 × 80.33 µm to 65.38 × 90.46 µm.
+   - The mesh also adds fringe to VSS on every plate: the slope rose from 132.4 to 136.0 fF a
+     code.
+
+7. **The rest was the ratio of the bits' own wiring.** With the couplings gone, the 0.58 fF
+   was the steps themselves: D1 − 2 D0 = −1.42 fF and D2 − 4 D0 = −1.56 fF at tt.
+   - Cause: TEST0's slice, riser and pull-down junction are the same for every bit, and are a
+     larger share of TEST0's single unit. The pull-down is one size for all bits, which is also
+     the schematic's 0.21 fF.
+   - Fix: a 1 µm Metal4 stub under the VSS sheet on TEST1's jog (6.9 µm, +1.42 fF) and on
+     TEST2's bus (7.15 µm, +1.56 fF). The stub extracts at about 0.21 fF/µm to VSS.
+   - Result: line error 0.031 / 0.032 / 0.031 fF at tt / ss_cold / ff_hot. This is below the
+     schematic's 0.209 fF, because the pads also make up the pull-down's share.
+   - The pads trim the wiring as Magic's extraction models it. An error of 20 % in that wire
+     model would leave about 0.3 fF.
+
+8. **TV1.a on the shield mesh (design failure).** The first redraw failed the kit's DRC with
+   4 × TV1.a (TopVia1 width 0.42 µm).
+   - Cause: the TopVia1 cuts on the vertical shield lines sat at a centre off the 5 nm grid
+     (y = 38.2625 µm), and each edge was snapped on its own, so the cut was drawn 0.415 or
+     0.425 µm wide.
+   - Fix: snap the centre first. DRC is clean.
+
+Attempts on the line error (layout, extracted; at tt unless noted):
+
+| # | change | TEST0–1 / 1–2 / 0–2 (fF) | line (fF) |
+|---|---|---|---|
+| 0 | first cut (as found) | 1.30 / 2.27 / 0.26 | 3.949 (all corners) |
+| 1 | TopMetal1 VSS mesh (gaps 4.7 / 6.65 µm), VSS Metal3 line between the middle trunks, TEST2 bus at the top, TEST1 jog at the bottom, slices at the column pitch, SENSE strap at the foot, bit-node riser between pull-down and TG | 0.0014 / 0 / 0 | 0.579 (k = 5); DRC failed, TV1.a (item 8) |
+| 2 | Metal4 ratio pads, 8 µm each (calibration) | 0.0014 / 0 / 0 | not simulated; +1.65 / +1.74 fF to VSS |
+| 3 | pads 6.9 µm (TEST1) and 7.15 µm (TEST2); TV1 centres on the grid | 0.0014 / 0 / 0 | 0.031 / 0.032 / 0.031 at tt / ss_cold / ff_hot; SIGNOFF PASS |
+
+### Extracted wiring after the redraw (capacitance only, from signoff's pex; 96.21 fF in all)
+
+| net | total (fF) | to VSS | to VDDA | to SENSE | to the other bit nodes | other |
+|---|---|---|---|---|---|---|
+| SENSE | 8.19 | 3.93 | 1.28 | — | ctest0 0.47, ctest1 0.51, ctest2 0.56 | VDDD 0.87, TEST0/1/2 0.18/0.19/0.02, TEST0B/1B/2B 0.07/0.07/0.04 |
+| ctest0 (1 unit) | 11.03 | 9.82 | 0.52 | 0.47 | ctest1 0.0014 | TEST0B 0.16, TEST0 0.04, VDDD 0.02 |
+| ctest1 (2 units) | 21.54 | 20.15 (incl. pad) | 0.65 | 0.51 | ctest0 0.0014 | TEST1B 0.16, TEST1 0.04, VDDD 0.02 |
+| ctest2 (4 units) | 42.35 | 41.06 (incl. pad) | 0.48 | 0.56 | — | TEST2B 0.17, TEST2 0.06, VDDD 0.02 |
+
+- Before the pads, the bit nodes' capacitance to VSS was 9.82, 18.73 and 39.50 fF, that is
+  9.82, 9.37 and 9.87 fF a unit.
+- SENSE–VDDD (0.87 fF) is the SENSE strap over the VDDD rail: a static net, so it is part of
+  C_T(0) and is trimmed out.
+- The TGs' and pull-downs' junction capacitances are in the extracted devices (ad/as/pd/ps),
+  not in this table.
+
+Whole circuit and rows:
+
+9. **The test rows from the trim runs, the fault from the short bench.** The TEST sweep
+   (k = 1 … 7 upward after the fresh cycle at the code found, then back to 0 with the 1 pF
+   step) rides in bench `trim` at 20 pF only: seven cycles a corner, about 2 minutes of CPU,
+   against three more whole-circuit runs with searches of their own. Upward one code a cycle,
+   each sample carries the same memory of a 125 fF change, and none of the 1 pF step, which
+   comes after. The planted fault (TEST bits wired in reverse at the top level) keeps code 7
+   at seven units, so `test_step` cannot see it; `test_inl` would, but a fault reruns its row
+   at every corner, three trim runs with searches (about 1,100 s of CPU). It is aimed instead
+   at `test_inl_typical`, the same sweep on bench `gain` at the nominal code at tt (one run,
+   seven more cycles in the bench that `gain_typical` already runs).
+10. **The whole circuit's TEST INL was 0.40 % FS on the first drawn bank** (`signoff sim
+    signoff/improx.toml trim --corner tt --at cx=20p`, 2026-12-24, extracted leaves, first
+    cut of the bank: test_inl 0.4025 % FS, test_step −1.06 %; the same run on the schematic:
+    0.0207 % FS and −0.04 %). Cause: the bank's own 3.95 fF from its line (item 4), 0.39 %
+    of the 1 pF full scale. Fix: the redraw of items 6 and 7; the rows' figures are in the
+    datasheet's "Figures".
+11. **The test step's design value follows the MIM corner only in part.** The drawn C_T(7)
+    is 874.9 fF of MIM and 76.8 fF of wiring and junctions that no MIM corner moves
+    (C_T(7) − C_T(0) = 951.8 / 1038.0 / 865.5 fF at tt / ss_cold / ff_hot on the bank alone).
+    A fixed design ratio would carry that −0.8 / +0.9 % into `test_step` on top of the
+    chain's own gain error (about −1.9 % at ss_cold, where the whole circuit's gain is
+    169.5 against 172.7 mV/pF from A), leaving 0.3 % of the ±3 % row. The design value is
+    therefore taken at the run's MIM corner from the two parts (`improx/fit.py`,
+    `test_step_design`: 0.1586 / 0.1575 / 0.1601).
+
 ## CI time
 
 The aim: `.ci/run` on a clean clone in at most 1500 s of wall time on 8 cores and 9000 s of
@@ -490,15 +657,24 @@ met while building the model, its runner and the self-checking bench around it.
    levels span -+0.75 pC, what a phase delivers for 1 pF plus a trimmed offset at ff_hot:
    a3 = 0.0007 V/pC^3; the model's INL at ff_hot 0.020 % at the 11 points (0.025 % over the
    1001), gain error +0.111 %.
-2. **The model's noise restates the `.noise` densities within a few per cent** (`.ci/run`
-   on a clean clone of commit 8cad94d, 2026-12-23: 1 s records 0.538 / 0.593 / 0.507 fF rms
-   at tt / ss_cold / ff_hot against the `.noise` estimate of the same block run, 0.525 /
-   0.584 / 0.503 fF). Expected: the model draws the same densities; what it adds is the CDS
-   weighting and the flicker's correlation from the sampling instants in time, and a record
-   whose spread shows (the ten one-second parts of a ten-second record in "Model: records
-   longer than CI holds"). The OTA1 part is one Ornstein-Uhlenbeck process a decade from
-   1 Hz to 100 MHz (non-negative least squares), scaled to the density's CDS-weighted
-   variance (item 7).
+2. **The model's one-second record restates its inputs** (bench model at tt / ss_cold / ff_hot,
+   2026-12-24, on the extracted leaves: record 0.549 / 0.604 / 0.498 fF rms; predicted from the
+   parameter file alone, 0.540 / 0.620 / 0.514 fF; row noise's `.noise` estimate of the same
+   densities, 0.534 / 0.609 / 0.507 fF). Cause: it is built that way. The OU components are scaled
+   to the `.noise` CDS-weighted variance, sig_amp, sig_rst and sig_hold are the integrated densities,
+   and the kT/C term is a formula, so the record's rms is a function of the parameter file
+   (`record_noise_predicted` in improx/model.py: the white terms over 30, the OU part with its
+   correlation from sample to sample). The noise terms are not block runs either: they come from the
+   whole core's `.noise` (improx_core with its top-level joins). Said plainly: the record shows the
+   model's sampling, CDS and averaging, and nothing independent of the estimate. What holds it to
+   its terms: a doubled term moves the record by what the prediction says. Scratch records of 30,000
+   held samples from the tt parameter file, one term's variance doubled at a time (noise_ff_1s,
+   base 0.549 fF): sig_hold² ×2 gives 0.601 fF (+0.051; predicted +0.048), sig_amp² ×2 gives 0.609
+   (+0.060; +0.061), sig_rst² ×2 gives 0.634 (+0.084; +0.079), and every fl_sig² ×2 gives 0.598
+   (+0.049; +0.054). tests/test_model.py checks the Python that builds the terms (`noise_params`,
+   `record_noise_predicted`): each doubled term raises the predicted variance by exactly its share.
+   The OTA1 part is one Ornstein-Uhlenbeck process a decade from 1 Hz to 100 MHz (non-negative
+   least squares), scaled to the density's CDS-weighted variance (item 7).
 3. **Icarus 13 and SystemVerilog strings and `$isunknown`**: `$isunknown` on a concatenation
    of ports returned 1 with every input known (in a function or an initial block), so the
    model stopped at PDA's fall; fix: reduction XOR against 1'bx. `getc` is not supported
@@ -511,8 +687,8 @@ met while building the model, its runner and the self-checking bench around it.
 5. **The held sample two ticks after S21 opens is 1.7e-4 of a step short in the first cycle
    after it** (tau3 = 0.3 us in the bench's design values): VOUT follows OUT2 while S21 is
    closed, and OUT2 is itself still settling at tick 58. Model behaviour, as in the
-   transistors (a held sample carries ~0.15 % of the change since the cycle before, "Whole
-   circuit", item 8); the self-checking bench's tolerance is built from these terms.
+   transistors (a held sample carries 0.4 to 0.5 % of the change since the cycle before,
+   "Whole circuit", item 9); the self-checking bench's tolerance is built from these terms.
 6. **The planted fault that moves the model** is a driver-pair slip at the top level (AMP's
    true drive on both gates of its transmission gate). The model's block runs drive
    csa1_core's pins from the bench and never see it; on the whole circuit the AMP gate is
@@ -542,6 +718,45 @@ met while building the model, its runner and the self-checking bench around it.
    after S21 opens with OUT2 from a 10 kohm source, bows more than the DDA does in the whole
    circuit was not traced. Left as it is: the rows hold both, and the figures stand side by
    side in the datasheet.
+10. **OUT1's clip levels were design values (VCM ∓ 0.3 V)**, though the csa1 block run has OUT1's own
+    swing. The run's ±0.75 pC stays inside the range of use (VCM ∓ 0.25 V at typical C_AMP1) and
+    never reaches clipping. Fix: `model_csa1.sp` gains two periods at +2.5 and −2.5 pC, where OUT1
+    stops; out1_lo and out1_hi are OUT1 read there. The fit refuses levels that still follow the
+    charge (more than 0.9 of a1 · 2.5 pC from the reset level) or that lie inside the fitted levels.
+    Read: 0.018 / 1.144 V at tt, 0.022 / 1.088 V at ss_cold, 0.014 / 1.200 V at ff_hot. These are the
+    ends of an overdriven folded cascode, close to the rails, not the end of its linear range. Between
+    ±0.75 pC and those levels the model extrapolates the cubic. Nothing the model prints goes there
+    (the 1 fF sweep and the TEST sweep at k = 7 stay within the fitted ±0.75 pC).
+11. **The fits' tests passed a slip of a factor 2 or a sign in several parameters.** tau2 ×2,
+    tau3 ×2, cbal0 ×2, a flipped c0 or a3, `model_gain` without its factor 2, and `estimate()` with
+    G_AMP = 1 or the kT/C variance ×4 all passed. Cause: those values had no known-answer check (tau2,
+    tau3, c0, a3, model_gain and estimate() were never compared with a number), or only a loose one.
+    Fix: every fitted parameter, `model_gain` and `estimate()` has a known-answer test, in both signs
+    where a sign can slip. Each slip was put into a scratch copy of improx/ by hand, and pytest was
+    run on tests/test_model.py and tests/test_noise.py; no slip was left in the tree. Each of these
+    33 slips is caught:
+    tau1, tau2, tau3, a1, b1, c1, vcm, tau_vcm, cbal0, cbal_lsb, out1_lo, out1_hi, ct_k, the test
+    bank's unit, sig_*, the OU components ×2; a2, a3, o1_rst, b0, b2, b3, o2_rst, c0, c2, c3 with
+    the sign flipped; `model_gain` without its 2; `estimate()` with G_AMP = 1, with the kT/C
+    variance ×4, with Ph2 and Ph4 summed rather than averaged, or over 15 samples rather than 30;
+    and `record_noise_predicted` with the kT/C ×4 or without b1 on the OU part.
+12. **pytest's `approx` passed any capacitance, however wrong.** The first mutation run passed
+    cbal_lsb ×2, the test bank's unit ×2 and the prediction's kT/C ×4. Cause: `pytest.approx` adds an
+    absolute tolerance of 1e-12 by default, and that tolerance is larger than every capacitance in
+    F and every noise figure in F rms. The older `input_referred` test compared 9e-17 F with that
+    margin as well. Fix: both test files use `approx` with no absolute tolerance unless a test
+    gives one.
+13. **Test bank in the model.** The model takes C_X + C_T(k), with ct_0 … ct_7 taken code by code
+    from the test bank's own deck on the bank alone, by charge. They are not reduced to an offset
+    and a unit: a bank whose bits slip is modelled as measured. With TEST0 and TEST2 exchanged in a
+    scratch copy of the tt parameter file, the model's TEST INL goes from 0.399 % to 36.8 % FS and
+    its step stays as it was. From the bank's block run: C_T(0) = 13.3 fF (the off bank on SENSE),
+    C_T(7) − C_T(0) = 926.0 / 1012.2 / 839.8 fF, unit 132.4 / 144.7 / 120.1 fF and largest distance
+    from the line 3.95 fF at tt / ss_cold / ff_hot. The sequencer-and-model bench runs TEST 0 … 7
+    and back to 0 at design values (k × 125 fF), one cycle a code. Each code is checked against
+    VCM + A (C_X + C_T(k) − C_bal), with the bench's settling tolerance. Two model slips made in
+    scratch copies each gave four or more counted failures: the TEST bits indexed in reverse, and
+    TEST not added to SENSE.
 
 ## VDDA-step sensitivity (bench vstep, outside CI)
 
@@ -552,13 +767,22 @@ met while building the model, its runner and the self-checking bench around it.
    (20 fC per mV), but the signal is VDDA times the imbalance, so referred to the input it
    is C_bal dV / VDDA = 16.7 fF/mV at 1.2 V; a step on Ph3 moves the bank's charge while the
    electrode sits on VSS, so it reads negative, and one on Ph1 positive; VCM follows VDDA/2
-   with its 2.4 us time constant and has not come back when S4 opens (0.041 dV) or is still
-   high when S22 opens inside Ph1 (0.456 dV, scratch run reading VCM): with those the
-   charge estimate gives -15.3 and +12.9 fF/mV, within 2 % of the bench. No change to the
+   with its time constant (2.4 us at tt with the 2 x 470 kohm divider of that run) and has
+   not come back when S4 opens (0.041 dV) or is still high when S22 opens inside Ph1
+   (0.456 dV, a scratch run reading VCM, not kept): with those the charge estimate gives
+   -15.3 and +12.9 fF/mV, within 2 % of the bench. No change to the
    circuit; the datasheet gives the figure and what it means for supply ripple.
 2. **bench wakeup's two records overwrote one waveform file** (FrontEnd.waveform writes by
    vector name): no figure depended on it; the bench writes both records into its own
    wakeup_vout.csv for the plot.
+3. **The datasheet quoted figures that no kept record held, and described the divider
+   before it was redrawn** (2 × 470 kΩ, 235 kΩ, τ 2.4 µs; the drawn bias has 2 × 400 kΩ,
+   τ 2.0 µs at tt). `make vstep` ran its three corners with no exit code kept and wrote
+   nothing. Fix: the target keeps each run's exit code, stops if one failed, and ends
+   with `python3 -m improx.vstep_record`, which writes the VDDA-step record (its first line
+   names the run folders, the commit, the date and the view read from the netlist that the
+   run simulated) and the same table into the datasheet between its vstep markers; a
+   missing, doubled or unreadable figure, or a corner missing, stops it.
 
 ## Sequencer through the OpenROAD flow (bench seq_flow)
 
