@@ -309,21 +309,33 @@ by the gain and by the step (fF per mV, signed).
 here:
 
 <!-- vstep:begin -->
-Not yet generated from a run of the drawn leaves: `make vstep` replaces this block with
-the record's table. The figures quoted before the leaves were drawn (extracted core, the
-other leaves schematic, the VCM divider then 2 × 470 kΩ; `signoff sim signoff/improx.toml
-vstep --corner C -j1`, 2026-12-23) were −15.1 / −14.0 / −15.5 fF/mV for the Ph3 step and +12.7 / +11.9 / +13.4 fF/mV for the
-Ph1 step at tt / ss_cold / ff_hot, with gains of 0.198 / 0.170 / 0.232 mV/fF.
+From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit 72e16b8, 2026-12-24. View: extracted leaves.)
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| code (bank code for 20 pF at the corner's MIM scale) | 64 | 46 | 86 |  |
+| dv_mv (VDDA step) | 2.000 | 2.000 | 2.000 | mV |
+| gain_mv_per_ff (gain of this run, +1 pF) | 0.19707 | 0.16952 | 0.23029 | mV/fF |
+| sens_up_ff_per_mv (Ph3, +step) | −15.686 | −14.733 | −15.827 | fF/mV |
+| sens_dn_ff_per_mv (Ph3, −step) | −15.631 | −14.700 | −15.659 | fF/mV |
+| sens_ff_per_mv (Ph3, through both steps) | −15.659 | −14.716 | −15.743 | fF/mV |
+| sens_ph1_ff_per_mv (Ph1, +step) | +13.404 | +12.602 | +13.574 | fF/mV |
+| v0_v (held VOUT, VDDA constant) | 0.608963 | 0.598732 | 0.599273 | V |
+| vup_v (held VOUT, Ph3 +step) | 0.602780 | 0.593738 | 0.591983 | V |
+| vdn_v (held VOUT, Ph3 −step) | 0.615124 | 0.603716 | 0.606485 | V |
+| vph1_v (held VOUT, Ph1 +step) | 0.614246 | 0.603005 | 0.605525 | V |
+| v1_v (held VOUT, +1 pF) | 0.806034 | 0.768249 | 0.829565 | V |
 <!-- vstep:end -->
 
-The two Ph3 steps agreed within 0.07 fF/mV in the run quoted before the leaves were
-drawn, so the response is linear at this size. The magnitude falls below C_bal/VDDA most
-at ss_cold, where VCM's time constant is longest, and least at ff_hot.
+In the record the +2 mV and −2 mV steps on Ph3 agree within 0.06 / 0.03 / 0.17 fF/mV at
+tt / ss_cold / ff_hot, so the response is linear at this size. The magnitude falls below
+C_bal/VDDA most at ss_cold (14.7 against 17.6 fF/mV at 1.14 V), where VCM's time constant
+is longest, and least at ff_hot (15.7 against 15.9 fF/mV at 1.26 V).
 
 What it means for supply noise in the 500 Hz band. The numbers below are derived from
 the tt figures; they are not simulations.
 
-- Each held sample reads about |S| · (V_Ph3 − V_Ph1), with |S| ≈ 12 to 15.5 fF/mV over
+- Each held sample reads about |S| · (V_Ph3 − V_Ph1), with |S| ≈ 12.6 to 15.8 fF/mV over
   the corners, plus smaller terms from the VCM lag. A VDDA that stays equal through a
   whole cycle cancels at balance, because the transfer is ratiometric. Its only effect is
   then a gain change of dV/VDDA (0.083 % per mV).
