@@ -46,34 +46,7 @@ U_T, U_R = 8.11, 23.04           # TRIM and C_fix units (cells/balbank.spice)
 PLATE = {"0": 20.8, "1": 20.4}
 D_W = 8.11                       # depth of the large array's ring dummies
 CH = 3.35                        # channel under each unit row: strap, island, sheet
-_mims = {}
 _holes = pya.Region()
-
-
-def cmim(w, l):
-    """One kit cmim PCell per size, placed many times."""
-    if (w, l) not in _mims:
-        _mims[(w, l)] = ly.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    return _mims[(w, l)]
-
-
-def unit(x, y, w, l, xt, net):
-    """cmim w x l with its lower left at (x, y); its top plate leaves through a TopMetal1 strap
-    at x + xt into the channel below. net None: a dummy, whose strap lands on the VSS sheet;
-    otherwise the strap lands on a Metal5 island in a hole of the sheet, with vias down to
-    Metal3 there. Returns the island (x, y)."""
-    x, y = g(x), g(y)
-    top.insert(pya.DCellInstArray(cmim(w, l).cell_index(), pya.DTrans(pya.DVector(x, y))))
-    xs, yi = g(x + xt), y - 1.21
-    box("TM1", xs - 0.82, y - 1.84, xs + 0.82, y + 0.6)       # strap, 0.42 around the TopVia1
-    box("TV1", xs - 0.21, yi - 0.21, xs + 0.21, yi + 0.21)
-    if net is None:
-        return None
-    box("M5", xs - 0.4, yi - 0.4, xs + 0.4, yi + 0.4)         # island, 0.21 from the sheet
-    _holes.insert(pya.Box(round((xs - 0.61) * 1000), round((y - 1.82) * 1000),
-                          round((xs + 0.61) * 1000), round((y - 0.6) * 1000)))
-    via(xs, yi, "M3", "M5")
-    return (xs, yi)
 
 
 def sheet(x0, y0, x1, y1):
@@ -124,19 +97,19 @@ for i in range(9):
         x, y = XS0 + i * PX_T, YS0 + j * PY_T
         if i in (0, 8) or j in (0, 10):
             if j == 0 and i in CF_T:                            # C_fix's 100 fF units
-                cf_isl.append(unit(x, y, U_T, U_T, U_T / 2, "BAL"))
+                cf_isl.append(unit(x, y, U_T, U_T, U_T / 2, "BAL", _holes))
                 xs = g(x + U_T / 2)                             # the hole opens the sheet's edge
                 _holes.insert(pya.Box(round((xs - 0.61) * 1000), round((YS0 - 2.1) * 1000),
                                       round((xs + 0.61) * 1000), round((y - 0.6) * 1000)))
                 continue
-            unit(x, y, U_T, U_T, U_T / 2, None)
+            unit(x, y, U_T, U_T, U_T / 2, None, _holes)
             continue
         c, b = i - 1, int(TMAP[9 - j][i - 1])
         src = c if c <= 3 else 6 - c                            # mirror image about the axis
         xt = tslots({int(r[src]) for r in TMAP})[b]
         if c > 3:
             xt = U_T - xt
-        t_isl.setdefault((c, b), []).append(unit(x, y, U_T, U_T, xt, f"CTRIM{b}"))
+        t_isl.setdefault((c, b), []).append(unit(x, y, U_T, U_T, xt, f"CTRIM{b}", _holes))
 XS1 = XS0 + 8 * PX_T + U_T                                       # right edge of the ring
 YS1 = YS0 + 10 * PY_T + U_T
 sheet(XS0 - 0.6, YS0 - 1.95, XS1 + 0.6, YS1 + 0.6)
@@ -164,7 +137,7 @@ for i in range(7):
         w = D_W if i in (0, 6) else U_R
         l = D_W if j in (0, 7) else U_R
         if i in (0, 6) or j in (0, 7):
-            unit(colx[i], rowy[j], w, l, w / 2, None)
+            unit(colx[i], rowy[j], w, l, w / 2, None, _holes)
             continue
         c, ch = i - 1, LMAP[6 - j][i - 1]
         src = c if c <= 2 else 4 - c
@@ -175,7 +148,7 @@ for i in range(7):
                                           pya.DTrans(pya.DVector(ux, uy))))
             box("TM1", ux + xt - 0.82, g(rowy[j - 1]) + U_R - 0.6, ux + xt + 0.82, uy + 0.6)
             continue
-        isl = unit(ux, uy, U_R, U_R, xt, NETL.get(ch))
+        isl = unit(ux, uy, U_R, U_R, xt, NETL.get(ch), _holes)
         if isl:
             l_isl.setdefault((c, ch), []).append(isl)
         if ch in PLATE:                                          # RANGE: the Metal4 plate
@@ -197,12 +170,7 @@ sheet(XL0 - 0.6, YL0 - 1.95, XL1 + 0.6, YL1 + 0.6)
 # one slice per bit: (port, TG width n = p, um)
 BITS = [("TRIM0", 0.3), ("TRIM1", 0.3), ("TRIM2", 0.3), ("TRIM3", 0.3), ("TRIM4", 0.5),
         ("TRIM5", 1.0), ("RANGE0", 1.0), ("RANGE1", 2.0)]
-SL = 11.2                         # slice pitch
-Y_VDDD, Y_VSS = 0.72, 4.5         # inverter rails (the cell mirrored: VDDD below, VSS above)
-YN, YP = 6.3, 10.4                # NMOS and PMOS active bottoms
-Y_NC, Y_NB = 5.2, 5.8             # M2 buses under the NMOS row: bit node, BAL
-Y_PB, Y_PC = 12.9, 13.5           # M2 buses over the PMOS row: BAL, bit node
-Y_NT = 14.5                       # ntap strip (VDDA)
+SL = 11.2                         # slice pitch (the row's heights: prims, bit_switch)
 Y_BAL = 17.5                      # BAL strap, M4, 1.2 um, under the switch row's top
 Y_BALL = 9.0                      # ... and under the large array's bottom dummies
 X_BALJ = XL0 - 0.8                # where it steps down (M3)
@@ -232,47 +200,10 @@ label("VDDA", "M1", 1.0, Y_NT)
 x_c = {}
 for k, (name, w) in enumerate(BITS):
     xs = 1.0 + SL * k
-    T, TB, C = name, name + "B", "C" + name
-    top.insert(pya.DCellInstArray(inv.cell_index(),
-                                  pya.DTrans(pya.DTrans.M0, pya.DVector(g(xs + 0.3), Y_VSS))))
-    xa, ya = xs + 0.3 + 0.4675, Y_VSS - 1.685                    # pin A
-    xy, yy = xs + 0.3 + 0.97, Y_VSS - 2.5                        # pin Y
-    x_t, x_tb, xb = xs + 0.77, xs + 1.9, xs + 8.2
     xc = next(xs + d for d in (7.0, 6.4, 7.6, 6.0)                # clear of the array's trunks
               if all(abs(xs + d - isl[0][0]) > 0.6 for isl in t_isl.values()))
-    # NMOS row: pull-down (left), TG NMOS (right); gate bars above, buses below
-    pd = Mos("nmos", xs + 2.5, YN, 0.3, 0.13, 1, ["VSS", C], [TB], {TB: 0.5}, {C: Y_NC},
-             rail={"VSS": Y_VSS})
-    tn = Mos("nmos", xs + 5.0, YN, w, 0.13, 1, [C, "BAL"], [T], {T: max(0.5, 1.45 - w)},
-             {C: Y_NC, "BAL": Y_NB})
-    # PMOS row: TG PMOS, gate bar below, buses above
-    tp = Mos("pmos", xs + 5.0, YP, w, 0.13, 1, [C, "BAL"], [TB], {TB: 0.5},
-             {"BAL": Y_PB, C: Y_PC}, flip=True)
-    pd.bext(C, xc)
-    tn.bext(C, xc)
-    tn.bext("BAL", xb)
-    tp.bext(C, xc)
-    tp.bext("BAL", xb)
-    # T: port at the slice's foot, inverter input, TG NMOS gate
-    tn.ext(T, x_t)
-    via(x_t, ya, "M1", "M3")
-    vw("M3", x_t, 0.4, tn.bar[T][2])
-    via(x_t, tn.bar[T][2], "M1", "M3")
-    label(T, "M3", x_t, 0.5)
-    # TB: inverter output to the pull-down and the TG PMOS
-    via(xy, yy, "M1", "M2")
-    hw("M2", xy, x_tb, yy)
-    via(x_tb, yy, "M2", "M3")
-    pd.ext(TB, x_tb)
-    tp.ext(TB, x_tb)
-    vw("M3", x_tb, yy, tp.bar[TB][2])
-    via(x_tb, pd.bar[TB][2], "M1", "M3")
-    via(x_tb, tp.bar[TB][2], "M1", "M3")
-    # bit node and BAL verticals
-    for y in (Y_NC, Y_PC):
-        via(xc, y, "M2", "M3")
-    for y in (Y_NB, Y_PB):
-        via(xb, y, "M2", "M3")
+    xb = bit_switch(inv, xs, w, name, xc, "BAL")
+    # BAL up to its strap
     vw("M3", xb, Y_NB, Y_BAL)
     via(xb, Y_BAL, "M3", "M4")
     x_c[name] = xc

@@ -1,6 +1,7 @@
 # Drawing primitives shared by the leaf scripts under layout/: kit layers, wires, stacked
 # vias, substrate and well taps, one kit MOS PCell with its gate bars and buses (Mos), one
-# MIM with its plate contacts (mim), and the output (GDS and the datasheet's PNG).
+# MIM with its plate contacts (mim), the banks' unit capacitor (unit) and bit switch
+# (bit_switch), and the output (GDS and the datasheet's PNG).
 # A leaf script calls start(NAME) first and finish(NAME, png) last; every drawing call
 # goes into that leaf's top cell. Run inside KLayout (`klayout -zz -r layout/NAME.py`).
 import os
@@ -199,6 +200,91 @@ def rhigh_layers(cell, tr):
         li = ly.layer(*lay)
         for sh in cell.shapes(li).each():
             top.shapes(li).insert(sh.dpolygon.transformed(tr))
+
+
+# The banks' unit capacitors (balancing bank and test bank): kit cmim PCells on a Metal5 sheet
+_mims = {}
+
+
+def cmim(w, l):
+    """One kit cmim PCell per size, placed many times."""
+    if (w, l) not in _mims:
+        _mims[(w, l)] = ly.create_cell("cmim", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    return _mims[(w, l)]
+
+
+def unit(x, y, w, l, xt, net, holes):
+    """cmim w x l with its lower left at (x, y); its top plate leaves through a TopMetal1 strap
+    at x + xt into the channel below. net None: a dummy, whose strap lands on the VSS sheet;
+    otherwise the strap lands on a Metal5 island in a hole of the sheet (added to the Region
+    holes), with vias down to Metal3 there. Returns the island (x, y)."""
+    x, y = g(x), g(y)
+    top.insert(pya.DCellInstArray(cmim(w, l).cell_index(), pya.DTrans(pya.DVector(x, y))))
+    xs, yi = g(x + xt), y - 1.21
+    box("TM1", xs - 0.82, y - 1.84, xs + 0.82, y + 0.6)       # strap, 0.42 around the TopVia1
+    box("TV1", xs - 0.21, yi - 0.21, xs + 0.21, yi + 0.21)
+    if net is None:
+        return None
+    box("M5", xs - 0.4, yi - 0.4, xs + 0.4, yi + 0.4)         # island, 0.21 from the sheet
+    holes.insert(pya.Box(round((xs - 0.61) * 1000), round((y - 1.82) * 1000),
+                         round((xs + 0.61) * 1000), round((y - 0.6) * 1000)))
+    via(xs, yi, "M3", "M5")
+    return (xs, yi)
+
+
+# The banks' switch row (balancing bank and test bank: the same bit cell), one slice a bit
+Y_VDDD, Y_VSS = 0.72, 4.5         # inverter rails (the cell mirrored: VDDD below, VSS above)
+YN, YP = 6.3, 10.4                # NMOS and PMOS active bottoms
+Y_NC, Y_NB = 5.2, 5.8             # M2 buses under the NMOS row: bit node, bank node
+Y_PB, Y_PC = 12.9, 13.5           # M2 buses over the PMOS row: bank node, bit node
+Y_NT = 14.5                       # ntap strip (VDDA)
+
+
+def bit_switch(inv, xs, w, T, xc, out):
+    """One bit of a bank at slice xs: the kit's sg13g2_inv_1 (cell inv) makes TB = T + "B";
+    the pull-down (0.3/0.13, gate TB) holds bit node C = "C" + T at VSS; the transmission gate
+    (w/0.13 each, NMOS gate T, PMOS gate TB) joins C to the bank node out. T is labelled at
+    the slice's foot on Metal3; C leaves on Metal3 at xc, out at xb = xs + 8.2 (returned)."""
+    TB, C = T + "B", "C" + T
+    top.insert(pya.DCellInstArray(inv.cell_index(),
+                                  pya.DTrans(pya.DTrans.M0, pya.DVector(g(xs + 0.3), Y_VSS))))
+    ya = Y_VSS - 1.685                                           # pin A
+    xy, yy = xs + 0.3 + 0.97, Y_VSS - 2.5                        # pin Y
+    x_t, x_tb, xb = xs + 0.77, xs + 1.9, xs + 8.2
+    # NMOS row: pull-down (left), TG NMOS (right); gate bars above, buses below
+    pd = Mos("nmos", xs + 2.5, YN, 0.3, 0.13, 1, ["VSS", C], [TB], {TB: 0.5}, {C: Y_NC},
+             rail={"VSS": Y_VSS})
+    tn = Mos("nmos", xs + 5.0, YN, w, 0.13, 1, [C, out], [T], {T: max(0.5, 1.45 - w)},
+             {C: Y_NC, out: Y_NB})
+    # PMOS row: TG PMOS, gate bar below, buses above
+    tp = Mos("pmos", xs + 5.0, YP, w, 0.13, 1, [C, out], [TB], {TB: 0.5},
+             {out: Y_PB, C: Y_PC}, flip=True)
+    pd.bext(C, xc)
+    tn.bext(C, xc)
+    tn.bext(out, xb)
+    tp.bext(C, xc)
+    tp.bext(out, xb)
+    # T: port at the slice's foot, inverter input, TG NMOS gate
+    tn.ext(T, x_t)
+    via(x_t, ya, "M1", "M3")
+    vw("M3", x_t, 0.4, tn.bar[T][2])
+    via(x_t, tn.bar[T][2], "M1", "M3")
+    label(T, "M3", x_t, 0.5)
+    # TB: inverter output to the pull-down and the TG PMOS
+    via(xy, yy, "M1", "M2")
+    hw("M2", xy, x_tb, yy)
+    via(x_tb, yy, "M2", "M3")
+    pd.ext(TB, x_tb)
+    tp.ext(TB, x_tb)
+    vw("M3", x_tb, yy, tp.bar[TB][2])
+    via(x_tb, pd.bar[TB][2], "M1", "M3")
+    via(x_tb, tp.bar[TB][2], "M1", "M3")
+    # bit node and bank node to Metal3
+    for y in (Y_NC, Y_PC):
+        via(xc, y, "M2", "M3")
+    for y in (Y_NB, Y_PB):
+        via(xb, y, "M2", "M3")
+    return xb
 
 
 def start(name):

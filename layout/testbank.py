@@ -43,34 +43,7 @@ GX, GY = 4.7, 6.65               # MIM to MIM between columns and rows: room for
 #                                  below the straps of the row above
 PX, PY = U + GX, U + GY          # pitch
 SH = 1.64                        # shield width (TM1.a)
-_cm = []
 _holes = pya.Region()
-
-
-def cmim():
-    """One kit cmim PCell, placed 25 times."""
-    if not _cm:
-        _cm.append(ly.create_cell("cmim", "SG13_dev", {"w": f"{U:g}u", "l": f"{U:g}u"}))
-    return _cm[0]
-
-
-def unit(x, y, xt, net):
-    """The unit with its lower left at (x, y); its top plate leaves through a TopMetal1 strap at
-    x + xt into the channel below. net None: a dummy, whose strap lands on the VSS sheet;
-    otherwise the strap lands on a Metal5 island in a hole of the sheet, with vias down to
-    Metal3 there. Returns the island (x, y)."""
-    x, y = g(x), g(y)
-    top.insert(pya.DCellInstArray(cmim().cell_index(), pya.DTrans(pya.DVector(x, y))))
-    xs, yi = g(x + xt), y - 1.21
-    box("TM1", xs - 0.82, y - 1.84, xs + 0.82, y + 0.6)       # strap, 0.42 around the TopVia1
-    box("TV1", xs - 0.21, yi - 0.21, xs + 0.21, yi + 0.21)
-    if net is None:
-        return None
-    box("M5", xs - 0.4, yi - 0.4, xs + 0.4, yi + 0.4)         # island, 0.21 from the sheet
-    _holes.insert(pya.Box(round((xs - 0.61) * 1000), round((y - 1.82) * 1000),
-                          round((xs + 0.61) * 1000), round((y - 0.6) * 1000)))
-    via(xs, yi, "M3", "M5")
-    return (xs, yi)
 
 
 # ---------------------------------------------------------------- unit array
@@ -89,14 +62,14 @@ for i in range(5):
     for j in range(5):
         x, y = XS0 + i * PX, YS0 + j * PY
         if i in (0, 4) or j in (0, 4):
-            unit(x, y, U / 2, None)
+            unit(x, y, U, U, U / 2, None, _holes)
             continue
         c, ch = i - 1, TMAP[3 - j][i - 1]
         if ch == "D":
-            unit(x, y, U / 2, None)
+            unit(x, y, U, U, U / 2, None, _holes)
             continue
         b = int(ch)
-        isl.setdefault((c, b), []).append(unit(x, y, SLOT[c][b], f"CTEST{b}"))
+        isl.setdefault((c, b), []).append(unit(x, y, U, U, SLOT[c][b], f"CTEST{b}", _holes))
 XS1, YS1 = XS0 + 4 * PX + U, YS0 + 4 * PY + U                  # upper right of the ring
 r = pya.Region(pya.Box(round((XS0 - 0.6) * 1000), round((YS0 - 1.95) * 1000),
                        round((XS1 + 0.6) * 1000), round((YS1 + 0.6) * 1000)))
@@ -121,14 +94,9 @@ for y in yg:
 # ---------------------------------------------------------------- switch row
 # one slice per bit: (port, TG width n = p, um; cells/testbank.spice)
 BITS = [("TEST0", 0.3), ("TEST1", 0.6), ("TEST2", 1.2)]
-SL = 11.2                         # slice width
+SL = 11.2                         # slice width (the row's heights: prims, bit_switch)
 XC = 4.15                         # bit node's riser in the slice: between the pull-down and the
 #                                   TG, so that no bit-node bus runs beside a SENSE bus
-Y_VDDD, Y_VSS = 0.72, 4.5         # inverter rails (the cell mirrored: VDDD below, VSS above)
-YN, YP = 6.3, 10.4                # NMOS and PMOS active bottoms
-Y_NC, Y_NB = 5.2, 5.8             # M2 buses under the NMOS row: bit node, SENSE
-Y_PB, Y_PC = 12.9, 13.5           # M2 buses over the PMOS row: SENSE, bit node
-Y_NT = 14.5                       # ntap strip (VDDA)
 Y_S = Y_VDDD                      # SENSE strap, M4, 1.2 um, over the VDDD rail at the row's foot:
 #                                   no bit node's riser crosses it
 # slices left to right TEST2, TEST0, TEST1 at the column pitch: TEST2's riser is the trunk of
@@ -164,48 +132,11 @@ label("VDDA", "M1", OX + 1.0, Y_NT)
 x_c, x_s = {}, []
 for k, (name, w) in enumerate(BITS):
     xs = X_S[k]
-    T, TB, C = name, name + "B", "C" + name
-    top.insert(pya.DCellInstArray(inv.cell_index(),
-                                  pya.DTrans(pya.DTrans.M0, pya.DVector(g(xs + 0.3), Y_VSS))))
-    xa, ya = xs + 0.3 + 0.4675, Y_VSS - 1.685                    # pin A
-    xy, yy = xs + 0.3 + 0.97, Y_VSS - 2.5                        # pin Y
-    x_t, x_tb, xb, xc = xs + 0.77, xs + 1.9, xs + 8.2, xs + XC
-    # NMOS row: pull-down (left), TG NMOS (right); gate bars above, buses below
-    pd = Mos("nmos", xs + 2.5, YN, 0.3, 0.13, 1, ["VSS", C], [TB], {TB: 0.5}, {C: Y_NC},
-             rail={"VSS": Y_VSS})
-    tn = Mos("nmos", xs + 5.0, YN, w, 0.13, 1, [C, "SENSE"], [T], {T: max(0.5, 1.45 - w)},
-             {C: Y_NC, "SENSE": Y_NB})
-    # PMOS row: TG PMOS, gate bar below, buses above
-    tp = Mos("pmos", xs + 5.0, YP, w, 0.13, 1, [C, "SENSE"], [TB], {TB: 0.5},
-             {"SENSE": Y_PB, C: Y_PC}, flip=True)
-    pd.bext(C, xc)
-    tn.bext(C, xc)
-    tn.bext("SENSE", xb)
-    tp.bext(C, xc)
-    tp.bext("SENSE", xb)
-    # T: port at the slice's foot, inverter input, TG NMOS gate
-    tn.ext(T, x_t)
-    via(x_t, ya, "M1", "M3")
-    vw("M3", x_t, 0.4, tn.bar[T][2])
-    via(x_t, tn.bar[T][2], "M1", "M3")
-    label(T, "M3", x_t, 0.5)
-    # TB: inverter output to the pull-down and the TG PMOS
-    via(xy, yy, "M1", "M2")
-    hw("M2", xy, x_tb, yy)
-    via(x_tb, yy, "M2", "M3")
-    pd.ext(TB, x_tb)
-    tp.ext(TB, x_tb)
-    vw("M3", x_tb, yy, tp.bar[TB][2])
-    via(x_tb, pd.bar[TB][2], "M1", "M3")
-    via(x_tb, tp.bar[TB][2], "M1", "M3")
-    # bit node up from the slice, SENSE down to the strap at the foot
-    for y in (Y_NC, Y_PC):
-        via(xc, y, "M2", "M3")
-    for y in (Y_NB, Y_PB):
-        via(xb, y, "M2", "M3")
+    xb = bit_switch(inv, xs, w, name, xs + XC, "SENSE")
+    # SENSE down to the strap at the foot; the bit node leaves upwards
     vw("M3", xb, Y_S, Y_PB)
     via(xb, Y_S, "M3", "M4")
-    x_c[k] = xc
+    x_c[k] = xs + XC
     x_s.append(xb)
 
 # ---------------------------------------------------------------- trunks, jog and bus
