@@ -83,10 +83,11 @@ class FrontEnd:
 
     def __init__(self, name, cx=20e-12, options="method=gear reltol=1e-3 rshunt=1e12", tmax=None):
         # reltol 1e-3 (ngspice's default) with gear: 1.35 to 1.46 times faster than 1e-4, the
-        # held values the same within 20 uV at every corner. The 20 ns step cap is not what
-        # limits the step: 20, 50, 100 and 200 ns ran equally fast with equal held values
-        # (design notes, "CI time")
-        self.tmax = tmax or 20e-9
+        # held values the same within 20 uV at every corner. Step cap 100 ns: with ngspice's
+        # analog trtol restored (xtrtol = 7) the 20 ns cap set the step between clock edges,
+        # and 100 ns runs 18 % faster with held values within 0.02 mV (design notes, "CI
+        # time", item 18)
+        self.tmax = tmax or 100e-9
         self.env = environment()
         self.vdd, self.vddd = self.env["vdd"], self.env["vddd"]
         self.dir = self.env["dir"]

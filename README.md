@@ -14,6 +14,11 @@ block is a hand-written ngspice subcircuit of kit devices, and the sequencer is
 synthesisable SystemVerilog that acts in every whole-circuit run through ngspice's
 d_cosim with Icarus.
 
+A production test mode puts a known capacitance on SENSE: the test bank, three binary bits
+of 125 fF units (TEST[2:0], 0 to 875 fF plus its drawn wiring), so that a tester with a
+fixed capacitor on its load board, or a wearable with nothing near its electrode, screens
+the gain and the linearity of the whole chain (datasheet, "Production test").
+
 ## Block diagram
 
 ```

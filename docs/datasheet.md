@@ -220,7 +220,8 @@ SENSE to VSS through its off switches equally in Ph2 and Ph4 (SENSE at VCM, each
 node at VSS), so the CDS difference cancels the leak. Every row of "Figures" other than the
 three test rows runs with the bank present and off (TEST = 0).
 
-**The procedure** (the same order that bench `trim` runs at 20 pF):
+**The procedure** (as bench `trim` runs it at 20 pF, less the 1 pF step that follows the
+sweep there):
 
 1. Load board: a capacitor of 17 … 23 pF from SENSE to VSS, in the place of the electrode
    (a low-loss, low-voltage-coefficient dielectric; its value needs no precision, since
@@ -230,7 +231,9 @@ three test rows runs with the bank present and off (TEST = 0).
    procedure") from the first held sample (tick 63 of cycle 1, about 66 µs after release).
 3. Read the held output v(0) in a fresh cycle at the code found; then set k = 1, 2, … 7, one
    cycle each, changing TEST between a held sample and the next Ph1, as TRIM, and read
-   v(1) … v(7) at tick 63 of each cycle.
+   v(1) … v(7) at tick 63 of each cycle. Upward one code a cycle, every sample from k = 1
+   carries the same small memory of the change before it (0.4 to 0.5 % of one code; design
+   notes, "Whole circuit", item 9), which leaves the line straight.
 4. Step: (v(7) − v(0)) / VDDA against its design value at the part's MIM corner (0.1586
    at typical; a tester that does not know the corner takes 0.1586, which the corners move
    by −0.7 / +0.9 %), within ±3 % (row `test_step`). Linearity: the

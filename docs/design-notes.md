@@ -465,15 +465,20 @@ Attempts on the line error (layout, extracted; at tt unless noted):
 
 Whole circuit and rows:
 
-9. **The test rows from the trim runs, the fault from the short bench.** The TEST sweep
-   (k = 1 … 7 upward after the fresh cycle at the code found, then back to 0 with the 1 pF
-   step) rides in bench `trim` at 20 pF only: seven cycles a corner, about 2 minutes of CPU,
-   against three more whole-circuit runs with searches of their own. Upward one code a cycle,
-   each sample carries the same memory of a 125 fF change, and none of the 1 pF step, which
-   comes after. The planted fault (TEST bits wired in reverse at the top level) keeps code 7
-   at seven units, so `test_step` cannot see it; `test_inl` would, but a fault reruns its row
-   at every corner, three trim runs with searches (about 1,100 s of CPU). It is aimed instead
-   at `test_inl_typical`, the same sweep on bench `gain` at the nominal code at tt (one run,
+9. **The test rows from the trim runs, the fault from the short bench.** The TEST sweep rides
+   in bench `trim` at 20 pF only, seven cycles a corner, against three more whole-circuit
+   runs with searches of their own: after the fresh +0 pF sample at the code found (k = 0),
+   TEST 1 … 7 upward, one code a cycle, then TEST back to 0 with the 1 pF step. Upward, each
+   sample from k = 1 carries the same memory of one code's change (item 9 of "Whole circuit":
+   0.4 to 0.5 % of it, about 0.1 mV), and none of the 1 pF step. A downward sweep after the
+   1 pF step was tried, so that bench `gain` could stop after two samples on a falling gain:
+   k = 7 then follows a smaller change (−1 pF + C_T(7)) than k = 6 … 1 do, and the unequal
+   memory bowed the eight codes (`trim` at tt, 20 pF: test_inl 0.076 % FS against 0.014 %
+   upward in the clean-clone run of commit 8c1aeda); it was not kept. The planted
+   test-bank fault (TEST bits wired in reverse at the top level) keeps code 7 at seven units,
+   so `test_step` cannot see it; `test_inl` would, but a fault reruns its row at every
+   corner, three trim runs with searches (about 1,100 s of CPU). It is aimed instead at
+   `test_inl_typical`, the same sweep on bench `gain` at the nominal code at tt (one run,
    seven more cycles in the bench that `gain_typical` already runs).
 10. **The whole circuit's TEST INL was 0.40 % FS on the first drawn bank** (`signoff sim
     signoff/improx.toml trim --corner tt --at cx=20p`, 2026-12-24, extracted leaves, first
@@ -609,6 +614,26 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     Seconds of each bench summed over its runs (f1370eb): trim 2180, inl 1724, wakeup 1223,
     offset 898, whole 766, model 506, gain 123, power 113, pd 108. Within the 30-minute and
     10,800 s aims.
+18. **The production test mode took CI past both aims** (`.ci/run` on a clean clone of
+    commit 8c1aeda, 2026-12-24, 8 cores, all seven configurations SIGNOFF PASS: 1848 s of wall
+    time, 11,105 s of CPU; spec 1545 s, faults 283 s). Added: the TEST sweep in the three
+    trim runs at 20 pF (506 / 470 / 503 s against 273 / 265 / 262 s at 17 pF), seven cycles
+    in bench `gain` and in both faults that rerun it (306 s), the test bank's block run in
+    bench `model`. The wall time's tail is `inl_ff_low_supply` (494 s), a project row that
+    starts only once every row of the lock has been dispatched (at 1040 s). One CDS cycle
+    of the whole circuit cost about 25 s of CPU, nearly all of it in the transient (a
+    replay of bench `gain`'s ngspice commands with each command timed: 0.3 s a tick; `meas`
+    and `alter` under 0.01 s). Its time points: about 61 a tick, about 35 of them at the two
+    clock edges (each pulse corner is a breakpoint, after which the step restarts small) and
+    about 26 between them, where the step sat at the 20 ns cap: with ngspice's analog trtol
+    restored (item 16), the cap, not the truncation error, set the step there, unlike in
+    the trials of item 3. Tried: (a) KLU (`.options klu`), bench `gain` at tt: 308 s against
+    288 s, no gain, not kept; (b) a 100 ns cap: bench `gain` at tt 247 s against 301 s
+    (held v0 0.60896 / 0.60896 V, v1 0.80603 / 0.80601 V, test INL 0.052 / 0.051 % FS), bench
+    `trim` at tt, 20 pF, 349 s against 427 s (offset 44.98 / 45.07 fF, gain 0.19716 /
+    0.19713 mV/fF, the eight test codes within 0.02 mV), kept (`improx/frontend.py`); (c) the
+    TEST sweep downward after the 1 pF step, so that `gain` stops after two samples on a
+    falling gain: it bowed the eight codes (section "Test bank", item 9), not kept.
 
 ## Crossings (outside CI)
 
