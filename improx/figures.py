@@ -169,7 +169,7 @@ def _leaf_rows(run, leaf):
         lo, hi, unit = lim[row]
         view = "layout" if row == "antenna" else "layout, extracted"
         out.append(f"| {leaf}: {row} | on the drawn leaf alone ({unit}) | {_limit_text(lo, hi)} | "
-                   f"{_cell(row, vals, 3 if row.startswith(('bank_', 'bias_')) else 1)} | {view} |")
+                   f"{_cell(row, vals, 3 if row.startswith(('bank_', 'bias_', 'testbank_')) else 1)} | {view} |")
     rep = os.path.join(d, "report.json")
     if not os.path.isfile(rep):
         raise RecordError(f"{rep} is missing")

@@ -201,7 +201,7 @@ class FrontEnd:
         the code found set and returns (n, v_n, log): v_n is the held VOUT of the search's
         own cycle at code n, log the (code, VOUT - VDDA/2) of each reading. v_n is read
         in the first cycle after a code jump (or is the first sample after release, 0.4 mV
-        from settled at tt), and a held sample carries 0.41 / 0.54 / 0.54 % of the change
+        from settled at tt), and a held sample carries 0.40 / 0.54 / 0.54 % of the change
         since the cycle before at tt / ss_cold / ff_hot (C_SP22 floating while S21 writes
         C_SP21: their 3.4 fF of drawn coupling and pair 1's gate, and at ss_cold the DDA
         still settling; design notes, "Whole circuit"), so v_n lies up to ~0.5 mV from the

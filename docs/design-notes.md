@@ -142,10 +142,11 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    +0 pF point lay 0.09 to 0.26 mV off the line. Fix: `whole`, `inl` and `trim` read the
    +0 pF sample in a fresh cycle at the code found, as before; `wakeup` keeps the search's
    cycle for its full scale, which needs 1 %.
-9. **A held sample carries 0.41 / 0.54 / 0.54 % of the previous cycle's change** at tt /
-   ss_cold / ff_hot on the extracted leaves (bench `whole`: v2 − v1 after the 1 pF step,
-   over the span; figures of the architecture's "Timing", not rerun here; earlier read as
-   "about 0.15 %" on the extracted core with the dda schematic). Cause: C_SP22 floats while
+9. **A held sample carries 0.40 / 0.54 / 0.54 % of the previous cycle's change** at tt /
+   ss_cold / ff_hot on the extracted leaves (bench `whole` in the clean-clone run of commit
+   ca0c922, 2026-12-24: v2 − v1 after the 1 pF step, over the span: 0.792 / 0.912 / 1.239 mV
+   over 197.16 / 169.47 / 230.27 mV; earlier read as "about 0.15 %" on the extracted core
+   with the dda schematic). Cause: C_SP22 floats while
    S21 writes C_SP21 (ticks 58–60), and two couplings move it by a part of C_SP21's change;
    the next cycle's S22 (ticks 1–11) writes C_SP22 afresh, so the error lasts one cycle.
    (a) The drawn dda puts 3.43 fF between the top plates of C_SP21 and C_SP22 (`signoff
@@ -173,13 +174,23 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    and (c) 0.22 % at ss_cold, so the architecture's "at most 0.2 % at every corner" needs
    more than the shield: larger C_SP21/C_SP22 (2 pF halves (a) and (b)), or a DDA that is
    faster at ss_cold, or a read later than two ticks after S21 opens.
+   The same memory shows in row inl at ss_cold: 0.063 % FS in the clean-clone run of commit
+   ca0c922, against 0.024 % in that of f1370eb. The search there read code 47 last and then
+   set 48, so the "fresh" +0 pF cycle is the first after a one-code change (−18 mV of
+   output), and its sample lies about 0.1 mV high (the first of the eleven steps 16.87 mV,
+   the others 17.04 to 17.06 mV). With the 20 ns step cap the same run gives 0.065 % FS and
+   held values within 6 µV (`signoff sim signoff/improx.toml inl --corner ss_cold`,
+   2026-12-24), so the cap is not the cause. Far inside the 1 % row; left as it is until the
+   memory itself is mended and bounded (architecture, "Timing": at most 0.2 %).
 
 ## Open against the error budget (no row missed)
 
-- CSA2 and DDA noise, 0.45 fF at tt and 0.51 fF at ss_cold (CI run, `noise`), is over its
-  0.5 fF allocation at ss_cold (the generated budget says so in its row), against a first estimate of 0.18 fF: the DDA's degenerated
-  pairs (rhigh of 160 and 320 kohm) make more noise than the estimate's 200 uV. The total,
-  0.59 fF, meets the 2 fF row and the 1 fF stretch.
+- CSA2 and DDA noise, 0.457 fF at tt and 0.534 fF at ss_cold (`noise` in the clean-clone run
+  of commit ca0c922, extracted leaves; 0.45 and 0.51 fF on the extracted core), is over its
+  0.5 fF allocation at ss_cold (the generated budget says so in its row), against a first
+  estimate of 0.18 fF: the DDA's degenerated pairs (rhigh of 160 and 320 kohm) make more
+  noise than the estimate's 200 uV. The total, 0.61 fF at ss_cold, meets the 2 fF row and
+  the 1 fF stretch.
 - The noise measured for the held difference (0.25 to 0.27 fF) holds OTA1, VCM, switches
   and C_SP11/12 together, against 0.5 + 0.4 fF allocated to OTA1 and VCM.
 
@@ -494,6 +505,15 @@ Whole circuit and rows:
     169.5 against 172.7 mV/pF from A), leaving 0.3 % of the ±3 % row. The design value is
     therefore taken at the run's MIM corner from the two parts (`improx/fit.py`,
     `test_step_design`: 0.1586 / 0.1575 / 0.1601).
+12. **The pre-trim offset's spread grew with the test bank in the netlist** (row
+    offset_pretrim, 10 samples at tt: 11.8 … 87.9 fF at mean ± 3σ in the clean-clone run of
+    commit ca0c922, against 17.1 … 67.9 fF in that of f1370eb; σ 12.7 against 8.5 fF). The
+    bank's own devices are off in that run, but they take their place in the order of the
+    mismatch draws, so every later device draws anew and the ten samples are another ten.
+    The mean moved by +7 fF: the off bank adds 11.2 fF to SENSE, and the mean of ten draws
+    itself moves by about σ/√10 = 4 fF. The 100 ns step cap is not the cause: the same ten samples with the 20 ns
+    cap (`signoff sim signoff/improx.toml offset --corner tt --samples 10`, 2026-12-24) read
+    11.78 … 87.88 fF. Inside the ±150 fF row; no change.
 
 ## CI time
 
@@ -774,10 +794,12 @@ met while building the model, its runner and the self-checking bench around it.
 13. **Test bank in the model.** The model takes C_X + C_T(k), with ct_0 … ct_7 taken code by code
     from the test bank's own deck on the bank alone, by charge. They are not reduced to an offset
     and a unit: a bank whose bits slip is modelled as measured. With TEST0 and TEST2 exchanged in a
-    scratch copy of the tt parameter file, the model's TEST INL goes from 0.399 % to 36.8 % FS and
-    its step stays as it was. From the bank's block run: C_T(0) = 13.3 fF (the off bank on SENSE),
-    C_T(7) − C_T(0) = 926.0 / 1012.2 / 839.8 fF, unit 132.4 / 144.7 / 120.1 fF and largest distance
-    from the line 3.95 fF at tt / ss_cold / ff_hot. The sequencer-and-model bench runs TEST 0 … 7
+    scratch copy of the tt parameter file (the first drawn bank's), the model's TEST INL goes from
+    0.399 % to 36.8 % FS and its step stays as it was. From the bank's block run in the
+    clean-clone run of commit ca0c922 (the bank as redrawn): C_T(0) = 11.2 fF (the off bank on
+    SENSE), C_T(7) − C_T(0) = 951.8 / 1038.0 / 865.5 fF and largest distance from the line 0.031 /
+    0.032 / 0.031 fF at tt / ss_cold / ff_hot; the model's TEST sweep 0.008 / 0.031 / 0.011 % FS
+    of INL and −1.30 / −1.90 / −0.69 % of step against the design value. The sequencer-and-model bench runs TEST 0 … 7
     and back to 0 at design values (k × 125 fF), one cycle a code. Each code is checked against
     VCM + A (C_X + C_T(k) − C_bal), with the bench's settling tolerance. Two model slips made in
     scratch copies each gave four or more counted failures: the TEST bits indexed in reverse, and

@@ -3,20 +3,20 @@
 The project's review table: each serious finding of the design reviews of the plan, and
 each case of its second review, with the test or run that covers it and its present
 result. Present results are from one run unless a cell says otherwise: `.ci/run` on a clean
-clone of commit f1370eb, 2026-12-23, all six configurations SIGNOFF PASS, view **extracted
-leaves** (csa1_core, balbank, csa2, dda and bias drawn and extracted, capacitance only; the
-drivers and the top level's joins schematic).
+clone of commit ca0c922, 2026-12-24, all seven configurations SIGNOFF PASS, view **extracted
+leaves** (csa1_core, balbank, testbank, csa2, dda and bias drawn and extracted, capacitance
+only; the drivers and the top level's joins schematic).
 
 ## Design review of the plan (S1 to S8)
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail the project's row gain_typical (bench `gain`, four cycles at tt) | span 197.1 / 169.5 / 230.3 mV at tt / ss_cold / ff_hot; the pytest passes; the planted fault caught (faults check of the run, 3 of 3) |
-| S2 | the trim search read a clipped output | `improx/trim.py` (sign-only search, then the line between a bracket's ends); `tests/test_trim.py` at 17, 20, 23 pF and MIM 0.9, 1.0, 1.1 with clipping; row offset_trimmed (`trim` at cx = 17, 20, 23 pF) | pytest passes; offset_trimmed worst 34.3 / 52.9 / 53.2 fF (magnitude) at tt / ss_cold / ff_hot over cx = 17, 20, 23 pF |
+| S1 | VOUT fell as C_X rose (Ph2 sampled on the X side) | `whole` prints a signed `span_mv` (rows function_typical, function); `tests/test_fit.py::test_gain_refuses_sign_flipped_record`; planted fault `s2_s4_swapped` (S2 and S4 exchanged) must fail the project's row gain_typical (bench `gain`, four cycles at tt) | span 197.2 / 169.5 / 230.3 mV at tt / ss_cold / ff_hot; the pytest passes; the planted fault caught (faults check of the run, 4 of 4) |
+| S2 | the trim search read a clipped output | `improx/trim.py` (sign-only search, then the line between a bracket's ends); `tests/test_trim.py` at 17, 20, 23 pF and MIM 0.9, 1.0, 1.1 with clipping; row offset_trimmed (`trim` at cx = 17, 20, 23 pF) | pytest passes; offset_trimmed worst 44.8 / 50.1 / 45.0 fF (magnitude) at tt / ss_cold / ff_hot over cx = 17, 20, 23 pF |
 | S3 | the 6-bit bank alone could not cover the electrode over process | `cells/balbank.spice` with RANGE[1:0] over 13.6 pF; row offset_trimmed at 17 and 23 pF at every corner | offset_trimmed met at every corner and electrode (S2's cell); the codes found are in the `trim` logs of the run |
-| S4 | the bench current could not be powered down | bench IBIAS from a kit PMOS mirror on its own bench supply (`improx/frontend.py`); `pd` measures the VDDA pin from a transient | i_pd_na 15.7 / 1.3 / 160.7 nA at tt / ss_cold / ff_hot |
-| S5 | the DDA's linear range was below full scale at ff_hot | C_AMP2 = 2 pF, degenerated DDA (`cells/dda.spice`); row inl at ff_hot | inl 0.021 / 0.024 / 0.033 % FS at tt / ss_cold / ff_hot |
-| S6 | CI time would pass 30 minutes | one ngspice session per bench: stop, alter, resume (`improx/spice.py`, `improx/frontend.py`); the README records the measured CI time | `.ci/run` on a clean clone of commit f1370eb on 8 cores, every leaf extracted: 1562 s of wall time and 8605 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit efcf59b with ngspice's trtol at 1: 2315 s and 12,766 s) |
+| S4 | the bench current could not be powered down | bench IBIAS from a kit PMOS mirror on its own bench supply (`improx/frontend.py`); `pd` measures the VDDA pin from a transient | i_pd_na 15.7 / 1.3 / 160.9 nA at tt / ss_cold / ff_hot |
+| S5 | the DDA's linear range was below full scale at ff_hot | C_AMP2 = 2 pF, degenerated DDA (`cells/dda.spice`); row inl at ff_hot | inl 0.020 / 0.063 / 0.034 % FS at tt / ss_cold / ff_hot |
+| S6 | CI time would pass 30 minutes | one ngspice session per bench: stop, alter, resume (`improx/spice.py`, `improx/frontend.py`); the README records the measured CI time | `.ci/run` on a clean clone of commit ca0c922 on 8 cores, every leaf extracted, with the test bank: 1660 s of wall time and 9834 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit 8c1aeda with a 20 ns step cap: 1848 s and 11,105 s, over both) |
 | S7 | no stability row could be measured | loop-break port pairs SUM1-INN1, X-INN2, VOUT-FB; benches `stab_csa1`, `stab_csa2`, `stab_dda` | pm_deg 68.0 / 72.8 / 63.2 (csa1), 88.4 / 101.5 / 73.2 (csa2), 82.9 / 91.4 / 69.7 (dda) at tt / ss_cold / ff_hot |
 | S8 | the `.noise` decks had no operating point | `benches/noise.sp`: 1 TH inductors OUT1-SUM1 and OUT2-X; `benches/noise_post.py` fails unless OUT1 and OUT2 sit within 50 mV of VCM | noise_ff_est 0.53 fF (tt), 0.61 fF (ss_cold), the operating-point check passed |
 
@@ -24,7 +24,7 @@ drivers and the top level's joins schematic).
 
 | case | finding (short) | held for the plan? | what was done | test or run | present result |
 |---|---|---|---|---|---|
-| 1 | S21 closed with AMP at tick 53, pulling the held C_SP21 towards VCM each cycle while VALID stayed high | yes: with S21 at 53-60 C_SP21 is joined to OUT2 while OUT2 still sits near its reset level | S21 moved to ticks 58-60, after OUT2 has settled in AMP (`rtl/sequencer.sv`, checked by `tb/sequencer_tb.sv`); project row `vout_hold` | `whole.ripple_pct_fs` | ripple 0.41 / 0.54 / 0.55 % FS at tt / ss_cold / ff_hot |
+| 1 | S21 closed with AMP at tick 53, pulling the held C_SP21 towards VCM each cycle while VALID stayed high | yes: with S21 at 53-60 C_SP21 is joined to OUT2 while OUT2 still sits near its reset level | S21 moved to ticks 58-60, after OUT2 has settled in AMP (`rtl/sequencer.sv`, checked by `tb/sequencer_tb.sv`); project row `vout_hold` | `whole.ripple_pct_fs` | ripple 0.41 / 0.54 / 0.56 % FS at tt / ss_cold / ff_hot |
 | 2 | the port-level OTA1 saturation bench cannot see the tail leave saturation | yes | `ota1_op.sat_margin_mv`: the least VDS - VDSAT of the pair and tail, from bench replicas at the core's nets | `ota1_op` | sat_margin_mv 230.1 / 156.3 / 301.9 at tt / ss_cold / ff_hot |
 | 3 | power-down with CLK stopped could wake with VALID high and no warm-up | yes | PD clears every sequencer state asynchronously; its release passes a two-flop synchroniser; then 64 warm-up ticks and two AMPs before VALID | `seq_tb` cases: PD with CLK stopped, PD pulse shorter than a tick | seq_tb failures = 0 with those cases |
 
@@ -32,16 +32,16 @@ drivers and the top level's joins schematic).
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | `.ci/run` on a clean clone of commit f1370eb on 8 cores, every leaf extracted: 1562 s of wall time and 8605 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit efcf59b with ngspice's trtol at 1: 2315 s and 12,766 s) |
-| S10 | the model's long records could only restate its inputs | each block's static transfer fitted per corner from block runs; noise from the `.noise` densities as Ornstein-Uhlenbeck processes; the model's 11-point residual beside `inl`'s and its 1 s record beside `noise_ff_est` | model_inl 0.013 / 0.048 / 0.016 % FS; model_noise 0.55 / 0.60 / 0.50 fF (the record restates the `.noise` densities: design notes, "Real-number model", item 2) |
+| S9 | CI would reach about 55 to 60 minutes | CI time measured on a clean clone (`.ci/run` prints wall and CPU time) and recorded in the README with the longest benches; each attempt to cut it in the design notes, "CI time" | `.ci/run` on a clean clone of commit ca0c922 on 8 cores, every leaf extracted, with the test bank: 1660 s of wall time and 9834 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit 8c1aeda with a 20 ns step cap: 1848 s and 11,105 s, over both) |
+| S10 | the model's long records could only restate its inputs | each block's static transfer fitted per corner from block runs; noise from the `.noise` densities as Ornstein-Uhlenbeck processes; the model's 11-point residual beside `inl`'s and its 1 s record beside `noise_ff_est` | model_inl 0.014 / 0.047 / 0.014 % FS; model_noise 0.55 / 0.60 / 0.50 fF (the record restates its inputs, and bench model prints the figure they predict beside it: design notes, "Real-number model", item 2) |
 | S11 | `csa1_stability` could not run in the analog configuration (the deck instantiated `balbank`) | `benches/stab_csa1.sp` with a 20 pF bench stand-in for the bank, one deck for both configurations | `signoff run signoff/csa1_core.toml` in the same run: csa1_stability 68.0 / 72.8 / 63.2 deg at tt / ss_cold / ff_hot on the extracted core alone, the layout fault caught by LVS, antenna 0 |
-| S12 | a circuit fault inside a block moves the model with the transistors | planted fault `amp_pair_true_on_both` at the top level (a driver-pair slip) | faults check of the same run: 3 of 3 caught (`amp_pair_true_on_both` fails model_gain) |
+| S12 | a circuit fault inside a block moves the model with the transistors | planted fault `amp_pair_true_on_both` at the top level (a driver-pair slip) | faults check of the same run: 4 of 4 caught (`amp_pair_true_on_both` fails model_gain) |
 
 ## Review of the plan for the drawn front end and the test-capacitor bank (S13 to S14)
 
 | id | finding (short) | test or run that covers it | present result |
 |---|---|---|---|
-| S13 | the CI budget no longer closed (test rows as three more whole-circuit runs, four more extracted leaves, the bank's extraction) | `.ci/run` on a clean clone prints wall and CPU time; the README records both; the test rows are to ride in the `trim` runs at cx = 20 pF | `.ci/run` on a clean clone of commit f1370eb on 8 cores, every leaf extracted: 1562 s of wall time and 8605 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit efcf59b with ngspice's trtol at 1: 2315 s and 12,766 s); the test bank is not built yet (`signoff/pending`), so its share is not measured |
+| S13 | the CI budget no longer closed (test rows as three more whole-circuit runs, four more extracted leaves, the bank's extraction) | `.ci/run` on a clean clone prints wall and CPU time; the README records both; the test rows ride in the `trim` runs at cx = 20 pF (rows test_step, test_inl) | `.ci/run` on a clean clone of commit ca0c922 on 8 cores, every leaf extracted, with the test bank: 1660 s of wall time and 9834 s of CPU, within the 30-minute and 10,800 s aims; the README records both (the run before, commit 8c1aeda with a 20 ns step cap: 1848 s and 11,105 s, over both); the test rows ride in the `trim` runs at cx = 20 pF (506 / 470 / 503 s against 273 / 265 / 262 s at 17 pF in the run of 8c1aeda) and the planted test-bank fault in the short bench `gain` |
 | S14 | `bank_steps` at 0.5 LSB let through a bank that breaks `offset_trimmed` | `bank_steps` in `signoff/balbank.toml`, every code transition at every corner, largest step at most 0.3 LSB | `signoff run signoff/balbank.toml` in the same run: largest step error 0.148 / 0.135 / 0.163 LSB, least step 0.852 / 0.865 / 0.837 LSB at tt / ss_cold / ff_hot; offset_trimmed met at every corner and electrode on the extracted bank |
 
 ## The drawn leaves alone (same run, `signoff run signoff/NAME.toml`, extracted)
@@ -50,6 +50,7 @@ drivers and the top level's joins schematic).
 |---|---|---|---|
 | csa1_core | csa1_stability (deg) | 68.0 / 72.8 / 63.2 | DRC 0, LVS match, antenna 0 |
 | balbank | bank_steps: largest step error (LSB) | 0.148 / 0.135 / 0.163 | DRC 0, LVS match, antenna 0 |
+| testbank | testbank_line: largest distance of C_T(k) from its line (fF) | 0.031 / 0.032 / 0.031 | DRC 0, LVS match, antenna 0 |
 | csa2 | csa2_stability (deg) | 88.4 / 101.5 / 73.2 | DRC 0, LVS match, antenna 0 |
 | dda | dda_stability (deg) | 82.9 / 91.4 / 69.7 | DRC 0, LVS match, antenna 0 |
 | bias | bias_start: VCM (mV), currents (%) | 0.0004 / 0.051 / 0.000001; 0.000006 / 0.000006 / 0.000009 | DRC 0, LVS match, antenna 0 |
