@@ -36,6 +36,7 @@ import re
 import numpy as np
 from scipy.optimize import nnls
 
+from . import testbank
 from .fit import RecordError, inl_fit
 
 K_B = 1.380649e-23
@@ -241,27 +242,9 @@ CT_MAX = 5e-12          # no test bank code holds 5 pF: a larger value is in the
 
 
 def read_testbank_caps(path):
-    """testbank_caps.txt of benches/testbank_caps.sp: one line 'k C_T(k)' (F) a code,
-    k = 0..7 in order. Returns the eight capacitances."""
-    try:
-        text = open(path, encoding="utf-8").read()
-    except OSError as err:
-        raise RecordError(f"cannot read {path}: {err}") from err
-    codes, caps = [], []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        parts = line.split()
-        try:
-            if len(parts) != 2:
-                raise ValueError
-            codes.append(int(parts[0]))
-            caps.append(float(parts[1]))
-        except ValueError as err:
-            raise RecordError(f"{path}: not a line 'k C_T': {line!r}") from err
-    if codes != list(range(N_TEST)):
-        raise RecordError(f"{path}: codes {codes}, want 0..{N_TEST - 1} in order")
-    return caps
+    """testbank_caps.txt of benches/testbank_caps.sp: the eight capacitances C_T(k) (F),
+    k = 0..7 in order, read as the bank's own row reads them (improx/testbank.py)."""
+    return testbank.read_caps(path)
 
 
 def fit_testbank(caps):

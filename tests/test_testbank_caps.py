@@ -1,7 +1,7 @@
 """Known-answer tests of the test bank's line figures (bench testbank_caps, its post)."""
 import pytest
 
-from benches.testbank_caps_post import CapsError, line, read_caps
+from improx.testbank import CapsError, line, read_caps
 
 UNIT = 125e-15
 C0 = 13e-15
