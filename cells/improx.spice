@@ -2,7 +2,8 @@
 * wires (SUM1-INN1, X-INN2, VOUT-FB). Not a listed cell: decks .include this file.
 *
 * improx_core: every analog leaf, the test bank and the switch drivers; the sequencer's
-* logic outputs come in on the *I pins; TEST0-TEST2 are static levels like TRIM and RANGE. SUM1, OUT1, X, OUT2 and VCM are brought out for the noise and
+* logic outputs come in on the *I pins; TEST0-TEST2 are static levels like TRIM and RANGE.
+* SUM1, OUT1, X, OUT2 and VCM are brought out for the noise and
 * AC decks only (no pin of the IP).
 .subckt improx_core VDDA VDDD VSS SENSE VOUT IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + RANGE0 RANGE1 TEST0 TEST1 TEST2 P1I P3I P24I S2I S4I AMPI R1I R2I S21I S22I PDAI VALIDI VALID

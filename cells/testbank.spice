@@ -1,4 +1,5 @@
-* testbank: production test capacitors on SENSE, C_T = k x 125 fF, k = 4 TEST2 + 2 TEST1 + TEST0 (0..875 fF)
+* testbank: production test capacitors on SENSE, C_T = k x 125 fF, k = 4 TEST2 + 2 TEST1 + TEST0 (0..875 fF of MIM;
+* as drawn with its wiring C_T(7) - C_T(0) = 951.8 fF at tt, bench testbank_caps on the extracted bank)
 *
 * SENSE          the electrode node, to the SENSE half of the H-bridge in csa1_core
 * TEST2..TEST0   binary 500, 250, 125 fF; static logic levels on VDDD, changed between a held sample and
@@ -22,23 +23,23 @@
 
 *** TEST0: 125 fF = 1 unit; TG 0.3u/0.3u
 XITEST0 TEST0B TEST0 VDDD VSS sg13g2_inv_1                  ; complement for the PMOS gate and the pull-down
-XTTEST0N SENSE TEST0  CTEST0 VSS  sg13_lv_nmos w=0.3u l=0.13u
-XTTEST0P SENSE TEST0B CTEST0 VDDA sg13_lv_pmos w=0.3u l=0.13u
+XTTEST0N SENSE TEST0  CTEST0 VSS  sg13_lv_nmos w=0.3u l=0.13u   ; TG NMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
+XTTEST0P SENSE TEST0B CTEST0 VDDA sg13_lv_pmos w=0.3u l=0.13u   ; TG PMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
 XDTEST0  CTEST0 TEST0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; pull-down when off (minimum size: leakage path)
 XCTEST0_0 CTEST0 VSS cap_cmim w=9.075u l=9.075u
 
 *** TEST1: 250 fF = 2 units; TG 0.6u/0.6u
 XITEST1 TEST1B TEST1 VDDD VSS sg13g2_inv_1                  ; complement for the PMOS gate and the pull-down
-XTTEST1N SENSE TEST1  CTEST1 VSS  sg13_lv_nmos w=0.6u l=0.13u
-XTTEST1P SENSE TEST1B CTEST1 VDDA sg13_lv_pmos w=0.6u l=0.13u
+XTTEST1N SENSE TEST1  CTEST1 VSS  sg13_lv_nmos w=0.6u l=0.13u   ; TG NMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
+XTTEST1P SENSE TEST1B CTEST1 VDDA sg13_lv_pmos w=0.6u l=0.13u   ; TG PMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
 XDTEST1  CTEST1 TEST1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; pull-down when off (minimum size: leakage path)
 XCTEST1_0 CTEST1 VSS cap_cmim w=9.075u l=9.075u
 XCTEST1_1 CTEST1 VSS cap_cmim w=9.075u l=9.075u
 
 *** TEST2: 500 fF = 4 units; TG 1.2u/1.2u
 XITEST2 TEST2B TEST2 VDDD VSS sg13g2_inv_1                  ; complement for the PMOS gate and the pull-down
-XTTEST2N SENSE TEST2  CTEST2 VSS  sg13_lv_nmos w=1.2u l=0.13u
-XTTEST2P SENSE TEST2B CTEST2 VDDA sg13_lv_pmos w=1.2u l=0.13u
+XTTEST2N SENSE TEST2  CTEST2 VSS  sg13_lv_nmos w=1.2u l=0.13u   ; TG NMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
+XTTEST2P SENSE TEST2B CTEST2 VDDA sg13_lv_pmos w=1.2u l=0.13u   ; TG PMOS: 0.3 um per 125 fF, tau ~20 ns at ss_cold
 XDTEST2  CTEST2 TEST2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; pull-down when off (minimum size: leakage path)
 XCTEST2_0 CTEST2 VSS cap_cmim w=9.075u l=9.075u
 XCTEST2_1 CTEST2 VSS cap_cmim w=9.075u l=9.075u

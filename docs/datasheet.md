@@ -60,7 +60,7 @@ devices.
 | VDDA | supply | analog | 1.14 … 1.26 V | ideal bench source | OTA1, CSA2, DDA, bias, the VCM divider and the bridge rails. The bridge charges the electrode and the bank from this pin, so its ripple reads as capacitance ("VDDA-step sensitivity") |
 | VDDD | supply | digital | 1.14 … 1.26 V; every corner run has VDDD = VDDA | ideal bench source | sequencer, switch drivers (kit standard cells at transistor level), the bank's bit inverters |
 | VSS | ground | — | 0 V | — | the electrode's grounded plate returns here; one ground, and every substrate tap is on it |
-| SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 60 fF of estimated wiring inside the IP. Pad and ESD capacitance outside the IP adds to C_X |
+| SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 60 fF of estimated wiring inside the IP, and 11.2 fF of the test bank when off (bench `testbank_caps` at tt). Pad and ESD capacitance outside the IP adds to C_X |
 | VOUT | analog out | VDDA | VDDA/2 + A (C_X − C_bal); near VDDA/2 after trim, up to about VDDA/2 + 0.25 V at full scale with residual offsets (architecture, "Signal path") | 5 pF ∥ 1 MΩ | held: it changes once a cycle, while S21 conducts (ticks 58–60). Its zero is the internal VCM, which follows VDDA/2, so read it against VDDA/2 or ratiometric to VDDA |
 | IBIAS | analog in | VDDA | 5 µA flowing into the pin | a kit PMOS mirror (4 µm / 2 µm) on a bench supply at VDDA | a self-biased cascode NMOS diode, behind a power-down switch. In power-down the IP pulls the pin up to VDDA, so a mirror from VDDA then carries nothing. The source must be one that can be powered down this way |
 | CLK | digital in | VDDD | 1.92 MHz, 50 % duty cycle | through 1 kΩ into 1 pF, 5 ns edges | 64 ticks per 30 kHz CDS cycle. In ngspice runs the sequencer is d_cosim with inputs at VDDD/2 (`cells/seq_logic.spice`). The routed sequencer (bench `seq_flow`) drives its clock tree from this pin; its input capacitance is not given here |
