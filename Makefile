@@ -3,7 +3,8 @@
 #   make test    what CI runs: pytest, then signoff on every configuration, then the pending list
 #   (both first install the Python packages the project imports and build the sequencer)
 #   make plots   redraw docs/img from the last signoff run
-#   make layout  draw every leaf under layout/: build/layout/NAME.gds and docs/img/NAME_layout.png
+#   make layout  draw every leaf under layout/, then the macro improx_core that places them and its LEF:
+#                build/layout/NAME.gds, build/layout/improx_core.lef and docs/img/NAME_layout.png
 #   make budget  regenerate docs/error-budget.md (RUN=build/signoff/improx/spec adds the figures of that run)
 #   make crossings  the block benches and whole at the supply, temperature and passive crossings
 #                beyond the CI corners, outside CI; writes docs/crossings.md (~10 minutes, 3 runs at once)
@@ -22,7 +23,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN ?=
 
-.PHONY: all deps rtl sim test pytest signoff pending budget plots layout crossings model-long \
+.PHONY: all deps rtl sim test pytest signoff pending budget plots layout macro crossings model-long \
 	vstep timing flow clean
 
 all: rtl
@@ -61,12 +62,25 @@ test: deps pytest signoff pending
 plots:
 	$(PYTHON) -m improx.plots
 
-# every drawn leaf: layout/NAME.py (layout/prims.py holds their shared drawing primitives)
-DRAWN := $(filter-out prims,$(basename $(notdir $(wildcard layout/*.py))))
+# every drawn leaf: layout/NAME.py (layout/prims.py holds their shared drawing primitives),
+# then the macro that places them (layout/improx_core.py reads their GDS) and its LEF, which
+# Magic writes from the macro's GDS (layout/improx_core_lef.tcl)
+DRAWN := $(filter-out prims improx_core,$(basename $(notdir $(wildcard layout/*.py))))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	@for n in $(DRAWN); do echo "layout/$$n.py"; \
-	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-	    -rd png=docs/img/$${n}_layout.png -r layout/$$n.py || exit 1; done
+	  $(KLAYOUT) -rd png=docs/img/$${n}_layout.png -r layout/$$n.py || exit 1; done
+	@$(MAKE) --no-print-directory macro
+
+# the macro alone on the leaves already built (a top-level fault's build runs this)
+macro:
+	@echo "layout/improx_core.py"
+	@$(KLAYOUT) -rd png=docs/img/improx_core_layout.png -r layout/improx_core.py
+	@rm -f build/layout/improx_core.lef
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/improx_core_lef.tcl > build/layout/improx_core_lef.log 2>&1 </dev/null
+	@test -s build/layout/improx_core.lef || { cat build/layout/improx_core_lef.log; \
+	  echo "no LEF written (build/layout/improx_core_lef.log)"; exit 1; }
 
 budget:
 	$(PYTHON) -m improx.budget $(if $(RUN),--run $(RUN))

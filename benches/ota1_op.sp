@@ -6,6 +6,8 @@ vdda  vdda 0 {vdd}
 vcm   vcm  0 {vhalf}
 ib1   ib1  0 dc 5u
 vx    x    0 {vhalf}
+* the macro's top-level wiring on X (11.8 fF, python3 -m improx.wiring on the macro as drawn)
+* sits on this ideal source, so it bears on nothing here; stab_csa2 carries it
 * control pairs at the digital supply level: reset on, Ph1 on, all else off, powered up
 vp1   p1   0 {vddd}
 vp1b  p1b  0 0

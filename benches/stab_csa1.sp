@@ -7,6 +7,8 @@ vddd  vddd 0 {vddd}
 vcm   vcm  0 {vhalf}
 ib1   ib1  0 dc 5u
 vx    x    0 {vhalf}
+* the macro's top-level wiring on X (11.8 fF, python3 -m improx.wiring on the macro as drawn)
+* sits on this ideal source, so it bears on nothing here; stab_csa2 carries it
 * control pairs (set per configuration below); RST1 on throughout: reset, beta = 1, the worst
 vp1   p1   0 0
 vp1b  p1b  0 {vddd}

@@ -19,6 +19,11 @@ XDDA  vdda 0 out2 vout fb vcm ib3 pda pdab s21 s21b s22 s22b dda
 VPRB  fb vout dc 0 ac 1
 * the specified load, 5 pF || 1 MOhm
 CL    vout 0 5p
+* the macro's top-level wiring on VOUT (to the pin) and OUT2 (bench stand-ins): its flat
+* extraction less the leaves' own, python3 -m improx.wiring on the macro as drawn (design
+* notes, "The macro")
+CVOW  vout 0 17.9f
+CO2W  out2 0 8.7f
 RL    vout 0 1meg
 * C_SP22's DC level (bench only)
 RSP22 xdda.sp22 vcm 1e12

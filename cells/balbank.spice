@@ -7,8 +7,9 @@
 * VSS) behind a transmission gate to BAL; when the bit is off a pull-down holds its node at VSS, so an off
 * bit carries no charge from phase to phase. Complements come from kit inverters on VDDD.
 * Unit caps: TRIM bits are repeated 100 fF squares (8.11 um: 1.5 fF/um^2 x area + 0.08 fF/um x edge =
-* 99.95 fF); RANGE bits and C_fix are repeated 800 fF squares (23.04 um, 799.9 fF = 8 units), so a RANGE
-* step equals 32 TRIM units over the MIM corners to ~0.1 % (the edge term does not scale): monotonic in n.
+* 99.95 fF), TRIM0's one unit 7.79 um (92.3 fF: its MIM plus its wiring is half of TRIM1's); RANGE
+* bits and C_fix are repeated 800 fF squares (23.04 um, 799.9 fF = 8 units), so a RANGE step equals
+* 32 TRIM units over the MIM corners to ~0.1 % (the edge term does not scale): monotonic in n.
 * Bit TGs: n = p width, minimum length. An off bit's NMOS sits at VGS = 0 with VCM across it in Ph2/Ph4
 * and leaks out of SUM1 (L = 0.3 um: 3.6 nA/um at ff_hot; minimum length: 0.6 nA/um), so the gates are
 * short and small. Worst R_on (at ~VCM, ss_cold) ~48 kohm um: widths give each bit tau <= 160 ns, which
@@ -43,12 +44,12 @@ XCF15 BAL VSS cap_cmim w=23.04u l=23.04u
 XCF16 BAL VSS cap_cmim w=8.11u l=8.11u                   ; 100 fF units: two ring places of the TRIM array
 XCF17 BAL VSS cap_cmim w=8.11u l=8.11u
 
-*** TRIM0: 0.1 pF = 1 x 100 fF; TG 0.3u/0.3u: tau ~16 ns at ss_cold
+*** TRIM0: 0.1 pF = 1 x 92.3 fF + its own switch, bus and trunk; TG 0.3u/0.3u: tau ~16 ns at ss_cold
 XITRIM0 TRIM0B TRIM0 VDDD VSS sg13g2_inv_1               ; complement for the PMOS gate and the pull-down
 XTTRIM0N BAL TRIM0  CTRIM0 VSS  sg13_lv_nmos w=0.3u l=0.13u
 XTTRIM0P BAL TRIM0B CTRIM0 VDDA sg13_lv_pmos w=0.3u l=0.13u
 XDTRIM0  CTRIM0 TRIM0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; pull-down when off (minimum length: leakage path)
-XCTRIM0_00 CTRIM0 VSS cap_cmim w=8.11u l=8.11u
+XCTRIM0_00 CTRIM0 VSS cap_cmim w=7.79u l=7.79u   ; 92.3 fF, not 100: a switch, bus and trunk for one unit, not two, add 7.6 fF over half of TRIM1's
 
 *** TRIM1: 0.2 pF = 2 x 100 fF; TG 0.3u/0.3u: tau ~32 ns at ss_cold
 XITRIM1 TRIM1B TRIM1 VDDD VSS sg13g2_inv_1               ; complement for the PMOS gate and the pull-down

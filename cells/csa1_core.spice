@@ -81,8 +81,13 @@ XAMP  A1    AMPB A2   VDDA sg13_lv_pmos w=2u l=0.3u
 *** antenna protection: one gated-off NMOS per control line, its drain the n+/p-substrate junction
 * that the kit's antenna deck needs on each line (the lines rise 60-70 um on Metal3 to 0.065-0.3 um^2
 * gates). Not the kit's dantenna: its model stalls the whole circuit's transient on a switching line
-* (design notes, "csa1_core layout", item 7). Off (G = S = B = VSS); the lines are driven, so its
-* leakage and ~1 fF of junction go nowhere. 2 x 1 um fingers: each drain strip over 0.16 um^2.
+* (design notes, "csa1_core layout", item 7). Off (G = S = B = VSS), but at minimum length: a line held
+* high drives subthreshold current through it to VSS, drawn from VDDD by the line's driver (2.1 nA at
+* ff_hot, 53 pA at tt, nearly all through the channel; one line of each of the 8 pairs is high at any
+* time, power-down included: ~17 nA of VDDD at ff_hot); its ~1 fF of junction loads the driver. The
+* drawn row sits in a ptap ring (the VSS rail its top side) 5.5 um under OTA1's bias diodes: the ring
+* takes up what a line's edge injects into the substrate there.
+* 2 x 1 um fingers: each drain strip over 0.16 um^2.
 XADPDA   PDA   VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XADPDAB  PDAB  VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XADR1    R1    VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2

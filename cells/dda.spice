@@ -36,15 +36,15 @@ XC21  SP21 VSS cap_cmim w=25.8u l=25.8u                    ; C_SP21 1 pF, bottom
 XC22  SP22 VSS cap_cmim w=25.8u l=25.8u                    ; C_SP22 1 pF, matched to C_SP21
 
 * --- pair 1 (SP22 on the diode side, SP21 on the output side)
-XM1A  NA  SP22 S1A VSS sg13_lv_nmos w=20u l=2u ng=4        ; W*L = 40 um^2: sigma Vth ~0.6 mV, below the load term; 160 um^2 doubled the gate leakage droop of C_SP2x at ff_hot
-XM1B  NB1 SP21 S1B VSS sg13_lv_nmos w=20u l=2u ng=4
+XM1A  NA  SP22 S1A VSS sg13_lv_nmos w=20u l=1u ng=4        ; L=1u: weak inversion, small Cgs; at 20/2 um its gate carried 0.16-0.26 % of S1A's move into the floating C_SP22 while S21 wrote C_SP21, at 20/1 um 0.02-0.05 %; 20 um^2: sigma Vth ~0.85 mV
+XM1B  NB1 SP21 S1B VSS sg13_lv_nmos w=20u l=1u ng=4        ; matched to XM1A
 XRS1  S1A S1B VSS rhigh w=1u l=27.185u b=7                 ; RS = 2 RT ~ 320 kOhm: degeneration, range ~Vs; 8 stripes of l (the PCell's l), model length 226 um
 XRT1A S1A FT  VSS rhigh w=2u l=26.74u b=7                  ; RT ~ 160 kOhm: tail from the source voltage; 460 um^2 for matching; 8 stripes, model length 230 um
 XRT1B S1B FT  VSS rhigh w=2u l=26.74u b=7
 
 * --- pair 2 (FB on the diode side, VCM on the output side)
-XM2A  NA  FB  S2A VSS sg13_lv_nmos w=20u l=2u ng=4         ; matched to pair 1
-XM2B  NB1 VCM S2B VSS sg13_lv_nmos w=20u l=2u ng=4
+XM2A  NA  FB  S2A VSS sg13_lv_nmos w=20u l=1u ng=4         ; matched to pair 1 (their curvatures cancel in the loop)
+XM2B  NB1 VCM S2B VSS sg13_lv_nmos w=20u l=1u ng=4
 XRS2  S2A S2B VSS rhigh w=1u l=27.185u b=7
 XRT2A S2A FT  VSS rhigh w=2u l=26.74u b=7
 XRT2B S2B FT  VSS rhigh w=2u l=26.74u b=7
@@ -60,8 +60,8 @@ XMPB  NBN IB3 VDDA VDDA sg13_lv_pmos w=0.9u l=2u           ; ~1.25 uA into the N
 XMNB  NBN NBN VSS  VSS  sg13_lv_nmos w=4u l=2u             ; NMOS reference diode
 XM6   VOUT NB1 VDDA VDDA sg13_lv_pmos w=55u l=2u ng=5      ; ~6 uA; W set so that V(NB1) = V(NA) at tt (systematic offset ~0.1 mV at tt); 11 um fingers fit beside the load
 XMN7  VOUT NBN VSS VSS sg13_lv_nmos w=14.5u l=2u ng=4      ; ~6 uA sink (width set by simulation: DIBL at VDS 0.6 V); holds 1 MOhm at up to 0.9 V
-XCC   NB1 NZ  cap_cmim w=38u l=38u                         ; Miller capacitor 2.2 pF: unity gain ~0.8 MHz, below gm6/C_L with 5 pF
-XRZ   NZ  VOUT VSS rhigh w=0.5u l=14u                      ; nulling resistor ~38 kOhm: LHP zero near gm6/C_L; 22 kOhm left 63 deg at ff_hot
+XCC   NB1 NZ  cap_cmim w=32.6u l=32.6u                     ; Miller capacitor 1.6 pF: unity gain 0.61 / 0.88 / 1.24 MHz at ss_cold / tt / ff_hot, so VOUT has settled at tick 63 at ss_cold (2.2 pF: 0.45 MHz there, 0.22 % of the step still to go)
+XRZ   NZ  VOUT VSS rhigh w=0.5u l=18u                      ; nulling resistor ~49 kOhm: LHP zero near gm6/C_L; with 1.6 pF, 38 kOhm left 62 deg at ff_hot and 60 kOhm a slow doublet at ss_cold
 
 * --- power-down (minimum length)
 XMPD0 IB3 PDAB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u       ; PD: PMOS bias gate to VDDA

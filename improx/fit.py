@@ -150,6 +150,18 @@ def test_step_design(cap="typ"):
 TEST_STEP_DESIGN = test_step_design("typ")
 
 
+def gain_design(vdd, cap="typ"):
+    """The gain A of the design at the corner (V per F of electrode change): the held output
+    moves by VDDA x dC / (2 C_AMP1) x C_SP / C_AMP2 (architecture, "Signal path"), every
+    capacitor MIM, so A follows VDDA and 1 / (MIM scale): 0.2 mV/fF at 1.2 V and typical MIM."""
+    if cap not in MIM_SCALE:
+        raise RecordError(f"unknown MIM corner {cap!r}")
+    if not vdd > 0:
+        raise RecordError(f"VDDA {vdd!r} is not positive")
+    m = MIM_SCALE[cap]
+    return vdd / (2 * C_AMP1 * m) * (C_SP * m) / (C_AMP2 * m)
+
+
 def production_sweep(vout, vdd, full_scale, design=TEST_STEP_DESIGN):
     """Figures of the TEST sweep: vout, the held outputs at k = 0 .. 7 in code order (V);
     vdd, VDDA (V); full_scale, the same run's held change for a 1 pF electrode step (V).

@@ -11,6 +11,7 @@ import subprocess
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DRAWN = ("csa1_core", "balbank", "csa2", "dda", "bias")
+MACRO = "improx_core"
 
 # figures that bench vstep prints, in the record's order: (name, what, unit)
 FIGURES = [
@@ -60,10 +61,14 @@ def parse_log(text, source="log"):
 
 
 def view_of(netlist_text):
-    """The view that a run simulated, from the netlist signoff gave it: 'extracted leaves'
-    when every drawn leaf is Magic's extraction, else the leaves that were schematic."""
+    """The view that a run simulated, from the netlist signoff gave it: 'extracted macro' when
+    the macro improx_core is Magic's flat extraction (it holds every leaf as drawn);
+    otherwise 'extracted leaves' when every drawn leaf is Magic's extraction, else the leaves
+    that were schematic."""
     extracted = set(re.findall(r"(?m)^\*\s*(\w+), extracted by Magic", netlist_text))
     defined = set(re.findall(r"(?im)^\.subckt\s+(\w+)", netlist_text))
+    if MACRO in extracted and MACRO in defined:
+        return "extracted macro"
     missing = [c for c in DRAWN if c not in defined]
     if missing:
         raise RecordError(f"netlist: no subcircuit {', '.join(missing)}")

@@ -37,13 +37,25 @@ top = prims.top
 
 # ---------------------------------------------------------------- unit capacitors
 U_T, U_R = 8.11, 23.04           # TRIM and C_fix units (cells/balbank.spice)
+# TRIM0's unit: its switch, bus and trunk serve one unit, not two as TRIM1's do, so at 8.11 um
+# TRIM0 held ~7.6 fF more than half of TRIM1 (C_bal(1) - C_bal(0) 117.7 fF against 220.1 / 2
+# at tt) and every even-to-odd step was the bank's largest. Its MIM is drawn 7.79 um, about
+# the same centre (the centroid stays at the array's centre; strap and trunk in place), so
+# that its MIM plus its wiring is half of TRIM1's at each corner (bench bank_steps:
+# 110.1 / 110.0 fF at tt, 119.2 / 119.9 at ss_cold, 101.1 / 100.2 at ff_hot).
+U_T0 = 7.79
 # A TRIM unit carries more wire per fF than a RANGE unit (its plate's edge, strap, island
 # and trunk share over 100 fF, not 800 fF): 31 TRIM units of bits 0-4 hold ~130 fF more
 # wiring than the 4 units of RANGE0. Each RANGE unit gets it back as wiring too: a Metal4
 # plate under its bottom plate (Metal4-Metal5, ~76 aF/um2), joined to its island, so that a
 # RANGE bit has the TRIM array's wiring per fF at every MIM corner. PLATE: the plate's
-# height (um) under a RANGE0 and a RANGE1 unit, set on the extraction (bench bank_steps).
-PLATE = {"0": 20.8, "1": 20.4}
+# height (um) under a RANGE0 and a RANGE1 unit, set on the extraction (bench bank_steps):
+# 5.4 fF/um on RANGE0, 12.3 fF/um on RANGE1. Set again with the smaller TRIM0 (20.8 and 20.4
+# before), which lowered bits 0-4 by 7.5 fF and raised each RANGE carry by as much: the
+# carries 31 -> 32, 63 -> 64, 95 -> 96 and 127 -> 128 now lie at 0.87 to 1.07 mean steps at
+# the three corners, under the bank's largest step (1.09, from the coupling between the
+# TRIM buses and trunks, TRIM2 turning on with TRIM5 on).
+PLATE = {"0": 19.55, "1": 19.3}
 D_W = 8.11                       # depth of the large array's ring dummies
 CH = 3.35                        # channel under each unit row: strap, island, sheet
 _holes = pya.Region()
@@ -109,6 +121,11 @@ for i in range(9):
         xt = tslots({int(r[src]) for r in TMAP})[b]
         if c > 3:
             xt = U_T - xt
+        if b == 0:                                              # the smaller TRIM0 unit:
+            d = (U_T - U_T0) / 2                                # strap and trunk in place
+            t_isl.setdefault((c, b), []).append(unit(x + d, y + d, U_T0, U_T0, xt - d,
+                                                     "CTRIM0", _holes))
+            continue
         t_isl.setdefault((c, b), []).append(unit(x, y, U_T, U_T, xt, f"CTRIM{b}", _holes))
 XS1 = XS0 + 8 * PX_T + U_T                                       # right edge of the ring
 YS1 = YS0 + 10 * PY_T + U_T

@@ -402,13 +402,22 @@ hw("M4", HX + 7.8, 2 * AX - HX - 7.8, Y_BVSS, 0.6)             # the bridge's VS
 # Antenna protection (XAD*): one 32-finger NMOS under the VSS rail, gates and sources on
 # VSS (the source strips run up to the rail and down to the gate bar), each control line's
 # drain strip between two VSS strips, dropping on Metal3 to its track. x 72-90, clear of
-# PDA's rise at 67.6 and the VSS drop on the axis.
+# PDA's rise at 67.6 and the VSS drop on the axis. Its drains are n+ junctions on switching
+# lines 5.5 um below OTA1's bias diodes (MB2, MB4, MB6 at y 27): a ptap ring closes round
+# it with the VSS rail as its top side, so the carriers that a line's edge pushes into the
+# substrate are taken up by taps on all four sides, not only on the OTA's.
 TIE_X, TIE_Y = 72.0, 20.5                                      # active 20.5-21.5, gate bar at 20.0
 st = ["VSS"]
 for n in CTRL:
     st += [n, "VSS"]
 tie = Mos("nmos", TIE_X, TIE_Y, 32.0, 0.13, 32, st, ["VSS"] * 32, {"VSS": 0.5},
           bus={n: TIE_Y + 0.5 for n in CTRL}, rail={"VSS": Y_VSS}, flip=True)
+for x0, y0, x1, y1 in ((70.8, 18.7, 89.8, 19.3),                # bottom of the ring
+                       (70.8, 19.3, 71.4, Y_VSS - 0.4),          # left, up to the rail
+                       (89.2, 19.3, 89.8, Y_VSS - 0.4)):         # right, up to the rail
+    tap("p", x0, y0, x1, y1)
+for x0 in (70.8, 89.2):                                         # the sides' Metal1 joined to
+    box("M1", x0 + 0.02, 18.72, x0 + 0.58, Y_VSS)               # the bottom's and the rail's
 for i, n in enumerate(CTRL):
     x = tie.sx[2 * i + 1]
     via(x, TIE_Y + 0.5, "M2", "M3")

@@ -5,24 +5,26 @@
 #
 # Floor plan (um, cell about 104 x 102; the axis of the pairs and the degeneration at
 # x = AX = 50.65, S21/S22's axis at x = X_SP = 34.9):
-#   y 64-102   MIM row: a dummy strip | C_SP21 | C_SP22 | C_C; C_SP21 and C_SP22 side by side,
-#              top-aligned with C_C, same size and orientation, each with a MIM at the same
-#              3 um gap on both sides, their contacts mirror images about X_SP
+#   y 64-102   MIM row: a dummy strip | C_SP21 | C_SP22 | C_C (1.6 pF); C_SP21 and C_SP22 side
+#              by side, top-aligned with C_C, same size and orientation, each with a MIM at
+#              the same 4.8 um gap on both sides and a VSS TopMetal1 shield in every gap;
+#              their contacts mirror images about the gap between them
 #   y 64-73    under C_SP21/C_SP22: S21 and S22 as mirror images about X_SP (one NMOS over one
 #              PMOS, two fingers each, OUT2 on the shared middle strip), their ptap and well
 #              taps; under C_C its contacts and RZ
 #   y 44-58    PMOS in one NWell, ntap rail on top: the load XM3/XM4 (16 fingers of 10 um,
 #              drains ABBAABBA), XMPD1, XM6, the bias XMP0, XMPB, XMPD0
 #   y 37-44    NMOS: pair 1 (XM1A/2 | XM1B | XM1A/2) left and pair 2 its mirror image right,
-#              each common centroid with a dummy at each end; XMFT on the axis; XMN7, XMNB,
-#              XMND0 on the right
+#              each common centroid with a dummy at each end, pair 1's two gate bars with a
+#              VSS bar between them; XMFT on the axis; XMN7, XMNB, XMND0 on the right
 #   y 33-36    the sources' buses S1A S1B | S2A S2B and the common foot FT, then a ptap row
 #   y 2-33     the six rhigh of the degeneration in one row, terminals on top: D RT1A RT1B RS1
 #              | RS2 RT2B RT2A D, the right half the mirror image of the left (pair 1's and
 #              pair 2's tails then take opposite shares of a linear gradient, which cancel at
 #              the output), dummies (both ends on VSS) at the row's ends; a ptap ring around
 # Metals: M1 gate bars and taps, M2 device buses (horizontal), M3 vertical, M4 the MIM pads,
-# M5 and TopMetal1 only in the MIMs. The schematic's ng is the drawn finger count.
+# M5 and TopMetal1 in the MIMs and their shields. The schematic's ng is the drawn finger
+# count. The outline (104.4 x 101.7 um) and every pin label keep the places of the first cut.
 import os
 import sys
 
@@ -103,34 +105,47 @@ for n, xl in term.items():
         via(xe, YB[n], "M1", "M2")
 
 # ---------------------------------------------------------------- NMOS row
-# Each pair: A as two halves of 2 x 5/2 um around B (4 x 5/2 um), one dummy finger at each
+# Each pair: A as two halves of 2 x 5/1 um around B (4 x 5/1 um), one dummy finger at each
 # end; pair 2 the mirror image of pair 1 about the axis. Buses: S_A, S_B (sources), NB1, NA
 # (drains, across both pairs); gate bars: VSS (dummies), A, B.
+# Pair 1's gates are the held plates: its B bar (SP21) lies lowest and spans B alone, a VSS
+# bar lies over it across the whole pair, and the A bar (SP22) crosses B above that shield,
+# so the two held nets never run side by side (drawn without the shield: the A bar ran
+# 0.25 um from the B bar along B). Pair 2 (FB, VCM: both driven) keeps A below B, so that
+# its two gate pins stay where the macro meets them.
 PYN = YT + 4.2
 Y_SAp, Y_SBp, Y_NB1, Y_NA = PYN + 0.8, PYN + 1.6, PYN + 3.4, PYN + 4.2
-W_D, W_H, W_B = 2.68, 5.06, 9.82
+W_D, W_H, W_B = 1.68, 3.06, 5.82                              # active widths at L = 1 um
 W_P = 2 * W_D + 2 * W_H + W_B + 4 * 0.6
 C1 = g(AX - 23.2)                                              # pair 1's centre
+H_LO, H_SH, H_HI = 0.5, 1.05, 1.6                              # gate bar heights above the active
 pairs = {}
 for k, (c, ga, gb, sa, sb) in enumerate(((C1, "SP22", "SP21", "S1A", "S1B"),
                                          (2 * AX - C1, "FB", "VCM", "S2A", "S2B"))):
+    ha_, hb_ = (H_HI, H_LO) if k == 0 else (H_SH, H_HI)
     x0 = c - W_P / 2
-    d0 = Mos("nmos", x0, PYN, 5, 2, 1, ["VSS", "VSS"], ["VSS"], {"VSS": 0.5}, rail={"VSS": Y_PT})
-    ha = Mos("nmos", x0 + W_D + 0.6, PYN, 10, 2, 2, [sa, "NA", sa], [ga] * 2, {ga: 1.05},
+    d0 = Mos("nmos", x0, PYN, 5, 1, 1, ["VSS", "VSS"], ["VSS"], {"VSS": H_LO}, rail={"VSS": Y_PT})
+    ha = Mos("nmos", x0 + W_D + 0.6, PYN, 10, 1, 2, [sa, "NA", sa], [ga] * 2, {ga: ha_},
              {sa: Y_SAp, "NA": Y_NA})
-    hb = Mos("nmos", x0 + W_D + W_H + 1.2, PYN, 20, 2, 4, [sb, "NB1", sb, "NB1", sb], [gb] * 4,
-             {gb: 1.6}, {sb: Y_SBp, "NB1": Y_NB1})
-    hc = Mos("nmos", x0 + W_D + W_H + W_B + 1.8, PYN, 10, 2, 2, [sa, "NA", sa], [ga] * 2,
-             {ga: 1.05}, {sa: Y_SAp, "NA": Y_NA})
-    d1 = Mos("nmos", x0 + W_P - W_D, PYN, 5, 2, 1, ["VSS", "VSS"], ["VSS"], {"VSS": 0.5},
+    hb = Mos("nmos", x0 + W_D + W_H + 1.2, PYN, 20, 1, 4, [sb, "NB1", sb, "NB1", sb], [gb] * 4,
+             {gb: hb_}, {sb: Y_SBp, "NB1": Y_NB1})
+    hc = Mos("nmos", x0 + W_D + W_H + W_B + 1.8, PYN, 10, 1, 2, [sa, "NA", sa], [ga] * 2,
+             {ga: ha_}, {sa: Y_SAp, "NA": Y_NA})
+    d1 = Mos("nmos", x0 + W_P - W_D, PYN, 5, 1, 1, ["VSS", "VSS"], ["VSS"], {"VSS": H_LO},
              rail={"VSS": Y_PT})
     hw("M1", ha.bar[ga][0], hc.bar[ga][1], ha.bar[ga][2])      # A's gate bar across B
     hw("M2", ha.bus[sa][0], hc.bus[sa][1], Y_SAp)              # A's sources across B
+    if k == 0:                                                 # VSS shield between SP21 and SP22
+        ysh = PYN + 5.0 + H_SH
+        box("M1", d0.bar["VSS"][0], ysh - 0.15, d1.bar["VSS"][1], ysh + 0.15)
+        for d in (d0, d1):                                     # down to each dummy's VSS bar
+            box("M1", d.bar["VSS"][0], d.bar["VSS"][2], d.bar["VSS"][1], ysh)
     pairs[k] = (ha, hb, hc, x0)
     # the sources down to their buses over the resistors, from above the terminal of RT
     # (RT1A/RT2A for S_A, RT1B/RT2B for S_B) that lies under the pair
-    for n, yp in ((sa, Y_SAp), (sb, Y_SBp)):
+    for n, yp, dev in ((sa, Y_SAp, ha if k == 0 else hc), (sb, Y_SBp, hb)):
         xd = min(term[n]) if k == 0 else max(term[n])
+        dev.bext(n, xd)
         vw("M3", xd, YB[n], yp)
         via(xd, YB[n], "M2", "M3")
         via(xd, yp, "M2", "M3")
@@ -150,11 +165,14 @@ hw("M2", min(term["FT"]), max(term["FT"]), Y_FT)
 hw("M2", p1a.bus["NA"][0], p2c.bus["NA"][1], Y_NA)
 hw("M2", p1b.bus["NB1"][0], p2b.bus["NB1"][1], Y_NB1)
 # pair 2's gates are ports: FB (A) and VCM (B)
-label("FB", "M1", p2a.bar["FB"][0] + 0.3, p2a.bar["FB"][2])
-label("VCM", "M1", p2b.bar["VCM"][0] + 0.3, p2b.bar["VCM"][2])
+X_FB, X_VCM = 63.92, 69.58                                    # the pins' places (macro)
+p2a.ext("FB", X_FB)
+p2b.ext("VCM", X_VCM)
+label("FB", "M1", X_FB, p2a.bar["FB"][2])
+label("VCM", "M1", X_VCM, p2b.bar["VCM"][2])
 
 # second stage sink and the NBN diode, right of pair 2 (gate bar NBN at PYN + 4.6)
-X7 = g(pairs[1][3] + W_P + 0.9)
+X7 = 88.6                                                      # XMN7's place, as drawn before (PDA pin)
 mn7 = Mos("nmos", X7, PYN, 14.5, 2, 4, ["VSS", "VOUT", "VSS", "VOUT", "VSS"], ["NBN"] * 4,
           {"NBN": 0.975}, {"VOUT": PYN + 1.8}, rail={"VSS": Y_PT})  # XMN7 14.5/2 um ng=4
 mnb = Mos("nmos", X7 + 10.6, PYN, 4, 2, 1, ["VSS", "NBN"], ["NBN"], {"NBN": 0.6},
@@ -241,18 +259,38 @@ m6.bext("VOUT", X_VO)
 
 # ---------------------------------------------------------------- MIM row and S21/S22
 YR = PYP + 13.5                                                # RZ's body (0.5 um high)
-YM = PYP + 18.6                                                # C_C's lower edge
-S_SP, S_CC, GAP = 25.8, 38.0, 3.0
-x_cc = 65.2
-x_sp22 = x_cc - GAP - S_SP
-x_sp21 = x_sp22 - GAP - S_SP
-X_SP = (x_sp21 + S_SP + x_sp22) / 2                            # S21/S22's axis
-Y_SP = YM + S_CC - S_SP                                        # C_SP21/C_SP22, top-aligned
+YM = PYP + 18.6                                                # the MIM row's lower edge
+# MIM row, left to right: a dummy strip, C_SP21, C_SP22, C_C, all top-aligned, 4.8 um apart
+# with a VSS TopMetal1 shield in each gap, so that C_SP21 and C_SP22 each have a MIM at the
+# same distance behind a shield on both sides (drawn 3 um apart without shields, their top
+# plates took 1.0 fF of the 3.43 fF between SP21 and SP22). TopMetal1 needs 1.64 um of width
+# and of space: a 4.8 um MIM gap is a 5.4 um TopMetal1 gap, a 2.0 um shield with 1.7 um beside.
+S_SP, S_CC, GAP = 25.8, 32.6, 4.8
+Y_TOP = YM + 38.0                                              # the row's upper MIM edge
+x_dm = 1.6
+x_sp21 = x_dm + 3.0 + GAP
+x_sp22 = x_sp21 + S_SP + GAP
+x_cc = x_sp22 + S_SP + GAP
+X_SP = 34.9                                                    # S21/S22's axis (OUT2, S21, S22 pins)
+Y_SP = Y_TOP - S_SP                                            # C_SP21/C_SP22, top-aligned
+Y_CC = Y_TOP - S_CC                                            # C_C, top-aligned
 sp21_t, sp21_b = mim(x_sp21, Y_SP, S_SP, S_SP - 4.0, 4.0)      # XC21 SP21 VSS
 sp22_t, sp22_b = mim(x_sp22, Y_SP, S_SP, 4.0, S_SP - 4.0)      # XC22 SP22 VSS (mirror image)
-cc_t, cc_b = mim(x_cc, YM, S_CC, X_N1 - x_cc, 100.98 - x_cc)   # XCC NB1 NZ
-# dummy strip left of C_SP21 (both plates on VSS): same height and gap as C_SP22's other side
-x_dm = x_sp21 - GAP - 3.0
+cc_t, cc_b = mim(x_cc, Y_CC, S_CC, X_N1 - x_cc, 100.98 - x_cc) # XCC NB1 NZ
+box("TM1", cc_t - 1.0, Y_CC, cc_t + 1.0, Y_CC + 1.2)           # the PCell insets C_C's TopMetal1 0.55 um
+# the shields: TopMetal1 on VSS, TopVia1 down to a Metal5 strip that joins the grounded
+# bottom plates beside it (left and middle); the right one's strip stays 0.6 um off C_C's
+# bottom plate (NZ)
+for xg, (m5a, m5b) in ((x_dm + 3.0 + GAP / 2, (x_dm + 3.4, x_sp21 - 0.4)),
+                       (x_sp21 + S_SP + GAP / 2, (x_sp21 + S_SP + 0.4, x_sp22 - 0.4)),
+                       (x_sp22 + S_SP + GAP / 2, (x_sp22 + S_SP + 0.4, x_cc - 1.2))):
+    box("TM1", xg - 1.0, Y_SP - 0.6, xg + 1.0, Y_TOP + 0.3)
+    box("M5", m5a, Y_SP - 0.6, m5b, Y_TOP + 0.6)
+    yv = Y_SP
+    while yv + 0.42 < Y_TOP:
+        box("TV1", xg - 0.21, yv, xg + 0.21, yv + 0.42)
+        yv += 2.0
+# dummy strip left of C_SP21 (both plates on VSS): same height and gap as C_C on C_SP22's side
 dm = ly.create_cell("cmim", "SG13_dev", {"w": "3u", "l": f"{S_SP:g}u"})
 inst(dm, pya.DTrans(pya.DVector(x_dm, Y_SP)))
 box("TM1", x_dm + 0.5, Y_SP - 3.9, x_dm + 2.5, Y_SP + 0.5)   # top plate: strap, island
@@ -292,9 +330,9 @@ for s_ in (-1, 1):                                             # the switches' w
 via(X_SP, Y_SM, "M1", "M3")
 vw("M3", X_SP, Y_SM, Y_SM + 3.5)
 label("OUT2", "M3", X_SP, Y_SM + 3.3)
-for net, s_, xt, pbar in (("SP21", -1, sp21_t, p1b), ("SP22", 1, sp22_t, p1a)):
+# SP21 comes down over pair 1's B (its bar spans B alone), SP22 right of the pair
+for net, s_, xt, pbar, xm in (("SP21", -1, sp21_t, p1b, 29.9), ("SP22", 1, sp22_t, p1a, X_SP + 2.2)):
     xs_ = X_SP + s_ * 0.86
-    xm = X_SP + s_ * 2.2
     via(xs_, Y_SM, "M1", "M2")
     hw("M2", xs_, xm, Y_SM)
     via(xm, Y_SM, "M2", "M3")
@@ -316,21 +354,24 @@ vw("M3", 0.8, Y_PT, Y_SPT)
 via(0.8, Y_PT, "M1", "M3")
 
 # ---------------------------------------------------------------- NB1, VOUT, RZ, NZ
-vw("M3", X_N1, Y_PB, YM - 3.0)                                 # NB1 up to C_C's top plate
-via(X_N1, YM - 3.0, "M3", "M4")
-# RZ: rhigh 0.5/14 um lying along x under C_C, VOUT at its left end, NZ at its right end
-rz = ly.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "14u", "b": "0"})
+vw("M3", X_N1, Y_PB, Y_CC - 3.0)                               # NB1 up to C_C's top plate
+via(X_N1, Y_CC - 3.0, "M3", "M4")
+# RZ: rhigh 0.5/18 um lying along x under C_C, VOUT at its left end, NZ at its right end
+rz = ly.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "18u", "b": "0"})
 trz = pya.DTrans(pya.DTrans.R90, pya.DVector(100.7, YR))
 inst(rz, trz)
 rhigh_layers(rz, trz)
 vw("M3", X_VO, mn7.bus["VOUT"][2], YR + 0.25)
 via(X_VO, mn7.bus["VOUT"][2], "M2", "M3")
 via(X_VO, m6.bus["VOUT"][2], "M2", "M3")
-via(86.42, YR + 0.25, "M1", "M3")
+X_RZ = 82.42                                                   # RZ's left end: M2 over to X_VO
+via(X_RZ, YR + 0.25, "M1", "M2")
+hw("M2", X_RZ, X_VO, YR + 0.25)
+via(X_VO, YR + 0.25, "M2", "M3")
 label("VOUT", "M3", X_VO, YR - 1.0)
 via(100.98, YR + 0.25, "M1", "M3")
-vw("M3", 100.98, YR + 0.25, YM - 3.0)
-via(100.98, YM - 3.0, "M3", "M4")
+vw("M3", 100.98, YR + 0.25, Y_CC - 3.0)
+via(100.98, Y_CC - 3.0, "M3", "M4")
 
 # ---------------------------------------------------------------- output
 finish("dda", globals().get("png"))

@@ -67,6 +67,8 @@ extracted the bench needs `--schematic` or its port-level figures (`cm_low_mv`,
 5. **Held C_SP21 drooped 2 mV in 30 us at ff_hot, VOUT drifted 1.4 mV** (pairs 40/4 um). Gate
    tunnelling of the large input devices (0.84 nA each), larger on the higher input. Fix:
    pairs 20/2 um: VOUT drift 0.51 mV in 30 us at ff_hot (0.2 % FS, open item below).
+   (The pairs are 20/1 um since: section "The held sample's memory mended (dda)"; their gate
+   area, and so this tunnelling, is about half.)
 6. **S21 and S22 sampled 1.3 mV apart at 0.25 V.** Transmission-gate injection depends on the
    level. Fix: S21/S22 0.5/0.5 um: 0.84 mV, nearly linear in the level (a gain term, not INL).
 
@@ -169,7 +171,7 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    | schematic | 0.16 % | 0.33 % (0.12 % at tick 64) | 0.26 % | 0.17 / 0.10 / 0.28 % |
 
    The DDA alone reads 0.04 to 0.07 % above the whole circuit (its OUT2 is a 10 kΩ source,
-   not CSA2). Not mended here. What a mend must reach: a VSS shield between the two top
+   not CSA2). Mended since (section "The held sample's memory mended (dda)"). What a mend had to reach: a VSS shield between the two top
    plates removes (a), 0.28 to 0.33 %; (b) alone still leaves 0.26 % at ff_hot
    and (c) 0.22 % at ss_cold, so the architecture's "at most 0.2 % at every corner" needs
    more than the shield: larger C_SP21/C_SP22 (2 pF halves (a) and (b)), or a DDA that is
@@ -182,6 +184,74 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    held values within 6 µV (`signoff sim signoff/improx.toml inl --corner ss_cold`,
    2026-12-24), so the cap is not the cause. Far inside the 1 % row; left as it is until the
    memory itself is mended and bounded (architecture, "Timing": at most 0.2 %).
+
+## The held sample's memory mended (dda)
+
+The memory of item 9 of "Whole circuit" came from three causes: (a) 3.43 fF between SP21 and
+SP22 in the drawn dda, (b) pair 1's SP22 device carrying the move of its source S1A into the
+floating C_SP22 while S21 writes C_SP21, and (c) at ss_cold the DDA still settling at the
+read. Mended in the dda alone: the read stays at tick 63, C_SP21 and C_SP22 stay 1 pF.
+
+- (a) Where the 3.43 fF lay: with C_SP21 drawn 10 µm further from C_SP22 (a scratch cut,
+  outline not kept) 2.39 fF remained, so the two top plates side by side took 1.0 fF and
+  the rest was pair 1's gate bars: SP22's bar crossed XM1B 0.25 µm from SP21's bar along
+  its whole width. Fix: pair 1's SP21 bar drawn lowest over XM1B alone, a VSS bar above it
+  across the pair (tied to both dummies' gate bars), SP22's bar above that; SP21 taken down
+  over XM1B; a VSS TopMetal1 shield (2 µm, TopVia1 to the grounded bottom plates' Metal5) in
+  each of the three 4.8 µm gaps of the MIM row, so that C_SP21 and C_SP22 each have a MIM
+  behind a shield on both sides. Extracted: 0.17 fF between SP21 and SP22 (`signoff
+  extract signoff/dda.toml dda`); SP21 17.3 fF and SP22 21.1 fF of wiring in all (SP22's
+  Metal4 to its plate is 5.4 µm longer).
+- (b) Pair devices 20/2 µm → 20/1 µm (all four, so the pairs still match): at the same
+  current the shorter device sits deeper in weak inversion, where its gate-source
+  capacitance is a small part of Cox·W·L (DDA alone, schematic, memory at tick 63 at
+  ff_hot: 20/2 µm 0.258 %, 10/2 µm 0.233 %, 10/1 µm 0.050 %, 20/1 µm 0.046 %, 20/0.5 µm
+  −0.012 %). 20/1 µm kept: 0.02 to 0.05 % at the three corners; L = 0.5 µm was not taken
+  for its Vth roll-off and mismatch. The supply current is unchanged (21.1 / 16.6 / 28.6 µA
+  at tt / ss_cold / ff_hot, operating point, against 21.0 / 16.6 / 28.1 µA), and so is the
+  DDA alone's INL over −50 … +300 mV (0.008 / 0.004 / 0.017 % of 250 mV against 0.009 /
+  0.004 / 0.021 %).
+- (c) C_C 2.2 pF → 1.6 pF (32.6 µm square) and RZ 0.5/14 µm → 0.5/18 µm (about 49 kΩ):
+  loop unity gain 0.61 / 0.88 / 1.24 MHz at ss_cold / tt / ff_hot against 0.45 / 0.64 /
+  0.95 MHz (DDA alone, extracted), phase margin 89.7 / 79.0 / 63.7° (row dda_stability,
+  `signoff run signoff/dda.toml`). The 5.4 µm freed in the MIM row hold the shields; C_C
+  keeps its top edge and right edge.
+
+Result (DDA alone, extracted dda, memory at tick 63): 0.030 / 0.059 / 0.046 % at tt /
+ss_cold / ff_hot, against 0.37 / 0.53 / 0.48 % on the first drawn dda in the same deck.
+Whole circuit, bench `whole` (memory_pct, magnitude): 0.0011 / 0.0246 / 0.0274 % at tt /
+ss_cold / ff_hot, against 0.41 / 0.54 / 0.54 %; ripple_pct_fs (row vout_hold) 0.257 /
+0.226 / 0.363 % against 0.41 / 0.54 / 0.56; span 197.95 / 170.42 / 231.79 mV against
+197.16 / 169.47 / 230.27 mV.
+
+First sample after a long sleep (bench `wakeup`, long sleep now with the electrode at
++1 pF throughout, first held sample against the mean of the third and fourth):
+−0.090 / −0.153 / −0.137 mV, 0.046 / 0.090 / 0.059 % FS at tt / ss_cold / ff_hot, against
+−1.96 / −3.12 / −2.06 mV (1.84 % FS at ss_cold) before. The plates' power-down level was
+not changed: with the coupling gone, the swing from it no longer reaches the held output.
+t_wake 64.8 / 65.7 / 64.7 µs.
+
+Attempts that failed, each with its cause and fix:
+
+1. **Narrower pair devices alone did not cut (b)** (DDA alone, schematic, ff_hot: 10/2 µm
+   gave 0.233 % against 0.258 %). Halving W at the same current moves the device towards
+   moderate inversion, where Cgs is a larger part of its smaller Cox·W·L, and S1A moves
+   more (lower gm). Fix: the shorter device, 20/1 µm (0.046 %).
+2. **C_C 1.6 pF with RZ unchanged left 62.0° at ff_hot** (DDA alone, schematic, stab_dda
+   deck), 2° above the row. A larger RZ (0.5/22 µm, about 60 kΩ) gave 68.7°, but its zero
+   fell below the unity gain and the doublet left a slow tail at ss_cold: 0.086 % at tick
+   63 against 0.025 % with 0.5/14 µm. Fix: 0.5/18 µm, 65.6° (schematic) and 0.050 %; 63.7°
+   and 0.059 % extracted.
+3. **C_C's top plate open in LVS** (first cut of the new MIM row: "unmatched nets ...
+   cap_cmim top plate"). The cmim PCell insets its TopMetal1 0.55 µm at 32.6 µm, and
+   `prims.mim`'s strap stops 0.5 µm onto the plate (the same as bias, item 3 of "Drawn
+   front end"). Fix in `layout/dda.py`: its own TopMetal1 piece 1.2 µm onto C_C's plate.
+
+Open: the stab_dda operating point at ff_hot still converges only through ngspice's
+transient fallback (signoff's note; before this change it did so at all three corners).
+Not run: the DDA's offset with mismatch (the pair devices' σVth grows about √2, to about
+0.85 mV each, against the load mirror's larger term), `inl`, `offset`, `trim`, `noise` and
+the rest of `signoff/improx.toml`.
 
 ## Open against the error budget (no row missed)
 
@@ -278,6 +348,33 @@ MIR 20 fF, NR 2 fF, against 50 fF allowed on each internal node.
    Fix: INN1 drawn up on Metal3 to a pin 0.9 um below SUM1's on its rail; INN1 now carries
    14 fF of extracted wiring (SUM1 31 fF, as before).
 
+10. **The antenna diodes' drains sat 5.5 µm from OTA1's bias diodes.** These are the XAD*
+   row: 32 fingers at x 72-88.6, y 20.5-21.5. Only the VSS rail's ptap (y 23.4-24.2) lay
+   between them and MB2, MB4 and MB6 (y 27). Every control-line edge pushes charge through
+   an n+ drain junction into the substrate there.
+
+   Fix: a ptap ring closes around the row.
+   - Bottom strip: y 18.7-19.3.
+   - Side strips: x 70.8-71.4 and 89.2-89.8.
+   - The VSS rail is the top side.
+   - Every pin and the outline are unchanged.
+
+   Failure on the way: DRC M1.b (Metal1 notch, 4 places). tap() insets its Metal1 0.02 µm
+   from the active, which left 0.04 µm notches where the side strips meet the bottom strip
+   and the rail. Fix: one Metal1 bar along each side from the bottom strip to the rail.
+
+   The cell's comment said the diodes' leakage "goes nowhere". In fact each one conducts
+   subthreshold current to VSS whenever its line is high, and the line's driver draws it
+   from VDDD:
+   - 2.10 nA at ff_hot (VD = 1.26 V, 70 °C) and 53 pA at tt.
+   - 2.08 nA of the 2.10 nA leaves by the source. The body takes 0.1 pA and the gate 15 pA.
+   - One device (w = 2 µm, l = 0.13 µm, ng = 2) was simulated alone in a plain ngspice
+     deck, operating point, with the kit's mos_ff and mos_tt models.
+   - One line of each of the 8 complementary pairs is always high, power-down included.
+     That is about 17 nA of VDDD at ff_hot, which is not in any row (pd_current is VDDA).
+   - The ring does not change this current. A longer gate would reduce it, but it would
+     also widen the row past the VSS drop on the axis.
+
 ## Drawn front end: csa2, dda and bias
 
 Each drawn with the kit's PCells and the shared primitives (`layout/prims.py`), judged in
@@ -290,8 +387,10 @@ only). Runs of their first cuts, in working folders that are not kept:
   schematic; X 10.8 fF and INN2 4.3 fF of wiring (30 fF allowed each).
 - dda (10,615 um^2, over the plan's ~8,000: the resistor row is 97 x 31 um and the MIM row
   104 x 38.6 um): SIGNOFF PASS; dda_stability 82.9 / 91.4 / 69.7 deg (83.6 / 91.8 / 70.9
-  on the schematic); SP21 21.2 fF and SP22 20.9 fF of wiring, 3.8 fF between their top
-  plates (about 0.4 % of a sample step, and only when SP21 changes between cycles). The
+  on the schematic); SP21 21.2 fF and SP22 20.9 fF of wiring, 3.43 fF between SP21 and SP22
+  (`signoff extract signoff/dda.toml dda`: 1.0 fF of it between the two top plates, the rest
+  along pair 1's gate bars; about 0.4 % of a sample step, and only when SP21 changes between
+  cycles; shielded and cut to 0.17 fF since, section "The held sample's memory mended"). The
   six rhigh are in one row D RT1A RT1B RS1 | RS2 RT2B RT2A D, mirrored rather than
   interleaved: under a linear gradient the two pairs' tail errors then cancel at the
   output.
@@ -363,6 +462,80 @@ key in `signoff/improx.toml`).
    BAL's strap. `signoff run signoff/balbank.toml`: SIGNOFF PASS, C_bal(0) 13.20 pF and
    105.3 fF a step at tt by charge, so C_bal(64) 19.94 pF; bank_steps unchanged (0.148 /
    0.135 / 0.163 LSB).
+
+7. **Every even-to-odd step was the bank's largest.** TRIM0 measured 1.117 / 1.107 /
+   1.130 mean steps at tt / ss_cold / ff_hot, so the trimmed residual reached half of it.
+   The 20.03 pF case gave −53.2 fF at tt; at ss_cold up to 63.8 fF was possible.
+
+   Cause: TRIM0 has its own switch, Metal4 bus and Metal3 trunk, all for one unit, while
+   TRIM1 shares them between two units. At 8.11 µm TRIM0 held 117.7 fF against half of
+   TRIM1's 220.1 fF at tt (C_bal(1) − C_bal(0) against (C_bal(2) − C_bal(0)) / 2).
+
+   Fix: TRIM0's MIM is drawn at 7.79 µm, about the same centre. The centroid stays at the
+   array's centre, and the strap and trunk stay in place. Its MIM plus its wiring is now
+   half of TRIM1's: 110.1 / 110.0 fF at tt, 119.2 / 119.9 at ss_cold and 101.1 / 100.2 at
+   ff_hot.
+
+   TRIM0's step, C_bal(1) − C_bal(0), is now 1.047 / 1.037 / 1.061 mean steps. Averaged
+   over every even-to-odd step it is 0.990 / 0.984 / 0.998.
+
+   Figures, from `signoff run signoff/balbank.toml`:
+   - bank_step_err 0.092 / 0.091 / 0.129 LSB; it was 0.148 / 0.135 / 0.163.
+   - bank_monotonic 0.912 / 0.913 / 0.871 LSB.
+   - largest step 114.8 / 125.4 / 104.2 fF. At tt it was 117.7 fF (single run of the
+     bench before the change).
+
+8. **The smaller TRIM0 alone moved the largest step to the RANGE carries** (first attempt,
+   bank_steps on the extracted bank). The carries 31 → 32 and 63 → 64 rose to 1.106 and
+   1.091 mean steps at tt, and to 1.127 and 1.113 at ss_cold (129.8 fF). The largest step
+   at tt fell only from 117.7 to 116.4 fF.
+
+   Cause: bits 0-4 together lost 7.5 fF. The RANGE plates had been set to balance the old
+   bits 0-4, so each RANGE bit gained the 7.5 fF relative to them.
+
+   Fix: the Metal4 plates were set again. The plate heights go from 20.8 / 20.4 µm to
+   19.55 / 19.3 µm under a RANGE0 / RANGE1 unit, which is 5.4 fF/µm on RANGE0 and
+   12.3 fF/µm on RANGE1. The carries 31 → 32, 63 → 64, 95 → 96 and 127 → 128 are now:
+   - tt: 1.040 / 1.028 / 0.916 / 1.035
+   - ss_cold: 1.067 / 1.056 / 0.954 / 1.039
+   - ff_hot: 1.007 / 0.993 / 0.871 / 1.031
+
+   No carry is the bank's largest step.
+
+   What now sets the largest step is the coupling between bit nodes:
+   - ctrim0 has 1.3 to 2.0 fF to each of ctrim1, ctrim3, ctrim4 and ctrim5. This comes from
+     the Metal4 buses 1.0 µm apart (order 4, 1, 5, 0, 3, 2) and the trunks of column 3.
+   - ctrim1 has 1.8 to 2.8 fF to each of ctrim2, ctrim4 and ctrim5.
+
+   Each such coupling counts only while one of its two bits is on. That makes the
+   odd-to-even steps 9 → 10, 41 → 42 and 73 → 74 (TRIM1 on, TRIM0 off, TRIM3 on) 1.08 mean
+   steps, and 131 → 132 (TRIM2 on with TRIM5 on) 1.09 mean steps.
+
+   Estimates from the extracted couplings (open):
+   - A TRIM0 about 1.8 fF larger would balance these steps against TRIM0's own. The largest
+     step would be about 1.07 mean steps.
+   - A VSS line between the TRIM buses would remove the bus couplings. The largest step
+     would be about 1.06 to 1.07.
+
+   Either would take about 1 fF off the residual bound.
+
+**The RANGE plates sit in a dielectric that no corner moves.** Item 1 places a Metal4
+plate under each RANGE unit. The plate restores the wiring per fF that a TRIM unit has
+and a RANGE unit lacks. The plates hold about 105 fF on RANGE0 (4 units, 19.55 µm
+plates, 5.4 fF/µm) and about 237 fF on RANGE1 (8 units, 19.3 µm, 12.3 fF/µm). All of it
+is Metal4 to the Metal5 sheet, in one dielectric.
+
+signoff extracts the bank once, on the kit's typical stack. The CI corners move the MIM
+(±10 %) but not this dielectric. A ±10 % spread of the Metal4-Metal5 capacitance would
+move the carries as follows:
+- 31 → 32 and 95 → 96: about ±0.10 LSB (RANGE0's plates)
+- 63 → 64: about ±0.13 LSB (RANGE1's less RANGE0's)
+
+The bank stays monotonic: the least carry is 0.87 at ff_hot, so 0.74 at worst. But at
+ss_cold, 31 → 32 could reach about 1.17 mean steps (134 fF), above the TRIM-array steps
+(1.09). That would raise the trimmed-residual bound from 62.7 to about 67 fF there.
+Neither the kit's extraction corners nor a spread of the Metal4-Metal5 dielectric was
+simulated.
 
 ## Test bank (production test mode)
 
