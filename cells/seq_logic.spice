@@ -1,12 +1,15 @@
 * seq_logic: the sequencer's logic in ngspice runs.
-* rtl/sequencer.sv, compiled by Icarus (make seq-cosim: build/seq_cosim.vvp, top
+* rtl/sequencer.sv, compiled by Icarus (make rtl: build/seq_cosim.vvp, top
 * rtl/seq_cosim.sv), runs inside ngspice's d_cosim (simulation "ivlng"). Inputs cross
 * at half of VDDD (adc_bridge); outputs are 0 / VDDD levels with 1 ns edges
 * (dac_bridge), the same logic levels that the sequencer's flops give the drivers.
-* The d_cosim model seq_rtl names the built file, so the deck gives it, where signoff
-* replaces $ROOT by the project's root (a cell's text is not substituted):
-*   .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
-* A deck without that line fails at once (no model seq_rtl).
+* The d_cosim model seq_rtl names the built file relative to ngspice's working folder,
+* the run folder, where the bench puts a copy of build/seq_cosim.vvp (improx/frontend.py).
+* ngspice lowercases a .model line, quoted strings too, so an absolute path fails from a
+* project folder named with a capital; a lower-case name in the run folder does not. The
+* bench checks that the copy is there before ngspice starts (a file that does not open can
+* hang Icarus inside ngspice), ends a run that prints "Unable to open input file", and
+* checks that PDA reads VDDD after its first power-down run (improx/spice.py, frontend.py).
 * Ports: inputs CLK RST_N PD, outputs P1I..VALIDI, supplies VDDD VSS (VDDD sets the
 * levels through the parameter vddd; the dac_bridge outputs are referred to ground).
 
@@ -16,8 +19,10 @@
 A_in [%vd(CLK VSS) %vd(RST_N VSS) %vd(PD VSS)] [clk_d rstn_d pd_d] seq_in
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
+* Icarus runs build/seq_cosim.vvp, copied into the run folder under this name (see above).
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["seq_cosim.vvp"]
+
 * The sequencer: one input vector [CLK RST_N PD], one output vector in port order.
-* Model seq_rtl comes from the deck (see above).
 A_seq [clk_d rstn_d pd_d] [p1_d p3_d p24_d s2_d s4_d amp_d r1_d r2_d s21_d s22_d pda_d valid_d] seq_rtl
 
 * Output levels 0 / VDDD with 1 ns edges.

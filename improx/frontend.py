@@ -3,9 +3,9 @@ each held sample (command benches whole, inl, wakeup, trim).
 
 Bench (specification, "The check"): the sensor is cx plus ten switched 100 fF steps
 behind 1 kohm; VDDA and VDDD from the corner's supplies; IBIAS from a kit PMOS mirror on
-its own bench supply at VDDA (its output current is counted at VDDA); CLK 1.92 MHz,
-RST_N, PD, TRIM, RANGE and TEST through 1 kohm into 1 pF pin loads (TEST low unless a
-bench sets a test code); VOUT loaded by 5 pF || 1 Mohm.
+its own bench supply at VDDA (its output current is counted at VDDA); CLK 1.92 MHz with
+5 ns edges from its source; RST_N, PD, TRIM, RANGE and TEST through 1 kohm into 1 pF pin
+loads (TEST low unless a bench sets a test code); VOUT loaded by 5 pF || 1 Mohm.
 Each held sample is read two ticks after S21 opens, and the run checks that S21 did open
 in that cycle, so no stale sample is ever read.
 """
@@ -14,7 +14,7 @@ import re
 
 import numpy as np
 
-from .spice import Session, SpiceError, environment, read_text
+from .spice import Session, SpiceError, check_cosim, environment, place_cosim, read_text
 from .trim import N_NOMINAL, code_bits, search
 
 F_CLK = 1.92e6
@@ -56,9 +56,11 @@ def bench_netlist(vdd, vddd, cx):
         lines += [f"CD{k} se sd{k} {C_STEP:.6g}", f"SD{k} sd{k} 0 dc{k} 0 swstep",
                   f"VDC{k} dc{k} 0 0"]
     lines += [
-        "* bench: logic inputs through 1 kohm into 1 pF pin loads",
-        f"VCLK clks 0 pulse(0 {vddd} 0 5n 5n {T_TICK / 2 - 5e-9:.6g} {T_TICK:.6g})",
-        "RCLK clks clk 1k", "CCLK clk 0 1p",
+        "* bench: CLK with 5 ns edges straight from its source: it reaches nothing but the",
+        "* sequencer's input (d_cosim), and a pin load's 1 ns time constant after every edge",
+        "* cost a third of the transient's time points (design notes, \"CI time\", item 20)",
+        f"VCLK clk 0 pulse(0 {vddd} 0 5n 5n {T_TICK / 2 - 5e-9:.6g} {T_TICK:.6g})",
+        "* bench: the other logic inputs through 1 kohm into 1 pF pin loads",
         f"VRST rsts 0 {vddd}", "RRST rsts rst_n 1k", "CRST rst_n 0 1p",
         f"VPD pds 0 {vddd}", "RPD pds pd 1k", "CPD pd 0 1p",
     ]
@@ -70,9 +72,20 @@ def bench_netlist(vdd, vddd, cx):
         "+ range0 range1 test0 test1 test2 valid improx",
         "* bench: VOUT load",
         "CL vout 0 5p", "RL vout 0 1meg",
-        ".save v(vout) v(xdut.s21i) v(xdut.validi) v(valid) i(vdda) i(vddd) i(vibm)",
+        ".save v(vout) v(xdut.s21i) v(xdut.validi) v(xdut.pdai) v(valid) i(vdda) i(vddd) i(vibm)",
     ]
     return "\n".join(lines)
+
+
+def check_sequencer(s, vddd, pda, run_dir):
+    """After a run held in power-down: the sequencer drives PDA (vector pda) to VDDD. One
+    that did not load leaves it at 0 V, or at VDDD/2 (undefined); a run without this check
+    went on to its first held sample (78 s of wall time at tt) before it failed."""
+    v = s.last(pda)
+    if not 0.9 * vddd < v < 1.1 * vddd:
+        raise SpiceError(f"the sequencer does not act: {pda} reads {v:.3g} V in power-down, "
+                         f"not VDDD = {vddd} V (d_cosim model seq_rtl, file seq_cosim.vvp "
+                         f"in {run_dir})")
 
 
 class FrontEnd:
@@ -91,16 +104,17 @@ class FrontEnd:
         self.env = environment()
         self.vdd, self.vddd = self.env["vdd"], self.env["vddd"]
         self.dir = self.env["dir"]
-        vvp = os.path.join(self.env["root"], "build", "seq_cosim.vvp")
-        if not os.path.isfile(vvp):
-            raise SpiceError(f"{vvp} is missing: build the sequencer first (make rtl)")
+        # the sequencer: cells/seq_logic.spice names its d_cosim file seq_cosim.vvp relative
+        # to the run folder (ngspice lowercases .model lines; a path through a folder named
+        # with a capital would not open), so the built file is copied here first, and the
+        # cell must name it so before ngspice starts (a file that does not open can hang it)
+        place_cosim(os.path.join(self.env["root"], "build", "seq_cosim.vvp"), self.dir)
+        check_cosim(os.path.join(self.env["root"], "cells", "seq_logic.spice"), self.dir)
         deck = "\n".join([
             f"* IMPROX whole-circuit bench {name}",
             read_text(self.env["header"]),
             read_text(self.env["netlist"]),
             ".include cells/improx.spice",
-            "* the sequencer, built from rtl/ by make rtl, acting through d_cosim",
-            f'.model seq_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
             f".options {options}",
             bench_netlist(self.vdd, self.vddd, cx),
             ".end", ""])
@@ -110,6 +124,7 @@ class FrontEnd:
         self.s = Session(self.deck, self.dir, os.path.join(self.dir, f"{name}.ngspice.log"))
         self.s.cmd(f"setcs sourcepath = ( $sourcepath {self.env['root']} )")
         self.t = 0.0
+        self.pd = True                  # VPD starts at VDDD: power-down from t = 0
         self.started = False
         self.next_sample = None
         self.s21_falls = 0
@@ -138,6 +153,7 @@ class FrontEnd:
 
     def set_pd(self, on):
         self.s.cmd(f"alter vpd dc = {self.vddd if on else 0}")
+        self.pd = bool(on)
 
     # --- time ------------------------------------------------------------------------
     def run_to(self, t):
@@ -152,8 +168,12 @@ class FrontEnd:
             # an XSPICE 'A' device (here d_cosim); xtrtol keeps the analog default (design
             # notes, "CI time", item 16: 28 % less CPU, held values within 11 uV)
             self.s.cmd("set xtrtol=7")
+            if not self.pd:
+                raise SpiceError("the first run must start in power-down, where the sequencer "
+                                 "is checked")
             self.s.cmd(f"tran {self.tmax:.3g} 5m 0 {self.tmax:.3g}")
             self.started = True
+            check_sequencer(self.s, self.vddd, "v(xdut.pdai)", self.dir)
         else:
             self.s.cmd("resume")
         now = self.s.last("time")

@@ -6,6 +6,7 @@ figure; it only runs the circuit and returns numbers, and any error ends the run
 """
 import os
 import re
+import shutil
 import subprocess
 
 # a 'singular matrix' warning during the first operating point is recovered by gmin
@@ -14,8 +15,56 @@ _ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|simulation aborted|timestep too sm
                     r"could not find|unknown subckt")
 
 
+# A d_cosim model whose built file did not open: ngspice-45 lowercases the text of a .model
+# line, quoted strings in sim_args too (only a code model's file= input keeps its case), so
+# an absolute path through a folder named with a capital names a file that is not there.
+# Icarus then prints "PATH: Unable to open input file", d_cosim warns of 0 ports
+# ("mismatched XSPICE/co-simulator input counts: 3/0") and its outputs stay at 0: the run
+# goes on without a sequencer. Either line ends the run at the command that printed it.
+# Icarus inside ngspice (ivlng) can also deadlock on that failure, both threads waiting on
+# each other with no output, so check_cosim() makes sure before ngspice starts that every
+# file a d_cosim model names is there under a name that ngspice leaves as it is.
+_COSIM_FAILED = re.compile(r"(?i)unable to open input file|mismatched xspice/co-simulator")
+
+
+_COSIM_MODEL = re.compile(r"(?im)^\s*\.model\s+(\S+)\s+d_cosim\b.*?sim_args\s*=\s*\[([^\]]*)\]")
+
+
 class SpiceError(RuntimeError):
     """ngspice reported an error, ended, or printed what could not be read."""
+
+
+def check_cosim(netlist, run_dir):
+    """Every d_cosim model in the netlist file names, as its first sim_args entry, a file
+    that is in the run folder under a lower-case relative name; returns {model: file}."""
+    with open(netlist, encoding="utf-8") as f:
+        found = _COSIM_MODEL.findall(f.read())
+    if not found:
+        raise SpiceError(f"{netlist}: no d_cosim model with sim_args")
+    out = {}
+    for model, args in found:
+        first = args.split(",")[0].strip().strip('"')
+        if not re.fullmatch(r"[a-z0-9_.-]+", first):
+            raise SpiceError(f"{netlist}: model {model} names {first!r}: not a lower-case name "
+                             "relative to the run folder (ngspice lowercases .model lines)")
+        if not os.path.isfile(os.path.join(run_dir, first)):
+            raise SpiceError(f"{netlist}: model {model} names {first}, which is missing "
+                             f"from the run folder {run_dir}")
+        out[model] = first
+    return out
+
+
+def place_cosim(built, run_dir):
+    """Copy a d_cosim file (Icarus .vvp) into the run folder under its own lower-case base
+    name and return that name: a deck's .model line names it relative to ngspice's working
+    folder, the run folder, so no capital of the project's path reaches ngspice's parser."""
+    name = os.path.basename(built)
+    if not re.fullmatch(r"[a-z0-9_.-]+", name):
+        raise SpiceError(f"{name}: a d_cosim file needs a lower-case name (ngspice lowercases it)")
+    if not os.path.isfile(built):
+        raise SpiceError(f"{built} is missing: build it first (make rtl)")
+    shutil.copyfile(built, os.path.join(run_dir, name))
+    return name
 
 
 def environment():
@@ -73,6 +122,10 @@ class Session:
                 lines.append(line)
         self.log.flush()
         out = "".join(lines)
+        for line in lines:             # checked even where a command may fail (check=False)
+            if _COSIM_FAILED.search(line):
+                raise SpiceError(f"a d_cosim model did not load, so the sequencer does not run: "
+                                 f"{line.strip()} (after '{text}')")
         if check:
             for line in lines:
                 body = line.strip()

@@ -1,10 +1,9 @@
 # The sequencer (rtl/sequencer.sv), included by the Makefile.
 # build/seq_cosim.vvp: the sequencer for ngspice's d_cosim (Icarus, simulation "ivlng"),
 # top rtl/seq_cosim.sv with one input vector [CLK RST_N PD] and one output vector.
-# Decks that instantiate cells/seq_logic.spice give its model in the deck itself:
-#   .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_cosim.vvp"]
-# (signoff replaces $ROOT in a deck, not in a cell); the command benches write the same
-# line with the project's root (improx/frontend.py).
+# cells/seq_logic.spice names it as seq_cosim.vvp in the run folder (ngspice lowercases
+# .model lines, so a path through a folder named with a capital would not open); the command
+# benches copy it there before ngspice starts (improx/frontend.py, improx/spice.py).
 SEQ_SRC := rtl/sequencer.sv rtl/seq_cosim.sv
 
 .PHONY: seq-tb

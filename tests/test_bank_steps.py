@@ -70,10 +70,38 @@ def test_refuses_missing_code(tmp_path):
         read_charges(table(tmp_path / "t.txt", ideal, rows=[n for n in range(N_CODES) if n != 77]))
 
 
-def test_refuses_garbled_and_absent(tmp_path):
+COLUMNS = {"q2": 3, "q35": 4}          # fields of a row: index, code, qpre, q2, q35, vbal
+
+
+def _replace_in_row(path, n, column, make):
+    """Put make(old) in place of code n's value in column ('q2' or 'q35'); the table must
+    hold code n once and its value there must be the ideal bank's."""
+    lines = path.read_text().splitlines()
+    hits = [i for i, line in enumerate(lines) if line.split()[:1] == [str(n)]]
+    assert len(hits) == 1, (n, hits)
+    fields = lines[hits[0]].split("\t")
+    old = fields[COLUMNS[column]]
+    assert float(old) == pytest.approx(-1e-18 + ideal(n) * 1.2), (n, column, old)
+    fields[COLUMNS[column]] = make(old)
+    lines[hits[0]] = "\t".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_refuses_garbled_value(tmp_path):
     p = table(tmp_path / "t.txt", ideal)
-    p.write_text(p.read_text().replace("1.360000000000e-11", "1.36e-11x", 1) + "5\t5\tnan\t1\t1\t1\n")
-    with pytest.raises(BankError):
+    read_charges(p)                                   # the intact table reads
+    _replace_in_row(p, 77, "q2", lambda old: old + "x")
+    with pytest.raises(BankError, match="garbled row"):
         read_charges(p)
-    with pytest.raises(BankError):
+
+
+def test_refuses_value_not_finite(tmp_path):
+    p = table(tmp_path / "t.txt", ideal)
+    _replace_in_row(p, 5, "q35", lambda old: "nan")
+    with pytest.raises(BankError, match="value that is not finite"):
+        read_charges(p)
+
+
+def test_refuses_absent(tmp_path):
+    with pytest.raises(BankError, match="cannot read"):
         read_charges(tmp_path / "none.txt")

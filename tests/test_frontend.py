@@ -17,7 +17,8 @@ def test_bench_has_real_sources():
     text = bench_netlist(1.2, 1.2, 20e-12).lower()
     assert "rse sense se 1k" in text                 # sensor behind 1 kohm
     assert "sg13_lv_pmos" in text                     # IBIAS from a kit PMOS mirror
-    assert "rclk clks clk 1k" in text                 # clock through a source impedance
+    assert "vclk clk 0 pulse(0 1.2 0 5n 5n" in text   # the clock, 5 ns edges, at VDDD
+    assert "rpd pds pd 1k" in text                    # the other inputs through 1 kohm
     assert "cl vout 0 5p" in text and "rl vout 0 1meg" in text
 
 

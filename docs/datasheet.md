@@ -16,12 +16,17 @@ polarities reversed. The held difference cancels the first amplifier's offset an
 noise ("A Capacitive Sensor Readout IC With Antenna-Integrated Sensor for Proximity
 Detection in Handheld Mobile Devices", Section II-B).
 
-Each figure here gives its view: **schematic** (every leaf a transistor-level netlist with
-estimated wire loads), **extracted core** (csa1_core drawn and extracted, capacitance
-only, the other leaves schematic), **extracted leaves** (csa1_core, balbank, testbank, csa2,
-dda and bias drawn and extracted, capacitance only; the drivers and the top level's joins
-schematic) or **model** (the real-number model, `rtl/improx_model.sv`, with its parameters fitted at
-each corner from block runs of the same netlists). It also names the run that made it.
+Each figure here gives its view: **extracted macro** (the macro `improx_core` drawn whole
+and extracted, capacitance only: every leaf, the drivers' kit cells and every join as
+drawn; the view of every whole-circuit figure), **extracted leaf, bench stand-ins** (the
+loop benches, which open loops that the macro joins inside: the leaf extracted, its
+neighbours as bench stand-ins that carry the macro's top-level wiring), **extracted leaves**
+(csa1_core, balbank, testbank, csa2, dda and bias drawn and extracted alone: the model's
+block runs, and the earlier runs before the macro was drawn), **extracted core** (csa1_core
+drawn and extracted, the other leaves schematic: an earlier run), **schematic** (every leaf
+a transistor-level netlist with estimated wire loads) or **model** (the real-number model,
+`rtl/improx_model.sv`, with its parameters fitted at each corner from block runs of the
+same netlists). It also names the run that made it.
 
 ## Block diagram
 
@@ -51,9 +56,11 @@ VDDA/2. The measured gains are in "Figures".
 
 ## Pins
 
-The top cell is `improx` in `cells/improx.spice`. The port order is VDDA VDDD VSS SENSE
-VOUT IBIAS CLK RST_N PD TRIM0 … TRIM5 RANGE0 RANGE1 TEST0 TEST1 TEST2 VALID. The IP has no pads and no ESD
-devices.
+The IP as the benches simulate it is `improx` in `cells/improx.spice`: the macro
+`improx_core` (the next section) and the sequencer. Its port order is VDDA VDDD VSS SENSE
+VOUT IBIAS CLK RST_N PD TRIM0 … TRIM5 RANGE0 RANGE1 TEST0 TEST1 TEST2 VALID. The IP has no
+pads and no ESD devices. The macro's own pins (the sequencer's outputs P1I … VALIDI among
+them) are in "The macro: improx_core".
 
 | pin | direction | domain | level, range | load or source on the bench | notes |
 |---|---|---|---|---|---|
@@ -63,7 +70,7 @@ devices.
 | SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 60 fF of estimated wiring inside the IP, and 11.2 fF of the test bank when off (bench `testbank_caps` at tt). Pad and ESD capacitance outside the IP adds to C_X |
 | VOUT | analog out | VDDA | VDDA/2 + A (C_X − C_bal); near VDDA/2 after trim, up to about VDDA/2 + 0.25 V at full scale with residual offsets (architecture, "Signal path") | 5 pF ∥ 1 MΩ | held: it changes once a cycle, while S21 conducts (ticks 58–60). Its zero is the internal VCM, which follows VDDA/2, so read it against VDDA/2 or ratiometric to VDDA |
 | IBIAS | analog in | VDDA | 5 µA flowing into the pin | a kit PMOS mirror (4 µm / 2 µm) on a bench supply at VDDA | a self-biased cascode NMOS diode, behind a power-down switch. In power-down the IP pulls the pin up to VDDA, so a mirror from VDDA then carries nothing. The source must be one that can be powered down this way |
-| CLK | digital in | VDDD | 1.92 MHz, 50 % duty cycle | through 1 kΩ into 1 pF, 5 ns edges | 64 ticks per 30 kHz CDS cycle. In ngspice runs the sequencer is d_cosim with inputs at VDDD/2 (`cells/seq_logic.spice`). The routed sequencer (bench `seq_flow`) drives its clock tree from this pin; its input capacitance is not given here |
+| CLK | digital in | VDDD | 1.92 MHz, 50 % duty cycle | 5 ns edges from the bench source (no pin load: CLK reaches only the sequencer's input) | 64 ticks per 30 kHz CDS cycle. In ngspice runs the sequencer is d_cosim with inputs at VDDD/2 (`cells/seq_logic.spice`). The routed sequencer (bench `seq_flow`) drives its clock tree from this pin; its input capacitance is not given here |
 | RST_N | digital in, asynchronous, active low | VDDD | static | through 1 kΩ into 1 pF | low: the same as PD high (every state cleared, analog powered down) |
 | PD | digital in, asynchronous, active high | VDDD | static | through 1 kΩ into 1 pF | power-down; acts without CLK ("Modes") |
 | TRIM0 … TRIM5 | digital in, static | VDDD | bank code, binary 0.1 … 3.2 pF | through 1 kΩ into 1 pF | each drives one `sg13g2_inv_1` input and one transmission-gate NMOS gate in the bank. Change the code only between a held sample and the next Ph1 ("Trim") |
@@ -167,7 +174,7 @@ Macro `improx_core`: 428.000 × 300.500 µm (128,614 µm²), LEF CLASS BLOCK.
 | quantity | min | typ | max | unit | note |
 |---|---|---|---|---|---|
 | VDDA | 1.14 | 1.20 | 1.26 | V | CI corners: 1.14 V at ss_cold, 1.2 V at tt, 1.26 V at ff_hot (crossings outside CI also run 1.26 V slow and cold, and 1.14 V fast and hot) |
-| VDDD | 1.14 | 1.20 | 1.26 | V | equal to VDDA in every run |
+| VDDD | 1.14 | 1.20 | 1.26 | V | a separate pin, anywhere in its range whatever VDDA is: the front end met every row that benches `whole` and `pd` judge with VDDA and VDDD 120 mV apart either way (crossings, extracted leaves). For the power-down stretch (200 nA), keep VDDD ≥ VDDA − 60 mV ("Power") |
 | temperature | −20 | 27 | 70 | °C | |
 | electrode offset capacitance C_X | 17 | 20 | 23 | pF | grounded plate on VSS. The bank covers 17–23 pF at both MIM corners (architecture, "Blocks") |
 | electrode change | 0 | | 1 | pF | the linear range after trim |
@@ -275,8 +282,11 @@ and only then uses their size.
    So a host that keeps the trimmed output as its zero reads it in a fresh cycle at the
    final code, as benches `whole`, `inl` and `trim` do.
 
-In the nine runs of bench `trim` in the run of "Figures", the search took 4 to 6 readings
-after the first sample. The residual offset
+<!-- trim-length:begin -->
+In the nine runs of bench `trim` in the run of "Figures", the search took 4 to 6 readings after the first sample.
+<!-- trim-length:end -->
+
+The residual offset
 after trim is the row `offset_trimmed` ("Figures"). The trim's quantisation is ±0.05 pF
 at typical MIM (LSB/2; 55 fF at MIM +10 %).
 
@@ -407,22 +417,22 @@ by the gain and by the step (fF per mV, signed).
 here:
 
 <!-- vstep:begin -->
-From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit 72e16b8, 2026-12-24. View: extracted leaves.)
+From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit 81512b5 with uncommitted changes, 2026-12-24. View: extracted macro.)
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
 | code (bank code for 20 pF at the corner's MIM scale) | 64 | 46 | 86 |  |
 | dv_mv (VDDA step) | 2.000 | 2.000 | 2.000 | mV |
-| gain_mv_per_ff (gain of this run, +1 pF) | 0.19707 | 0.16952 | 0.23029 | mV/fF |
-| sens_up_ff_per_mv (Ph3, +step) | −15.686 | −14.733 | −15.827 | fF/mV |
-| sens_dn_ff_per_mv (Ph3, −step) | −15.631 | −14.700 | −15.659 | fF/mV |
-| sens_ff_per_mv (Ph3, through both steps) | −15.659 | −14.716 | −15.743 | fF/mV |
-| sens_ph1_ff_per_mv (Ph1, +step) | +13.404 | +12.602 | +13.574 | fF/mV |
-| v0_v (held VOUT, VDDA constant) | 0.608963 | 0.598732 | 0.599273 | V |
-| vup_v (held VOUT, Ph3 +step) | 0.602780 | 0.593738 | 0.591983 | V |
-| vdn_v (held VOUT, Ph3 −step) | 0.615124 | 0.603716 | 0.606485 | V |
-| vph1_v (held VOUT, Ph1 +step) | 0.614246 | 0.603005 | 0.605525 | V |
-| v1_v (held VOUT, +1 pF) | 0.806034 | 0.768249 | 0.829565 | V |
+| gain_mv_per_ff (gain of this run, +1 pF) | 0.19811 | 0.17056 | 0.23197 | mV/fF |
+| sens_up_ff_per_mv (Ph3, +step) | −15.633 | −14.730 | −15.775 | fF/mV |
+| sens_dn_ff_per_mv (Ph3, −step) | −15.644 | −14.756 | −15.772 | fF/mV |
+| sens_ff_per_mv (Ph3, through both steps) | −15.638 | −14.743 | −15.773 | fF/mV |
+| sens_ph1_ff_per_mv (Ph1, +step) | +13.287 | +12.515 | +13.478 | fF/mV |
+| v0_v (held VOUT, VDDA constant) | 0.609543 | 0.597814 | 0.600317 | V |
+| vup_v (held VOUT, Ph3 +step) | 0.603349 | 0.592789 | 0.592998 | V |
+| vdn_v (held VOUT, Ph3 −step) | 0.615741 | 0.602847 | 0.607634 | V |
+| vph1_v (held VOUT, Ph1 +step) | 0.614808 | 0.602083 | 0.606570 | V |
+| v1_v (held VOUT, +1 pF) | 0.807657 | 0.768377 | 0.832285 | V |
 <!-- vstep:end -->
 
 In the record the +2 mV and −2 mV steps on Ph3 agree within 0.06 / 0.03 / 0.17 fF/mV at
@@ -470,6 +480,34 @@ The row at every corner is in "Figures".
 
 Active power from VDDA (with the IBIAS current counted at VDDA) and VDDD is the row
 `power`, at tt. Power-down current at the VDDA pin is the row `pd_current` ("Figures").
+
+**Split supplies.** The PMOS switches whose sources sit on VDDA (bank and bridge
+transmission gates, power-down switches) take their gates from VDDD levels. When VDDD is below
+VDDA, an "off" gate leaves VSG = VDDA − VDDD and the VDDA pin's power-down current rises. Bench
+`pd` at ff, 70 °C, bcs, VDDA = 1.26 V (extracted leaves):
+
+| VDDA − VDDD (mV) | 0 | +60 | +90 | +120 | −120 (VDDA 1.14 V, VDDD 1.26 V) |
+|---|---|---|---|---|---|
+| VDDA pin in power-down (nA) | 160.9 | 185.1 | 212.7 | 251.8 | 147.7 |
+| VDDD pin in power-down (nA) | 180.8 | 169.9 | 165.0 | 160.3 | 180.0 |
+
+The 1000 nA limit holds over the whole supply range in both directions. The 200 nA stretch
+holds up to about 75 mV of VDDA − VDDD (by linear interpolation between +60 and +90 mV). The
+stated allowance is **VDDA − VDDD ≤ 60 mV** (185 nA measured, 15 nA of margin). VDDD above VDDA
+lowers the VDDA pin's current and is allowed over the full range. The 0 mV column is the CI run
+at ff_hot; the other columns are `make crossings` points.
+
+With the full split, whole-circuit figures from bench `whole` (trim search at 20 pF, then the
+1 pF step), ff, 70 °C, bcs, compared with ff_hot at equal supplies:
+
+| crossing | VDDA / VDDD (V) | span (mV) | offset after search, 20 pF (fF) | VOUT ripple (% FS) | code |
+|---|---|---|---|---|---|
+| ff_hot_a126_d114 | 1.26 / 1.14 | 230.07 | −42.3 | 0.559 | 85 |
+| ff_hot_a114_d126 | 1.14 / 1.26 | 207.83 | −47.0 | 0.563 | 85 |
+
+For comparison, CI at ff_hot (1.26 / 1.26 V) gives span 230.3 mV and −45.0 fF at 20 pF from bench
+`trim`. The span follows VDDA (A = VDDA/C_AMP1 · C_SP/(2 C_AMP2)) and not VDDD. The offset after
+the search is (v0 − VDDA/2)/gain from whole's held samples, read as bench `trim` reads it.
 
 The sequencer's own power comes from the OpenROAD flow of `rtl/sequencer.sv` (bench
 `seq_flow`: synthesis to detailed routing with sg13g2_stdcell, then OpenSTA's report_power

@@ -81,10 +81,25 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
 1. **Bench listed AMP and R1 as a break-before-make pair** (first run of tb/sequencer_tb.sv,
    17984 failures). The bench's pair list was wrong, not the RTL: CSA1 stays in reset while
    CSA2 amplifies, by the timing table. Fix: pair removed; the R1 rules that matter stay.
-2. **d_cosim could not find the built sequencer under signoff** ("Unable to open input
-   file"). signoff replaces `$ROOT` in a deck's own text only, not in a listed cell. Fix: the
-   `.model seq_rtl` line is in each deck (the command benches write it with the project's
-   root); cells/seq_logic.spice uses the model and defines none, so a deck without it fails.
+2. **d_cosim could not find the built sequencer** ("Unable to open input file"), first under
+   signoff and then from any project folder named with a capital. signoff replaces `$ROOT`
+   only in a deck's own text, so the decks wrote `.model seq_rtl` with the absolute path.
+   ngspice-45 lowercases that line, quoted path included: cloned into `IMPROX`, Icarus was
+   asked for `.../improx/build/seq_cosim.vvp`. d_cosim then warned of 0 ports (3/0 inputs,
+   12/0 outputs), every sequencer output stayed at 0, and `make sim` ran for 78 s before
+   "S21 never opened after release". An unquoted path is parsed as an expression ("Undefined
+   parameter [tmp]"), and a single-quoted one becomes braces; both fail. Only a code model's
+   `file=` input keeps its case. **Fix:** cells/seq_logic.spice defines `seq_rtl` itself, with
+   `sim_args=["seq_cosim.vvp"]` relative to ngspice's working folder, the run folder.
+   improx/frontend.py copies build/seq_cosim.vvp there before ngspice starts, and
+   `check_cosim` refuses a cell whose d_cosim file is missing from the run folder or has a
+   name that is not lower case. If ngspice still prints the failure, improx/spice.py ends the
+   run at that command. The first transient (power-down) must leave PDAI at VDDD, or the run
+   ends with "the sequencer does not act". A whole-circuit bench whose sequencer is missing
+   now fails in 12 s of wall time, against 78 s. The pytest tests/test_seq_cosim.py loads the
+   cell and a sequencer compiled from rtl/ under a folder named IMPROX and runs a few ticks.
+   From a copy of the project in /tmp/misc-helper/IMPROX: `whole` at tt gave span 197.1641 mV
+   and `pd` at tt gave 15.723 nA, the same as the CI run of ca0c922.
 3. **A single long-L NMOS mirror did not hold the sink current** (W/L = 10/8 at ss, -20 C:
    -2 % / +17 % from 0.3 V to 1.26 V). Fix: a self-biased cascode (4/8 under 24/1): within
    -1.2 / +2.3 % at every corner.
@@ -92,6 +107,16 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    wcs and cold with MIM wcs leave no room. Fix: 2 x 470 kohm, 10 pF kept for kT/C: 3.79 us.
 5. **Deck traps**: `{vdd}` is not expanded inside `.control` (levels taken from a node after
    `op`); a control variable named like a vector breaks `$&`; `.param Ln` is read as ln().
+6. **With its d_cosim file missing, ngspice sometimes hung instead of failing.** Icarus in
+   ngspice (ivlng.so) deadlocked in `run_vvp` / `cr_yield_to_sim` (both threads in
+   pthread_cond_wait, no output). This was seen in 4 of about 12 such runs (batch mode and
+   pipe mode). **Fix:** the file is checked before ngspice starts (`check_cosim`). No bench or
+   test now starts ngspice on a d_cosim file that is not there.
+7. **Bench `pd` gives a figure with no sequencer acting.** With the sequencer not loaded,
+   PDAI stayed at 0, the analog part was on, and `pd` read 82.7 µA at tt (15.7 nA with the
+   sequencer). It failed its row only because the current was so large. **Fix:** the
+   PDAI-at-VDDD check after the first power-down run (item 2) now stands in front of every
+   command bench's figure.
 
 ## Whole circuit
 
@@ -184,6 +209,21 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    held values within 6 µV (`signoff sim signoff/improx.toml inl --corner ss_cold`,
    2026-12-24), so the cap is not the cause. Far inside the 1 % row; left as it is until the
    memory itself is mended and bounded (architecture, "Timing": at most 0.2 %).
+
+## Tests and figures
+
+- **The garbled-value case of tests/test_bank_steps.py tested nothing.** It replaced
+  "1.360000000000e-11", which the table never holds: it holds charges and code numbers,
+  not C_bal. The test passed only because of an appended duplicate row with a nan.
+  **Fix:** separate cases. One garbles code 77's q2 field after checking the ideal value is
+  there. One puts nan in code 5's q35. One reads a missing file. Each must raise with its own
+  message ("garbled row", "a value that is not finite", "cannot read"). The first was checked
+  against bank.py with the garbled-row error removed: it then fails. Note: the message match
+  must not be a word of the pytest folder's name, which `holds codes` errors quote.
+- **Figures printed tiny values as 0.000** (bias_start_ib at every corner). **Fix:**
+  improx/figures.py prints the bias leaf's rows with three significant digits (m × 10^e under
+  0.001). A non-zero figure that fixed decimals would print as zero gets two significant
+  digits. A true zero stays 0.000.
 
 ## The held sample's memory mended (dda)
 
@@ -688,6 +728,83 @@ Whole circuit and rows:
     cap (`signoff sim signoff/improx.toml offset --corner tt --samples 10`, 2026-12-24) read
     11.78 … 87.88 fF. Inside the ±150 fF row; no change.
 
+## The macro: improx_core drawn whole
+
+The macro (`layout/improx_core.py`) places the six leaves' GDS as `make layout` builds them,
+the drivers as kit cells in one row, and draws every join. Runs: `signoff run
+signoff/improx_core.toml --only drc,lvs` after each change of the script (16 to 23 s);
+`python3 benches/antenna.py improx_core` (6 s).
+
+1. **Floor plan.** The plan's packing put balbank on top of its column; it went to the
+   bottom instead, under dda and bias, so that its TRIM and RANGE lines (Metal3 stubs on
+   its lower edge) reach the macro's lower edge in 10 µm, with no long logic line on a
+   gate; the test bank's TEST lines run 12 to 55 µm to the left edge. The drivers' row sits
+   under csa1_core, whose control lines run along its lower edge: each line is met from
+   below at its first tap by a Metal3 rise from a channel of Metal2 levels, one a line.
+   Outline 428.0 × 300.5 µm (128,614 µm², `improx_core.area_um2`), within 5 % of the
+   plan's 130,000 µm².
+2. **Where a join may land on a leaf.** The leaves were drawn alone, with their ports
+   labelled where the nets lie, most of them inside. Each join ends on a shape of its net
+   inside the leaf, at a point where a via stack up to the join's metal clears every
+   other shape of the leaf by the kit's spacing; the points were found on the leaves' GDS
+   with a scratch script (not kept: it chooses nothing at build time) and are written in
+   the macro's script in leaf coordinates. Failures on the way, each from LVS or DRC of the
+   macro:
+   - X at csa1_core: the first TopVia1 stood at x 90 under C_SP11, where only the MIM's own
+     plate lies, not its bottom plate's tab (LVS: "port X lacks ... cap_cmim bottom
+     plate"). The bounding box of the merged Metal5 had been taken for the tab. Fix: on
+     the tab itself, x 94.5.
+   - X at csa2: the TopVia2 stood beside the strap of C_AMP2's top plate (the merged
+     TopMetal1's box again). Fix: on the strap, x 45.5.
+   - OUT2 at csa2: the stack stood below the OUT2 rail. Fix: on the rail's rise to C_AMP2's
+     bottom plate.
+   - IB2 at csa2: the stack's Metal3 pad overlapped a drain's Metal3 (LVS: IB2 and PDAB
+     split and merged). Fix: x 20.5.
+   - In the drivers' row, the input via on each pair's first inverter's A pin and the via
+     on its Y pin lay 0.11 µm apart on Metal2 (DRC M2.b, 22 places). Fix: the net from its
+     Y pin to the next cell's A pin on Metal1 across the cells' joint.
+   - The row's VSS stacks first stood on cells, where the input rises on Metal2 (LVS: P1I
+     and VALIDI on the substrate). Fix: the rails drawn out beyond the row's ends, the
+     stacks there.
+   - After the leaves changed (the dda's pair and MIM row, TRIM0, csa1_core's antenna
+     ring), only the dda's FB gate bar had moved under a join (it ends at x 80.23, not
+     84.23); the FB–VOUT join now starts at 80.
+3. **The kit's per-metal nofill layers corrupt Magic's extraction.** With the nofill
+   datatypes of Activ, GatPoly and every metal drawn over the matched parts, LVS first
+   found 13 extra NMOS in balbank's switch row: Magic reads Activ.nofill (1/23) as an
+   obstruction on the active plane, and devices under it are extracted wrongly. With
+   Activ and GatPoly nofill kept off the transistors, LVS matched, but the joins' capacitance
+   fell: X 13.95 fF in the macro against 48.81 fF without the layers, OUT2 19.98 against
+   35.33 fF, BAL 31.6 against 217.7 fF (Magic takes each metal's nofill as an obstruction on
+   that metal's plane, which shields what lies below it). Fix: NoMetFiller (160/0), which
+   the kit's filler takes as exclusion on every metal (`sg13g2_filler_Metal.lym`,
+   `sg13g2_filler_TopMetal.lym`), and Magic reads as a fill block with no part in
+   extraction; with it, every join's capacitance equals that of the macro with no fill
+   exclusion at all (X 48.81 fF, OUT2 35.33 fF). Activ and GatPoly nofill stay, only where
+   no transistor lies.
+4. **Top-level wiring** (`python3 -m improx.wiring`: each join's capacitance in the macro's
+   flat extraction less the leaves' own, Magic's capacitance only): the first draw gave X
+   15.33 fF against its 15 fF budget. Of it, 3.0 fF was X's TopMetal2 over C_SP11's top
+   plate, 2.6 fF over csa2's C_C plate, and 2.6 fF to VDDA, whose TopMetal2 to csa2 ran
+   beside X's. Fix: X crosses the gap above csa1_core and rises over C_AMP2, whose top
+   plate is X itself and shields its bottom plate; csa2's VDDA comes from above; the test
+   bank's VDDA no longer runs in that gap. The first VOUT route ran on TopMetal2 over the
+   bias's VCM capacitor (10.3 fF between VOUT and VCM); it now runs over the bias's
+   devices, clear of the capacitor. The final table is item 6.
+5. **Timing of the macro, before the rest** (2026-12-24, this machine, other runs beside):
+   `signoff extract signoff/improx_core.toml improx_core` took 4.1 s (3.8 s of CPU; 1271
+   capacitors and 682 devices in the flat netlist, against 940 and 573 in the leaves'
+   extractions with the drivers as kit subcircuits). Bench `whole` at tt, the same
+   trim search and samples (338 µs simulated) on both at once: 285.6 s of CPU on the
+   extracted leaves (commit 8550592), 324.1 s on the extracted macro, 13.5 % more a CDS
+   cycle. The macro's own row, `core_step` (the macro alone, no sequencer, 5.25 CDS cycles
+   from release): 54 s of CPU at tt, about 10 s a cycle against about 30 s in `whole`,
+   where the bench clock's edges set most time points (item 19 of "CI time").
+6. **The view of the whole-circuit rows.** Every whole-circuit bench lists `improx_core`
+   alone; the run folder of `signoff sim signoff/improx.toml whole --corner tt` holds
+   `cells.spice` with one subcircuit, `improx_core`, headed "extracted by Magic" (1977
+   lines), and signoff reads the rows "met", not "met on the schematic".
+
 ## CI time
 
 The aim: `.ci/run` on a clean clone in at most 1500 s of wall time on 8 cores and 9000 s of
@@ -828,6 +945,27 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     TEST sweep downward after the 1 pF step, so that `gain` stops after two samples on a
     falling gain: it bowed the eight codes (section "Test bank", item 9), not kept.
 
+19. **The macro adds 13.5 % a CDS cycle** (item 5 of "The macro"). A digital bench clock
+    was tried to take it back: CLK reaches only the sequencer, a digital block outside the
+    macro, so the bench gave d_cosim its clock from an XSPICE d_osc, with RST_N and PD still
+    through adc_bridge. Bench `whole` at tt on the extracted macro took 94 s of CPU against
+    324 s (2.4 % of the span apart: 198.13 against 197.33 mV from a search that ended one code
+    away), but at ss_cold two runs of `whole` out of two ended in ngspice's "Error: time
+    reversal (7.2656e-05->7.264557119e-05) in Icarus Shim VPI!", once with CI's settings and
+    once with reltol 1e-4 and trtol 1: XSPICE evaluates d_cosim at an event on a time point
+    that the analog step may later reject, and Icarus cannot go back. The bench clock's
+    analog edges put a time point just before each event, where the steps are small; no
+    CI run has met that error with them. Not kept: the bench keeps its analog clock.
+
+20. **The bench clock's pin load set a third of the time points.** CLK reached the
+    sequencer's adc_bridge through the bench's 1 kΩ into 1 pF, as the other logic inputs do:
+    after each of the pulse's four corners a tick the solver followed that 1 ns time constant
+    from a small step up. CLK reaches nothing but the sequencer's input, so the bench now
+    drives it straight from its 5 ns-edge source (`improx/frontend.py`). Bench `whole` at tt
+    on the extracted macro, both at once: 290 s of CPU with the pin load, 193 s without (33 %
+    less), the held values the same within 10 µV (v0 0.60955 / 0.60955 V, v1 0.80766 /
+    0.80765 V, span 198.12 / 198.11 mV, memory 0 / 0.0019 %). Kept.
+
 ## Crossings (outside CI)
 
 `make crossings` runs `stab_csa1`, `stab_csa2`, `stab_dda`, `ota1_op`, `pd`, `noise` and
@@ -854,6 +992,15 @@ below (item 1: a weakness that no row judged).
    at tt / ss_cold / ff_hot (57.8 / 58.6 / 56.2 before); sat_margin_mv 230.1 / 156.3 /
    301.9 mV; `stab_csa1` 68.0 / 72.7 / 63.1 deg. The case stays as the project's row
    `inl_ff_low_supply` (row inl at ff_hot narrowed to 1.14 V).
+
+Split supplies: `make crossings` also runs `whole` and `pd` with VDDA and VDDD 120 mV apart in
+both directions at ff, 70 °C, bcs (ff_hot_a126_d114, ff_hot_a114_d126). It also runs `pd`
+alone with VDDA 60 and 90 mV above VDDD (ff_hot_a126_d120, ff_hot_a126_d117). Figures are in
+the datasheet's "Power-down". With VDDA 120 mV above VDDD, power-down current is 251.8 nA,
+which misses the 200 nA stretch only; every other row that those benches judge was met. The
+allowance VDDA − VDDD ≤ 60 mV comes from 185.1 nA at +60 mV. `benches/crossings.py --only A,B`
+runs some crossings alone into OUT/only.md without touching docs/crossings.md. `--jobs` and
+`--out` set the runs at once and the folder.
 
 ## Real-number model
 
