@@ -19,7 +19,7 @@ XCSA2 vdda 0 x inn2 out2 vcm ib2 pda pdab r2 r2b csa2
 * the macro's top-level wiring on X and OUT2 (bench stand-ins): its flat extraction less the
 * leaves' own, python3 -m improx.wiring on the macro as drawn (design notes, "The macro")
 CXW   x    0 11.8f
-CO2W  out2 0 8.7f
+CO2W  out2 0 8.6f
 * loop break: INN2 is a gate, so the series probe's injection is exact; T = -V(X)/V(INN2)
 VPRB  inn2 x dc 0 ac 1
 * C_SP11 and C_SP12 as in csa1_core; A1 held at VCM in reset (VA1 a stiff source)

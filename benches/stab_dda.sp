@@ -22,8 +22,8 @@ CL    vout 0 5p
 * the macro's top-level wiring on VOUT (to the pin) and OUT2 (bench stand-ins): its flat
 * extraction less the leaves' own, python3 -m improx.wiring on the macro as drawn (design
 * notes, "The macro")
-CVOW  vout 0 17.9f
-CO2W  out2 0 8.7f
+CVOW  vout 0 18.2f
+CO2W  out2 0 8.6f
 RL    vout 0 1meg
 * C_SP22's DC level (bench only)
 RSP22 xdda.sp22 vcm 1e12

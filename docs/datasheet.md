@@ -417,22 +417,22 @@ by the gain and by the step (fF per mV, signed).
 here:
 
 <!-- vstep:begin -->
-From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit 81512b5 with uncommitted changes, 2026-12-24. View: extracted macro.)
+From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit bf7c5ba with uncommitted changes, 2026-12-24. View: extracted macro.)
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
 | code (bank code for 20 pF at the corner's MIM scale) | 64 | 46 | 86 |  |
 | dv_mv (VDDA step) | 2.000 | 2.000 | 2.000 | mV |
-| gain_mv_per_ff (gain of this run, +1 pF) | 0.19811 | 0.17056 | 0.23197 | mV/fF |
-| sens_up_ff_per_mv (Ph3, +step) | −15.633 | −14.730 | −15.775 | fF/mV |
-| sens_dn_ff_per_mv (Ph3, −step) | −15.644 | −14.756 | −15.772 | fF/mV |
-| sens_ff_per_mv (Ph3, through both steps) | −15.638 | −14.743 | −15.773 | fF/mV |
-| sens_ph1_ff_per_mv (Ph1, +step) | +13.287 | +12.515 | +13.478 | fF/mV |
-| v0_v (held VOUT, VDDA constant) | 0.609543 | 0.597814 | 0.600317 | V |
-| vup_v (held VOUT, Ph3 +step) | 0.603349 | 0.592789 | 0.592998 | V |
-| vdn_v (held VOUT, Ph3 −step) | 0.615741 | 0.602847 | 0.607634 | V |
-| vph1_v (held VOUT, Ph1 +step) | 0.614808 | 0.602083 | 0.606570 | V |
-| v1_v (held VOUT, +1 pF) | 0.807657 | 0.768377 | 0.832285 | V |
+| gain_mv_per_ff (gain of this run, +1 pF) | 0.19811 | 0.17056 | 0.23195 | mV/fF |
+| sens_up_ff_per_mv (Ph3, +step) | −15.609 | −14.732 | −15.799 | fF/mV |
+| sens_dn_ff_per_mv (Ph3, −step) | −15.674 | −14.763 | −15.805 | fF/mV |
+| sens_ff_per_mv (Ph3, through both steps) | −15.642 | −14.748 | −15.802 | fF/mV |
+| sens_ph1_ff_per_mv (Ph1, +step) | +13.291 | +12.505 | +13.543 | fF/mV |
+| v0_v (held VOUT, VDDA constant) | 0.609537 | 0.597809 | 0.600309 | V |
+| vup_v (held VOUT, Ph3 +step) | 0.603352 | 0.592783 | 0.592980 | V |
+| vdn_v (held VOUT, Ph3 −step) | 0.615747 | 0.602845 | 0.607641 | V |
+| vph1_v (held VOUT, Ph1 +step) | 0.614803 | 0.602074 | 0.606592 | V |
+| v1_v (held VOUT, +1 pF) | 0.807646 | 0.768366 | 0.832261 | V |
 <!-- vstep:end -->
 
 In the record the +2 mV and −2 mV steps on Ph3 agree within 0.06 / 0.03 / 0.17 fF/mV at

@@ -800,7 +800,26 @@ signoff/improx_core.toml --only drc,lvs` after each change of the script (16 to 
    cycle. The macro's own row, `core_step` (the macro alone, no sequencer, 5.25 CDS cycles
    from release): 54 s of CPU at tt, about 10 s a cycle against about 30 s in `whole`,
    where the bench clock's edges set most time points (item 19 of "CI time").
-6. **The view of the whole-circuit rows.** Every whole-circuit bench lists `improx_core`
+6. **Top-level wiring as drawn** (`python3 -m improx.wiring` on the extractions of the
+   leaves and the macro as `make layout` builds them at commit bf7c5ba, `signoff extract`,
+   capacitance only; the stand-ins of `stab_csa2` and `stab_dda` carry X, OUT2 and VOUT from
+   this table):
+
+   | join | top level (fF) | macro (fF) | leaves (fF) | budget (fF) |
+   |---|---|---|---|---|
+   | X | 11.81 | 45.28 | 33.48 | 15 |
+   | OUT2 | 8.64 | 34.91 | 26.27 | 30 |
+   | VCM | 107.94 | 158.27 | 50.33 | 150 |
+   | VOUT | 18.21 | 33.77 | 15.57 | - |
+   | SENSE | 9.72 | 21.89 | 12.17 | - |
+   | BAL | 20.93 | 217.78 | 196.85 | - |
+
+   VCM's 108 fF is mostly its TopMetal1 run over csa2 and its Metal5 runs along the channels
+   to three leaves; it is a 200 kΩ source with 10 pF on it, so this moves its time constant
+   by 1 %. The VCM branches run beside no phase line over their length, but they are not
+   shielded on both sides as the plan asked (the channels left room for one line each):
+   not done, stated here.
+7. **The view of the whole-circuit rows.** Every whole-circuit bench lists `improx_core`
    alone; the run folder of `signoff sim signoff/improx.toml whole --corner tt` holds
    `cells.spice` with one subcircuit, `improx_core`, headed "extracted by Magic" (1977
    lines), and signoff reads the rows "met", not "met on the schematic".
@@ -965,6 +984,15 @@ reltol = 1e-4, over 400 cycles in all benches and corners). Each attempt, measur
     on the extracted macro, both at once: 290 s of CPU with the pin load, 193 s without (33 %
     less), the held values the same within 10 µV (v0 0.60955 / 0.60955 V, v1 0.80766 /
     0.80765 V, span 198.12 / 198.11 mV, memory 0 / 0.0019 %). Kept.
+
+21. **CI's numerical settings against tight ones, on the macro** (bench `whole` at ss_cold,
+    extracted macro, commit bf7c5ba, both at once): CI's settings (gear, reltol 1e-3, the
+    analog trtol 7 through xtrtol, step cap 100 ns) took 173 s of CPU; reltol 1e-4 and trtol 1
+    (xtrtol 1) took 319 s. The same search (code 47 at the end), and the held values equal to
+    10 µV: v0 0.57883 / 0.57883 V, v1 0.74943 / 0.74943 V, v2 0.74945 / 0.74945 V, span
+    170.59 / 170.59 mV; memory 0.015 / 0.016 %; VOUT's ripple over a cycle, a peak-to-peak of
+    the waveform between samples, 0.222 / 0.241 % FS (its row's limit is 1 %). Kept: CI's
+    settings.
 
 ## Crossings (outside CI)
 
