@@ -8,13 +8,14 @@ non-zero when the deck does not run to its end, or its result database is missin
 an item that cannot be read: that is never a count of 0.
 """
 import glob
-import re
 import os
-import subprocess
+import re
 import sys
 import xml.etree.ElementTree as ET
 
-DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+sys.path.insert(0, os.getcwd())
+from improx import kitdeck  # noqa: E402
+
 DONE = "Completed running Antenna checks"
 
 
@@ -39,12 +40,8 @@ def count_items(path):
     return counts
 
 
-def count_diodes(netlist, cell):
-    """Kit antenna diodes (dantenna, dpantenna) in the netlist; ValueError when the netlist
-    holds no subcircuit CELL."""
-    text = open(netlist).read()
-    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", text, re.I | re.M):
-        raise ValueError(f"{netlist} holds no subcircuit {cell}")
+def count_diodes(text):
+    """Kit antenna diodes (dantenna, dpantenna) in a netlist's text."""
     return len(re.findall(r"^\s*x\S*\s.*\bd(p)?antenna\b", text, re.I | re.M))
 
 
@@ -52,47 +49,21 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: antenna.py CELL")
     cell = argv[1]
-    root = os.getcwd()
-    gds = os.path.join(root, "build", "layout", f"{cell}.gds")
-    if not os.path.isfile(gds):
-        sys.exit(f"antenna: no layout {gds} (make layout)")
-    pdk = os.environ.get("PDK_ROOT", "")
-    deck = os.path.join(pdk, DECK)
-    if not os.path.isfile(deck):
-        sys.exit(f"antenna: no kit deck {deck}")
-    work = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "antenna"),
-                        f"antenna_{cell}")
-    os.makedirs(work, exist_ok=True)
-    for old in glob.glob(os.path.join(work, "*")):
-        if os.path.isfile(old):
-            os.remove(old)
-    cmd = [sys.executable, deck, f"--path={gds}", f"--topcell={cell}", "--antenna_only",
-           "--mp=1", f"--run_dir={work}"]
-    run = subprocess.run(cmd, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(work, "deck.log"), "w") as f:
-        f.write(log)
-    # the deck exits 1 when it finds violations; any other code, or no end line, is a failure
-    if run.returncode not in (0, 1) or DONE not in log:
-        sys.exit(f"antenna: the kit's deck did not finish on {cell} (exit {run.returncode});"
-                 f" its log: {work}/deck.log")
-    dbs = glob.glob(os.path.join(work, "*_antenna.lyrdb"))
-    if len(dbs) != 1:
-        sys.exit(f"antenna: expected one result database in {work}, found {len(dbs)}")
     try:
+        code, _, work = kitdeck.run(cell, "antenna", ["--antenna_only"], DONE)
+        dbs = glob.glob(os.path.join(work, "*_antenna.lyrdb"))
+        if len(dbs) != 1:
+            raise kitdeck.DeckError(f"expected one result database in {work}, found {len(dbs)}")
         counts = count_items(dbs[0])
-    except ValueError as e:
+        if code == 1 and not counts:
+            raise kitdeck.DeckError("the deck reported violations but its database holds none")
+        text = kitdeck.netlist_text(cell)
+    except (kitdeck.DeckError, ValueError, OSError) as e:
         sys.exit(f"antenna: {e}")
-    if run.returncode == 1 and not counts:
-        sys.exit("antenna: the deck reported violations but its database holds none")
     for rule in sorted(counts):
         print(f"{cell}: {rule} {counts[rule]}")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        try:
-            print(f"diodes = {count_diodes(netlist, cell)}")
-        except (OSError, ValueError) as e:
-            sys.exit(f"antenna: {e}")
+    if text is not None:
+        print(f"diodes = {count_diodes(text)}")
     print(f"violations = {sum(counts.values())}")
 
 

@@ -28,7 +28,7 @@ import sys
 from improx.fit import gain_design
 from improx.model import corner_code
 from improx.spice import SpiceError, environment, read_text
-from improx.timing import TimingError, changes, read_trace
+from improx.timing import TimingError, changes, driver, read_trace, run_rtl
 from improx.trim import code_bits
 
 T_TICK = 1.0 / 1.92e6
@@ -38,45 +38,11 @@ INPUTS = {"P1": "p1i", "P3": "p3i", "P24": "p24i", "S2": "s2i", "S4": "s4i", "AM
           "R1": "r1i", "R2": "r2i", "S21": "s21i", "S22": "s22i", "PDA": "pdai", "VALID": "validi"}
 
 # the sequencer released from power-down between two CLK edges, then five CDS cycles
-DRIVER = r"""
-`timescale 1ns / 1ps
-module core_step_drv;
-  localparam real TCLK = 1.0e3 / 1.92;
-  logic CLK, RST_N, PD;
-  logic P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID;
-  sequencer dut (.*);
-  initial CLK = 1'b0;
-  always #(TCLK / 2) CLK = ~CLK;
-  always @(posedge CLK) $display("E %0.3f", $realtime);
-  always @(PD, RST_N, P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID)
-    $display("S %0.3f %b%b %b%b%b%b%b%b%b%b%b%b%b%b", $realtime, PD, RST_N,
-             P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID);
-  initial begin
-    RST_N = 1'b0;
+DRIVER = driver("core_step_drv", """    RST_N = 1'b0;
     PD = 1'b1;
     #(2.0 * TCLK) RST_N = 1'b1;
     #(8.3 * TCLK) PD = 1'b0;
-    #((2 + 64 + 5 * 64) * TCLK) $finish;
-  end
-endmodule
-"""
-
-
-def rtl_trace(root, work):
-    """Run the driver on rtl/sequencer.sv; (edges, states) as improx.timing reads them."""
-    drv = os.path.join(work, "core_step_drv.sv")
-    vvp = os.path.join(work, "core_step_drv.vvp")
-    trace = os.path.join(work, "core_step_trace.txt")
-    with open(drv, "w", encoding="utf-8") as f:
-        f.write(DRIVER)
-    try:
-        subprocess.run(["iverilog", "-g2012", "-s", "core_step_drv", "-o", vvp,
-                        os.path.join(root, "rtl", "sequencer.sv"), drv], check=True)
-        with open(trace, "w", encoding="utf-8") as f:
-            subprocess.run(["vvp", "-n", vvp], check=True, stdout=f, cwd=work)
-    except (OSError, subprocess.CalledProcessError) as err:
-        raise TimingError(f"Icarus run failed: {err}") from err
-    return read_trace(trace)
+    #((2 + 64 + 5 * 64) * TCLK) $finish;""")
 
 
 def pwl(states, name, vddd):
@@ -142,7 +108,7 @@ def deck(env, states, code, t_step, t_reads, t_end):
 def main():
     env = environment()
     work = env["dir"]
-    edges, states = rtl_trace(env["root"], work)
+    edges, states = read_trace(run_rtl(env["root"], work, DRIVER, "core_step_drv"))
     s21_falls = changes(states, "S21", rising=False)
     p1_rises = changes(states, "P1", rising=True)
     if len(s21_falls) < 4 or len(p1_rises) < 4:

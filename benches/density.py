@@ -10,13 +10,13 @@ end or a layer's line is missing or unread: a figure is never left out. Under si
 also reads $SIGNOFF_NETLIST, the extracted netlist of the same layout, and checks that it
 holds CELL.
 """
-import glob
 import os
 import re
-import subprocess
 import sys
 
-DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+sys.path.insert(0, os.getcwd())
+from improx import kitdeck  # noqa: E402
+
 DONE = "Completed running Density checks"
 LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
           "TopMetal2"]
@@ -38,38 +38,15 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: density.py CELL")
     cell = argv[1]
-    root = os.getcwd()
-    gds = os.path.join(root, "build", "layout", f"{cell}.gds")
-    if not os.path.isfile(gds):
-        sys.exit(f"density: no layout {gds} (make layout)")
-    deck = os.path.join(os.environ.get("PDK_ROOT", ""), DECK)
-    if not os.path.isfile(deck):
-        sys.exit(f"density: no kit deck {deck}")
-    work = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(root, "build", "density"),
-                        f"density_{cell}")
-    os.makedirs(work, exist_ok=True)
-    for old in glob.glob(os.path.join(work, "*")):
-        if os.path.isfile(old):
-            os.remove(old)
-    cmd = [sys.executable, deck, f"--path={gds}", f"--topcell={cell}", "--density_only",
-           "--density_thr=1", "--mp=1", f"--run_dir={work}"]
-    run = subprocess.run(cmd, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(work, "deck.log"), "w", encoding="utf-8") as f:
-        f.write(log)
-    # the deck exits 1 when the unfilled macro misses the global minima; that is expected
-    if run.returncode not in (0, 1) or DONE not in log:
-        sys.exit(f"density: the kit's deck did not finish on {cell} (exit {run.returncode});"
-                 f" its log: {work}/deck.log")
     try:
+        # the deck exits 1 when the unfilled macro misses the global minima; that is expected
+        _, log, work = kitdeck.run(cell, "density", ["--density_only", "--density_thr=1"], DONE)
         dens = read_densities(log)
+        kitdeck.netlist_text(cell)
     except ValueError as e:
-        sys.exit(f"density: {e} in {work}/deck.log")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:                 # under signoff: the extracted netlist is of the same cell
-        with open(netlist, encoding="utf-8", errors="replace") as f:
-            if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", f.read(), re.I | re.M):
-                sys.exit(f"density: {netlist} holds no subcircuit {cell}")
+        sys.exit(f"density: {e} in the deck's log")
+    except (kitdeck.DeckError, OSError) as e:
+        sys.exit(f"density: {e}")
     for layer in LAYERS:
         print(f"{layer.lower()}_pct = {dens[layer]:.2f}")
 

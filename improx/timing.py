@@ -29,10 +29,14 @@ F_CLK = 1.92e6
 T_TICK_NS = 1e9 / F_CLK
 OUTS = ["P1", "P3", "P24", "S2", "S4", "AMP", "R1", "R2", "S21", "S22", "PDA", "VALID"]
 
-# The driver: everything it prints is the RTL's own response to these inputs.
-DRIVER = r"""
+def driver(name, stimulus):
+    """An Icarus driver of rtl/sequencer.sv: CLK at 1.92 MHz from 0, one line 'E t' per rising
+    CLK edge and one 'S t PD RST_N outputs' per change; stimulus, the body of its initial
+    block on RST_N and PD (TCLK is the clock period in ns). Everything it prints is the
+    RTL's own response to these inputs."""
+    return rf"""
 `timescale 1ns / 1ps
-module timing_drv;
+module {name};
   localparam real TCLK = 1.0e3 / 1.92;
   logic CLK, RST_N, PD;
   logic P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID;
@@ -45,34 +49,38 @@ module timing_drv;
     $display("S %0.3f %b%b %b%b%b%b%b%b%b%b%b%b%b%b", $realtime, PD, RST_N,
              P1, P3, P24, S2, S4, AMP, R1, R2, S21, S22, PDA, VALID);
   initial begin
-    RST_N = 1'b0;
+{stimulus}
+  end
+endmodule
+"""
+
+
+DRIVER = driver("timing_drv", """    RST_N = 1'b0;
     PD = 1'b1;
     #(2.0 * TCLK) RST_N = 1'b1;
     #(8.3 * TCLK) PD = 1'b0;                      // release between two edges
     #((2 + 64 + 3 * 64 + 31.5) * TCLK) PD = 1'b1; // PD in Ph3 of cycle 4, between edges
-    #(10 * TCLK) $finish;
-  end
-endmodule
-"""
+    #(10 * TCLK) $finish;""")
 
 
 class TimingError(RuntimeError):
     """The RTL run could not be made or read."""
 
 
-def run_rtl(root, work):
-    """Build and run the driver with rtl/sequencer.sv; returns the path of its trace."""
+def run_rtl(root, work, text=DRIVER, name="timing_drv"):
+    """Build and run a driver (module name, source text) with rtl/sequencer.sv; returns the
+    path of its trace."""
     work = os.path.abspath(work)
     os.makedirs(work, exist_ok=True)
-    drv = os.path.join(work, "timing_drv.sv")
+    drv = os.path.join(work, f"{name}.sv")
     with open(drv, "w", encoding="utf-8") as f:
-        f.write(DRIVER)
-    vvp = os.path.join(work, "timing_drv.vvp")
-    trace = os.path.join(work, "timing_trace.txt")
+        f.write(text)
+    vvp = os.path.join(work, f"{name}.vvp")
+    trace = os.path.join(work, f"{name}_trace.txt")
     for path in (vvp, trace):
         if os.path.exists(path):
             os.remove(path)
-    cmd = ["iverilog", "-g2012", "-Wall", "-s", "timing_drv", "-o", vvp,
+    cmd = ["iverilog", "-g2012", "-Wall", "-s", name, "-o", vvp,
            os.path.join(root, "rtl", "sequencer.sv"), drv]
     try:
         subprocess.run(cmd, check=True)

@@ -41,7 +41,7 @@ same netlists). It also names the run that made it.
  OUT2 ─[S22]─ C_SP22 ─┴─ DDA: VOUT − VCM = V(C_SP21) − V(C_SP22), VOUT ═ FB ─ VOUT (held)
  IBIAS ─ bias (cascoded mirrors, VCM = VDDA/2 from 2 × 400 kΩ rhigh and 10 pF, power-down)
  TEST[2:0] ─ testbank: C_T = k · 125 fF (k = 0 … 7) on SENSE, beside C_X (production test; 0 in use)
- CLK, RST_N, PD ─ sequencer (rtl/sequencer.sv) ─ drivers (kit cells) ─ phase pairs; VALID
+ CLK, RST_N, PD ─ sequencer (rtl/sequencer.sv) ─ drivers (kit cells, in the macro) ─ phase pairs; VALID
  ═ : a loop-break port pair, joined by a wire in the top cell (stability and noise decks open it)
 
  VOUT − VDDA/2 = A (C_X − C_bal),  A = VDDA/C_AMP1 · C_SP/(2 C_AMP2) = 0.20 mV/fF at tt
@@ -67,7 +67,7 @@ them) are in "The macro: improx_core".
 | VDDA | supply | analog | 1.14 … 1.26 V | ideal bench source | OTA1, CSA2, DDA, bias, the VCM divider and the bridge rails. The bridge charges the electrode and the bank from this pin, so its ripple reads as capacitance ("VDDA-step sensitivity") |
 | VDDD | supply | digital | 1.14 … 1.26 V; every corner run has VDDD = VDDA | ideal bench source | sequencer, switch drivers (kit standard cells at transistor level), the bank's bit inverters |
 | VSS | ground | — | 0 V | — | the electrode's grounded plate returns here; one ground, and every substrate tap is on it |
-| SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 60 fF of estimated wiring inside the IP, and 11.2 fF of the test bank when off (bench `testbank_caps` at tt). Pad and ESD capacitance outside the IP adds to C_X |
+| SENSE | analog in/out | VDDA | driven to VDDA (Ph1), VSS (Ph3), VCM (Ph2, Ph4) | the electrode, C_X = 20 ± 3 pF to VSS plus the 0 … 1 pF change, behind 1 kΩ | the bridge's rail switches settle C_X through the 1 kΩ within each 6.25 µs phase. 21.9 fF of wiring inside the macro (its extraction; 9.7 fF of it the top level's join, the rest inside csa1_core and the test bank: design notes, "The macro", item 6), and 11.2 fF of the test bank when off (bench `testbank_caps` at tt). Pad and ESD capacitance outside the IP adds to C_X |
 | VOUT | analog out | VDDA | VDDA/2 + A (C_X − C_bal); near VDDA/2 after trim, up to about VDDA/2 + 0.25 V at full scale with residual offsets (architecture, "Signal path") | 5 pF ∥ 1 MΩ | held: it changes once a cycle, while S21 conducts (ticks 58–60). Its zero is the internal VCM, which follows VDDA/2, so read it against VDDA/2 or ratiometric to VDDA |
 | IBIAS | analog in | VDDA | 5 µA flowing into the pin | a kit PMOS mirror (4 µm / 2 µm) on a bench supply at VDDA | a self-biased cascode NMOS diode, behind a power-down switch. In power-down the IP pulls the pin up to VDDA, so a mirror from VDDA then carries nothing. The source must be one that can be powered down this way |
 | CLK | digital in | VDDD | 1.92 MHz, 50 % duty cycle | 5 ns edges from the bench source (no pin load: CLK reaches only the sequencer's input) | 64 ticks per 30 kHz CDS cycle. In ngspice runs the sequencer is d_cosim with inputs at VDDD/2 (`cells/seq_logic.spice`). The routed sequencer (bench `seq_flow`) drives its clock tree from this pin; its input capacitance is not given here |
@@ -100,8 +100,11 @@ benches simulate it.
   pin on its metal, all other metal as obstruction; signoff's `lef` check). Neither is
   committed.
 - Checks on the macro (`signoff/improx_core.toml`): the kit's DRC deck 0, LVS of every leaf
-  and every kit cell in one flat match, the kit's antenna deck 0 (bench `antenna`), and the
-  macro's own row `core_step` (its four CDS cycles from bench phase sources, below).
+  and every kit cell in one flat match, the kit's antenna deck 0 (bench `antenna`), each
+  layer's density under the kit's maximum, and the macro's own row `core_step`: four CDS
+  cycles of the macro alone from bench phase sources (the sequencer's levels as
+  `rtl/sequencer.sv` gives them in Icarus), at a fixed code for the corner, the held
+  output's change for 0 → 1 pF within ±3 % of A there ("Figures").
 - Fill: the macro is delivered unfilled and the chip's fill runs around it. The kit's fill
   scripts fill only inside a seal ring, and over a macro that is mostly MIM no fill could
   bring Activ to its 35 % minimum. Over what matches or is sensitive the macro carries the
@@ -181,7 +184,7 @@ Macro `improx_core`: 428.000 × 300.500 µm (128,614 µm²), LEF CLASS BLOCK.
 | electrode series resistance | | 1 | | kΩ | the bench value; the rail switches add about 2 kΩ (`cells/csa1_core.spice`) |
 | IBIAS | | 5 | | µA | into the pin, from a source at VDDA |
 | CLK frequency | | 1.92 | | MHz | 30 kHz CDS rate; every figure is at 1.92 MHz |
-| bank code n | 0 | 64 | 159 | | C_bal = 13.6 pF + n · 0.1 pF at typical MIM; 64 balances 20.0 pF |
+| bank code n | 0 | 64 | 159 | | design: C_bal = 13.6 pF + n · 0.1 pF at typical MIM. Drawn, by charge at BAL (bench `bank_steps`, balbank alone, extracted): C_bal(0) 13.20 / 14.49 / 11.91 pF, mean step 105.1 / 115.0 / 95.2 fF, C_bal(159) 29.92 / 32.78 / 27.05 pF at tt / ss_cold / ff_hot; with the bridge's own capacitance at BAL, 64 balances about 20 pF at tt |
 
 ## Timing
 
@@ -276,19 +279,22 @@ and only then uses their size.
    straight line between them. Each reading still moves only one end of the interval.
 6. When the interval is down to one code, n, read n and n + 1 and keep the one with the
    smaller |VOUT − VDDA/2|.
-7. Leave the code static from then on. The first cycle after a code change still carries
-   a part of the change since the cycle before (0.40 / 0.54 / 0.54 % of it at tt /
-   ss_cold / ff_hot on the extracted leaves; the design notes, "Whole circuit", item 9).
-   So a host that keeps the trimmed output as its zero reads it in a fresh cycle at the
-   final code, as benches `whole`, `inl` and `trim` do.
+7. Leave the code static from then on. The first cycle after a code change carries a
+   trace of the change since the cycle before: the held sample's memory, at most 0.2 % by
+   the row `memory` ("Figures"; it was 0.40 to 0.54 % before the DDA was mended: design
+   notes, "The held sample's memory mended"). The benches `whole`, `inl` and `trim` still
+   read the trimmed zero in a fresh cycle at the final code.
 
 <!-- trim-length:begin -->
 In the nine runs of bench `trim` in the run of "Figures", the search took 4 to 6 readings after the first sample.
 <!-- trim-length:end -->
 
 The residual offset
-after trim is the row `offset_trimmed` ("Figures"). The trim's quantisation is ±0.05 pF
-at typical MIM (LSB/2; 55 fF at MIM +10 %).
+after trim is the row `offset_trimmed` ("Figures"). The search leaves at most half the
+drawn bank's largest step: 57.4 / 62.7 / 52.1 fF at tt / ss_cold / ff_hot (its largest step
+114.8 / 125.4 / 104.2 fF, at 131 → 132; over the codes 0 … 127 that cover 17 to 23 pF,
+56.8 / 62.1 / 51.5 fF), inside the row's ±80 fF (bench `bank_steps` on the drawn balbank
+alone, extracted: design notes, "Drawn bank: balbank", items 7 and 8).
 
 ## Production test
 
@@ -337,8 +343,8 @@ sweep there):
 3. Read the held output v(0) in a fresh cycle at the code found; then set k = 1, 2, … 7, one
    cycle each, changing TEST between a held sample and the next Ph1, as TRIM, and read
    v(1) … v(7) at tick 63 of each cycle. Upward one code a cycle, every sample from k = 1
-   carries the same small memory of the change before it (0.4 to 0.5 % of one code; design
-   notes, "Whole circuit", item 9), which leaves the line straight.
+   carries the same small memory of the change before it (the row `memory`, at most 0.2 %
+   of one code), which leaves the line straight.
 4. Step: (v(7) − v(0)) / VDDA against its design value at the part's MIM corner (0.1586
    at typical; a tester that does not know the corner takes 0.1586, which the corners move
    by −0.7 / +0.9 %), within ±3 % (row `test_step`). Linearity: the
@@ -520,11 +526,12 @@ ideal logic; the drivers are transistors).
 ## Figures
 
 Every row of the specification and the project's own rows, from one run; views: **extracted
-leaves** (csa1_core, balbank, testbank, csa2, dda and bias drawn and extracted, capacitance only;
-the drivers and the top level's joins schematic), **model**, **flow** (the routed sequencer),
-**layout** (a drawn leaf alone, `signoff/NAME.toml`). Rows marked (model), (seq_flow) are
-figures printed beside the rows, with no limit of their own. The earlier table on the
-extracted core alone follows it, as its run made it.
+macro** (the macro `improx_core` drawn whole and extracted, capacitance only), **extracted
+leaf, bench stand-ins** (the loop benches), **extracted leaves** (the model's block runs),
+**model**, **flow** (the routed sequencer), **layout** (the macro or a drawn leaf alone,
+`signoff/NAME.toml`). Rows marked (model), (seq_flow), (density) are figures printed beside
+the rows, with no limit of their own. The earlier table on the extracted core alone follows
+it, as its run made it.
 
 <!-- figures:begin -->
 Generated by `python3 -m improx.figures` from `.ci/run` on a clean clone of commit ca0c922, 2026-12-24 (all seven configurations SIGNOFF PASS; 1660 s of wall time, 9834 s of CPU on 8 cores). Values at tt / ss_cold /

@@ -54,3 +54,13 @@ only; the drivers and the top level's joins schematic).
 | csa2 | csa2_stability (deg) | 88.4 / 101.5 / 73.2 | DRC 0, LVS match, antenna 0 |
 | dda | dda_stability (deg) | 82.9 / 91.4 / 69.7 | DRC 0, LVS match, antenna 0 |
 | bias | bias_start: VCM (mV), currents (%) | 0.0004 / 0.051 / 0.000001; 0.000006 / 0.000006 / 0.000009 | DRC 0, LVS match, antenna 0 |
+
+## Review of the plan for the macro (S15 to S19)
+
+| id | finding (short) | test or run that covers it | present result |
+|---|---|---|---|
+| S15 | the held output's memory and its read instant contradicted each other | the read stays at tick 63 (`improx/frontend.py`, the trim search, the datasheet); the DDA mended (VSS shields in its MIM row and between pair 1's gate bars, pairs 20/1 µm, C_C 1.6 pF: design notes, "The held sample's memory mended"); project rows `memory` (bench `whole`: \|v2 − v1\| over the span, at most 0.2 %) and `first_sample` (bench `wakeup`: the first held sample after a long sleep at +1 pF, at most 1 % FS), at every corner on the extracted macro | @S15@ |
+| S16 | the kit's fill does not fill a macro | the macro delivered unfilled with the kit's fill exclusion over what matches or is sensitive (NoMetFiller, and Activ and GatPoly nofill where no transistor lies; the per-metal nofill layers corrupted Magic's extraction: design notes, "The macro", item 3); no `density = true`; each layer's density from the kit's density deck as a row of `signoff/improx_core.toml`, under the kit's maximum | @S16@ |
+| S17 | the floor plan did not close | `layout/improx_core.py`: the leaves packed in two columns (balbank at the bottom of its column); the macro's `improx_core.area_um2` against the plan's 130,000 µm² | @S17@ |
+| S18 | the CI budget counted a saving that does not exist and no fault rebuild | the macro's extraction and one CDS cycle on it timed first (design notes, "The macro", item 5); the top-level faults rebuild the macro alone on the built leaves (`make macro`) and re-extract it; S2/S4 swapped aimed at the macro's own row `core_step` at tt; the bench clock's pin load removed (design notes, "CI time", item 20); `.ci/run` prints wall and CPU time | @S18@ |
+| S19 | four rows would have been labelled with the wrong netlist | every whole-circuit bench lists `improx_core` alone (`signoff/improx.toml`); the run folder's netlist read (design notes, "The macro", item 7); `stab_csa1`, `stab_csa2`, `stab_dda` and `ota1_op` labelled "extracted leaf, bench stand-ins", their stand-ins carrying the macro's X, OUT2 and VOUT wiring (`python3 -m improx.wiring`); the README's and datasheet's tables show each figure's view | @S19@ |
