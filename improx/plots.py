@@ -43,7 +43,7 @@ def wakeup_plot(run, out, view, plt):
     rec = np.genfromtxt(os.path.join(folder, "wakeup_vout.csv"), delimiter=",", names=True,
                         dtype=None, encoding="utf-8")
     labels = {"short": "after a 20 us sleep (electrode 1 pF -> 0 during it)",
-              "long": "from the power-down operating point"}
+              "long": "from the power-down operating point, electrode at +1 pF"}
     fig, ax = plt.subplots(figsize=(5.6, 3.4))
     for k, name in enumerate(("short", "long")):
         sel = rec["record"] == name
