@@ -163,7 +163,8 @@ pin("VALID", "M2", X_VALID - 0.15, 0.0, X_VALID + 0.15, 0.6)
 # csa1_core's control lines run on Metal4 along its lower edge; each is met from below at
 # its first tap (its left end) by a Metal3 rise from the channel. The upper leaves' lines
 # (R2, S21, S22 and PDA) leave the channel at the left edge, rise there on Metal3 and run
-# along the top edge on Metal4. X and XB of a pair stay side by side everywhere.
+# along the top edge on Metal4. X and XB of a pair take neighbouring levels in the channel,
+# neighbouring rises at the left edge and neighbouring levels along the top edge.
 YC = {n: 1.0 + 0.8 * i for i, n in enumerate(
     ["PDA", "PDAB", "R1", "R1B", "S2", "S2B", "S4", "S4B", "AMP", "AMPB",
      "P1", "P1B", "P3", "P3B", "P24", "P24B"])}                # csa1_core's tracks (leaf y)

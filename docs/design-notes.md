@@ -209,6 +209,8 @@ draws 26.6 uA at ff_hot against ~20 uA planned (pair currents follow VDDA/R by d
    held values within 6 µV (`signoff sim signoff/improx.toml inl --corner ss_cold`,
    2026-12-24), so the cap is not the cause. Far inside the 1 % row; left as it is until the
    memory itself is mended and bounded (architecture, "Timing": at most 0.2 %).
+   Since the mend, inl reads 0.025 / 0.021 / 0.014 % FS at tt / ss_cold / ff_hot (`.ci/run`
+   on a clean clone of commit 6310f45, extracted macro).
 
 ## Tests and figures
 
