@@ -217,7 +217,7 @@ axis, a gated-off NMOS drain on each control line for the kit's antenna rules (t
 `dantenna` stalls the whole circuit's transient: design notes, "csa1_core layout", item
 7); extracted wiring SUM1 31 fF, OUT1 61 fF, FL, FR and MIR 20 fF each, NR 2 fF (within the 50 fF allowed on each of OTA1's internal nodes). Crossings beyond the CI
 corners (six, outside CI): every row that judges the block benches and `whole` was met
-(`docs/crossings.md`, generated, extracted core); the one weakness they showed, OTA1's gain
+(`docs/crossings.md`, then generated on the extracted core); the one weakness they showed, OTA1's gain
 over its swing at ff, 1.14 V, 70 °C (44.6 dB), was mended and is kept as the row
 `inl_ff_low_supply`.
 
@@ -235,8 +235,11 @@ sequencer for d_cosim (`make rtl`) and the drawn leaves and the macro (`make lay
 Outside CI, `make crossings` runs the block benches, `noise`, `pd` and `whole` at six
 crossings of the specified ranges beyond the three CI corners (slow and cold at 1.26 V, fast
 and hot at 1.14 V, and slow transistors with fast passives and the reverse, each at both
-ends of supply and temperature), three runs at once, and writes the generated report
-`docs/crossings.md` (10 minutes of wall time in its run of 2026-12-23). Also outside CI: `make model-long`
+ends of supply and temperature), and `whole` and `pd` with VDDA and VDDD 120 mV apart each
+way (`pd` also at 60 and 90 mV), runs three at once (`--jobs` sets it), and writes the
+generated report `docs/crossings.md` (11 minutes with four at once in its run of 2026-12-24,
+extracted macro: every row met but the power-down stretch with VDDA 90 and 120 mV above VDDD,
+212 and 251 nA, hence the datasheet's allowance of 60 mV). Also outside CI: `make model-long`
 (the model's ten-second noise records and its sweeps at 17, 20 and 23 pF at each corner,
 from the parameters of the last signoff run; writes `docs/model-long.md`), `make vstep` (the
 held output's sensitivity to a VDDA step on Ph3 and on Ph1, whole circuit, three corners;

@@ -177,7 +177,7 @@ Macro `improx_core`: 428.000 × 300.500 µm (128,614 µm²), LEF CLASS BLOCK.
 | quantity | min | typ | max | unit | note |
 |---|---|---|---|---|---|
 | VDDA | 1.14 | 1.20 | 1.26 | V | CI corners: 1.14 V at ss_cold, 1.2 V at tt, 1.26 V at ff_hot (crossings outside CI also run 1.26 V slow and cold, and 1.14 V fast and hot) |
-| VDDD | 1.14 | 1.20 | 1.26 | V | a separate pin, anywhere in its range whatever VDDA is: the front end met every row that benches `whole` and `pd` judge with VDDA and VDDD 120 mV apart either way (crossings, extracted leaves). For the power-down stretch (200 nA), keep VDDD ≥ VDDA − 60 mV ("Power") |
+| VDDD | 1.14 | 1.20 | 1.26 | V | a separate pin, anywhere in its range whatever VDDA is: the front end met every row that benches `whole` and `pd` judge with VDDA and VDDD 120 mV apart either way (crossings ff_hot_a126_d114 and ff_hot_a114_d126, extracted macro). For the power-down stretch (200 nA), keep VDDD ≥ VDDA − 60 mV ("Power") |
 | temperature | −20 | 27 | 70 | °C | |
 | electrode offset capacitance C_X | 17 | 20 | 23 | pF | grounded plate on VSS. The bank covers 17–23 pF at both MIM corners (architecture, "Blocks") |
 | electrode change | 0 | | 1 | pF | the linear range after trim |
@@ -423,7 +423,7 @@ by the gain and by the step (fF per mV, signed).
 here:
 
 <!-- vstep:begin -->
-From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit bf7c5ba with uncommitted changes, 2026-12-24. View: extracted macro.)
+From the VDDA-step record (`python3 -m improx.vstep_record` (make vstep) from build/vstep/tt, build/vstep/ss_cold, build/vstep/ff_hot: `signoff sim signoff/improx.toml vstep --corner C -j1 --out build/vstep/C` at each corner, commit 434bebc, 2026-12-24. View: extracted macro.)
 
 | figure | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
@@ -493,29 +493,29 @@ Active power from VDDA (with the IBIAS current counted at VDDA) and VDDD is the 
 **Split supplies.** The PMOS switches whose sources sit on VDDA (bank and bridge
 transmission gates, power-down switches) take their gates from VDDD levels. When VDDD is below
 VDDA, an "off" gate leaves VSG = VDDA − VDDD and the VDDA pin's power-down current rises. Bench
-`pd` at ff, 70 °C, bcs, VDDA = 1.26 V (extracted leaves):
+`pd` at ff, 70 °C, bcs, VDDA = 1.26 V (extracted macro; the split columns from `make crossings`, 2026-12-24, `docs/crossings.md`):
 
 | VDDA − VDDD (mV) | 0 | +60 | +90 | +120 | −120 (VDDA 1.14 V, VDDD 1.26 V) |
 |---|---|---|---|---|---|
-| VDDA pin in power-down (nA) | 160.9 | 185.1 | 212.7 | 251.8 | 147.7 |
-| VDDD pin in power-down (nA) | 180.8 | 169.9 | 165.0 | 160.3 | 180.0 |
+| VDDA pin in power-down (nA) | 160.9 | 184.8 | 212.3 | 251.3 | 147.8 |
+| VDDD pin in power-down (nA) | 179.9 | 169.3 | 164.4 | 159.8 | 179.1 |
 
 The 1000 nA limit holds over the whole supply range in both directions. The 200 nA stretch
 holds up to about 75 mV of VDDA − VDDD (by linear interpolation between +60 and +90 mV). The
-stated allowance is **VDDA − VDDD ≤ 60 mV** (185 nA measured, 15 nA of margin). VDDD above VDDA
+stated allowance is **VDDA − VDDD ≤ 60 mV** (184.8 nA measured, 15 nA of margin). VDDD above VDDA
 lowers the VDDA pin's current and is allowed over the full range. The 0 mV column is the CI run
 at ff_hot; the other columns are `make crossings` points.
 
 With the full split, whole-circuit figures from bench `whole` (trim search at 20 pF, then the
-1 pF step), ff, 70 °C, bcs, compared with ff_hot at equal supplies:
+1 pF step), ff, 70 °C, bcs, extracted macro (`make crossings`, 2026-12-24), compared with ff_hot at equal supplies:
 
 | crossing | VDDA / VDDD (V) | span (mV) | offset after search, 20 pF (fF) | VOUT ripple (% FS) | code |
 |---|---|---|---|---|---|
-| ff_hot_a126_d114 | 1.26 / 1.14 | 230.07 | −42.3 | 0.559 | 85 |
-| ff_hot_a114_d126 | 1.14 / 1.26 | 207.83 | −47.0 | 0.563 | 85 |
+| ff_hot_a126_d114 | 1.26 / 1.14 | 231.98 | −30.8 | 0.511 | 85 |
+| ff_hot_a114_d126 | 1.14 / 1.26 | 209.30 | −34.9 | 0.320 | 85 |
 
-For comparison, CI at ff_hot (1.26 / 1.26 V) gives span 230.3 mV and −45.0 fF at 20 pF from bench
-`trim`. The span follows VDDA (A = VDDA/C_AMP1 · C_SP/(2 C_AMP2)) and not VDDD. The offset after
+For comparison, CI at ff_hot (1.26 / 1.26 V, the run of "Figures") gives span 231.9 mV and −33.3 fF at
+20 pF from bench `trim`. The span follows VDDA (A = VDDA/C_AMP1 · C_SP/(2 C_AMP2)) and not VDDD. The offset after
 the search is (v0 − VDDA/2)/gain from whole's held samples, read as bench `trim` reads it.
 
 The sequencer's own power comes from the OpenROAD flow of `rtl/sequencer.sv` (bench
@@ -682,7 +682,10 @@ that runs one ngspice session of the whole circuit with the sequencer acting.
 | `power` | whole circuit at the nominal code, 20 pF, two whole cycles in steady operation; IBIAS's bench current counted at VDDA | p_active_uw |
 | `offset` | whole circuit at the nominal code, 20 pF, one mismatch sample; the second held sample after release as +0 pF, then +1 pF for the gain | offset_ff (signed) |
 | `inl` | trim search at 20 pF, then the electrode through 0 … 1 pF in 11 steps, one cycle each, the +0 pF sample in a fresh cycle; least-squares line | inl_pct_fs, gain_mv_per_ff |
-| `wakeup` | two releases: after a 20 µs sleep in which the electrode goes from +1 pF to +0 pF, and from the power-down operating point; time until VOUT stays within 1 % FS of its final value (the mean of the last 2 % of a 5-cycle record) | t_wake_us, the worse |
+| `wakeup` | two releases: after a 20 µs sleep in which the electrode goes from +1 pF to +0 pF, and from the power-down operating point with the electrode at +1 pF; time until VOUT stays within 1 % FS of its final value (the mean of the last 2 % of a 5-cycle record); the long sleep's first held sample against the third and fourth | t_wake_us, the worse; first_err_pct_fs |
+| `whole` | trim search at 20 pF, a fresh cycle, then the 1 pF step and two cycles | span_mv, ripple_pct_fs, memory_pct (\|v2 − v1\| over the span) |
+| `core_step` | the macro alone (`signoff/improx_core.toml`), its logic inputs from the sequencer's levels in Icarus played as bench sources, a fixed code for the corner, 20 pF then +1 pF, four CDS cycles | gain_err_pct against A at the corner |
+| `antenna`, `density` | the kit's antenna deck and density deck on the drawn macro or leaf | violations; each layer's density |
 | `vstep` | "VDDA-step sensitivity" | sens_ff_per_mv, sens_ph1_ff_per_mv |
 | `crossings.py` | the block benches, `noise`, `pd` and `whole` at six corners beyond the CI corners (`make crossings`); it judges nothing for the sign-off | the generated crossings report |
 
@@ -732,16 +735,16 @@ folder:
 The one-second noise record (row model_noise) restates these inputs. The OU components are scaled to
 the `.noise` CDS-weighted variance and every other term is an integrated density, so the record's
 rms follows from the parameter file alone: bench model prints it as `noise_ff_pred` next to
-`noise_ff_1s`, and at tt / ss_cold / ff_hot (the run of "Figures") it predicts 0.540 / 0.620 /
-0.514 fF and reads 0.549 / 0.604 / 0.498 fF. The record shows how the model samples, differences and averages those
+`noise_ff_1s`, and at tt / ss_cold / ff_hot (the run of "Figures") it predicts 0.569 / 0.655 /
+0.540 fF and reads 0.583 / 0.643 / 0.523 fF. The record shows how the model samples, differences and averages those
 terms in time. It does not give a second estimate independent of `.noise`: row noise's estimate
-(0.534 / 0.609 / 0.507 fF in the same run) remains the noise figure.
+(0.562 / 0.643 / 0.533 fF in the same run) remains the noise figure.
 
 The model's gain is judged against the whole circuit's at the same code (row model_gain, ±3 %).
 The bench also prints the model's TEST sweep, made as bench trim makes it (one cycle a code), as
 `test_step_model`, `test_step_err_pct_model` and `test_inl_pct_fs_model` (view model, judged by no
-row), in the run of "Figures": 0.15657 / 0.15448 / 0.15896 (−1.30 / −1.90 / −0.69 % against the
-design value at the corner), INL of the eight codes 0.008 / 0.031 / 0.011 % FS.
+row), in the run of "Figures": 0.15666 / 0.15421 / 0.15903 (−1.24 / −2.07 / −0.64 % against the
+design value at the corner), INL of the eight codes 0.009 / 0.024 / 0.005 % FS.
 
 A user runs the model through `tb/model_run.sv`:
 
@@ -766,12 +769,12 @@ Records longer than CI holds (ten-second noise records, sweeps at 17, 20 and 23 
 
 | image | what | view | run |
 |---|---|---|---|
-| `img/transfer_tt.png` | held output against electrode change, and the residual from the least-squares line (bench `inl`, tt) | extracted leaves | the run of "Figures", drawn by `make plots` |
-| `img/noise_tt.png` | left: output noise densities of the held phases (bench `noise`, tt), a `.noise` estimate; right: the spectrum of the model's 1 s record of held samples (bench `model`, tt), input-referred, against the `.noise` estimate as a white level | extracted leaves; model | the same run |
-| `img/trim_search.png` | the trim search's codes, cycle by cycle, at each corner (bench `whole`) | extracted leaves | the same run |
-| `img/wakeup_tt.png` | VOUT after power-down release, both starts (bench `wakeup`, tt) | extracted leaves | the same run |
+| `img/transfer_tt.png` | held output against electrode change, and the residual from the least-squares line (bench `inl`, tt) | extracted macro | the run of "Figures", drawn by `make plots` |
+| `img/noise_tt.png` | left: output noise densities of the held phases (bench `noise`, tt), a `.noise` estimate; right: the spectrum of the model's 1 s record of held samples (bench `model`, tt), input-referred, against the `.noise` estimate as a white level | extracted macro; model | the same run |
+| `img/trim_search.png` | the trim search's codes, cycle by cycle, at each corner (bench `whole`) | extracted macro | the same run |
+| `img/wakeup_tt.png` | VOUT after power-down release, both starts (bench `wakeup`, tt) | extracted macro | the same run |
 | `img/timing_cycle.png`, `img/timing_pd.png` | the sequencer's timing | RTL in Icarus | `python3 -m improx.timing` |
-| `img/csa1_core_layout.png`, `img/balbank_layout.png`, `img/testbank_layout.png`, `img/csa2_layout.png`, `img/dda_layout.png`, `img/bias_layout.png` | the drawn leaves | layout | `make layout` |
+| `img/improx_core_layout.png`, `img/csa1_core_layout.png`, `img/balbank_layout.png`, `img/testbank_layout.png`, `img/csa2_layout.png`, `img/dda_layout.png`, `img/bias_layout.png` | the drawn macro and leaves | layout | `make layout` |
 
 ![Transfer and residual, bench inl at tt](img/transfer_tt.png)
 
