@@ -16,15 +16,16 @@
 #                        NMOS half of the TG (ptap rail), PMOS half in the VDDA NWell strip
 #   BAL                  one 1.2 um Metal4 strap along both arrays: y 17.5 between the switch
 #                        row and the TRIM array, y 9 under the large array's bottom dummies
-# Each array lies on one Metal5 sheet, the bottom plates joined and tied to VSS. Every unit's
-# top plate leaves through the same TopMetal1 strap, 1.84 um into the channel below it, onto
-# a Metal5 island in a hole of the sheet (TopVia1) and down to a Metal3 trunk: one trunk per
-# net and column, under the sheet, down to the net's Metal4 bus under the bottom dummy row.
+# Both arrays lie on one Metal5 sheet, which joins the bottom plates and is tied to VSS.
+# Every unit's top plate leaves through the same TopMetal1 strap, 1.84 um into the channel
+# below it, onto a Metal5 island in a hole of the sheet (TopVia1) and down to a Metal3 trunk:
+# one trunk per net and column, under the sheet, down to the net's Metal4 bus under the
+# bottom dummy row.
 # A C_fix column is one TopMetal1 chain (each unit's strap bridges to the unit below) with
 # one trunk to BAL, which keeps BAL's wiring short. A dummy's strap lands on the sheet
 # itself: both plates on VSS.
 # Metals: M1 device wiring, M2 device buses, M3 vertical, M4 horizontal buses, BAL and the
-# RANGE units' plates, M5 the bottom-plate sheets, TopMetal1 the top plates.
+# RANGE units' plates, M5 the bottom-plate sheet, TopMetal1 the top plates.
 import os
 import sys
 
@@ -182,6 +183,11 @@ for i in range(7):
             box("M4", isl[0] - 0.2, isl[1], isl[0] + 0.2, y0)   # neck to the island's pad
 XL1, YL1 = colx[6] + D_W, rowy[7] + D_W
 sheet(XL0 - 0.6, YL0 - 1.95, XL1 + 0.6, YL1 + 0.6)
+# The TRIM array's sheet and the large array's are one: Metal5 fills the 0.3 um between them
+# along the TRIM sheet's height. Apart, they would be two lines wider than 10 um facing each
+# other over more than 10 um, which M5.f keeps 0.6 um apart, and neither can give up any of
+# its 0.6 um around its MIMs (MIM.c) without moving an array.
+box("M5", XS1 + 0.6, YS0 - 1.95, XL0 - 0.6, YS1 + 0.6)
 
 # ---------------------------------------------------------------- switch row
 # one slice per bit: (port, TG width n = p, um)
@@ -276,7 +282,7 @@ via(X_BALJ, Y_BALL, "M3", "M4")
 hw("M4", X_BALJ, max(x_bal), Y_BALL, 1.2)
 label("BAL", "M4", 40.0, Y_BAL)
 
-# ---------------------------------------------------------------- the sheets to VSS
+# ---------------------------------------------------------------- the sheet to VSS, at both arrays
 vw("M3", 0.4, Y_VSS, YS0 - 0.9)                                 # TRIM array
 via(0.4, Y_VSS, "M1", "M3")
 via(0.4, YS0 - 0.9, "M3", "M5")
