@@ -282,11 +282,11 @@ via(X_BALJ, Y_BALL, "M3", "M4")
 hw("M4", X_BALJ, max(x_bal), Y_BALL, 1.2)
 label("BAL", "M4", 40.0, Y_BAL)
 
-# ---------------------------------------------------------------- the sheet to VSS, at both arrays
-vw("M3", 0.4, Y_VSS, YS0 - 0.9)                                 # TRIM array
+# ---------------------------------------------------------------- the sheet to VSS
+vw("M3", 0.4, Y_VSS, YS0 - 0.9)                                 # at the TRIM array
 via(0.4, Y_VSS, "M1", "M3")
 via(0.4, YS0 - 0.9, "M3", "M5")
-box("M1", XL0 - 0.55, 0.8, XL0 - 0.05, Y_VSS + 0.22)            # large array
+box("M1", XL0 - 0.55, 0.8, XL0 - 0.05, Y_VSS + 0.22)            # at the large array
 via(XL0 - 0.3, 1.0, "M1", "M5")
 
 finish("balbank", globals().get("png"))
